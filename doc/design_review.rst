@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases through it at
+the worst corner. A second reading of the plan added the cases R1 to R3. Each finding below
+is kept with its failing case, its severity, the fix and the run or test that covers it.
+Severity is *blocking* where a row of the specification would fail, *margin* where a row
+loses margin or CI time, and *minor* otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With the pair in weak inversion, gm1 is set by its current, so the square-law
+       load rule understates the mirror's flicker noise. Loads of nfet_01v8 at
+       L = 6 um give about 80 nV/rtHz against the 60 of noise_1k.
+     - blocking
+     - The load is budgeted as S_id3/gm1^2 with the real gm1, and its length, flavour and
+       the first-stage current are chosen together. The paper's rule stays in
+       ``make size`` as the first-order view.
+     - ``make size`` (per-device table beside ngspice .noise), ``tests/test_size.py``,
+       the noise bench at every corner.
+   * - DR2
+     - The mirror pole of a long load falls near the reset and phase-2 crossovers and
+       costs phase margin and a slow settling term.
+     - blocking
+     - First-stage current, load length, Cc and second-stage current form one budget,
+       and ``make size`` prints the mirror pole beside both crossovers.
+     - The loop bench (pm_deg, pm_reset_deg) and the settle bench at every corner.
+   * - DR3
+     - With the pair's n-well on its source, the pair meets the mirror gate at ff and
+       85 C and works in triode.
+     - blocking
+     - The pair's n-well is tied to VDD.
+     - The ota bench at ff, which also prints the pair's vds - vdsat.
+   * - DR4
+     - In phase 2, INN has no DC path, so an open-loop operating point rails the OTA and
+       the phase margin is that of a saturated stage.
+     - blocking
+     - The loop bench alone puts about 1 GOhm across Cf and fails when VOUT's operating
+       point is more than 10 mV from VREF.
+     - The loop bench, which prints vout_op_mv.
+   * - DR5
+     - With phase 2 held during reset, Cs and two switches load the reset loop and cost
+       up to 24 degrees.
+     - blocking
+     - The clock generator holds phase 1 while RST is high.
+     - The loop bench's reset case in that state, and the integrate bench through reset.
+   * - DR6
+     - The switches' charge adds an offset per cycle that no OTA bench sees, which the
+       model would miss by more than its 1 % of full scale.
+     - blocking
+     - The integrate bench reports offset_uv from its two runs at the bench's code.
+     - The integrate bench. The model and its planted fault are not built yet
+       (signoff/pending).
+   * - DR7
+     - A span designed at 6.0 mV meets trim_span with no margin, and no code is neutral.
+     - blocking
+     - The span is designed at 6.3 mV and measured as (V31 - V0)/2, with every DAC unit
+       its own instance.
+     - The dac bench (span_mv, max_step_mv) and the trim rows.
+   * - DR8
+     - A slope-sign check aborts a normal search, and a die beyond the span ends on code
+       0 or 31 with no error.
+     - blocking
+     - Each change of offset must follow the change of code times the DAC's measured
+       sign, and a search that ends on 0 or 31 with more than half a step left fails.
+     - ``tests/test_trim.py``: linear DACs of either sign from 0.1 to 5.9 mV either way,
+       a non-monotonic DAC, a 7 mV die, missing and non-finite measurements.
+   * - DR9
+     - Twelve cycles at +50 mV and twelve more at +25 mV without a reset drive VOUT past
+       1.4 V at 1.62 V.
+     - blocking
+     - Each run of the integrate bench starts from reset, at +50 mV and then at -25 mV.
+     - The integrate bench at ss.
+   * - DR10
+     - The settling margin was claimed at the wrong corner.
+     - margin
+     - ss, -40 C and 1.62 V is the settling corner.
+     - The settle bench at ss, -40 C.
+   * - DR11
+     - Eight cycles per trim evaluation overrun the CI estimate.
+     - margin
+     - Four cycles per evaluation, seven evaluations per search.
+     - The CI timings in the README.
+   * - DR12
+     - The direction of the trim's temperature error was stated reversed.
+     - minor
+     - The step follows the thermal voltage, so the code found at 27 C corrects too
+       little when cold and too much when hot.
+     - offset_trimmed_corners.
+   * - DR13
+     - The corner rows assume that one seed is the same die under the typical and the
+       corner models.
+     - check
+     - Every corner's parameter files make the same random calls, and the trim command
+       builds both decks from one netlist in one device order.
+     - ``tests/test_trim.py::test_same_seed_same_die`` (tt against ss and ff).
+   * - R1
+     - RST falls 30 ns before CLK rises. The phase-1 hold ends at once, the first phase 2
+       is cut short by the CLK edge, and up to 0.16 V of the first sample is lost.
+     - blocking
+     - RS and the phase-1 hold are released only on the first CLK rising edge after RST
+       falls, so a full phase 1 and a full phase 2 follow.
+     - The rstsync bench and its row first_step at ss, -40 C.
+   * - R2
+     - No configuration checks the drawn OTA, so a routing loss of phase margin or a
+       broken LVS would pass CI.
+     - blocking
+     - A configuration of kind analog for the drawn OTA core, with its own limits on the
+       extracted netlist, run by CI with every configuration in signoff/.
+     - Not built yet: the layout comes later (signoff/pending).
+   * - R3
+     - The settle bench applied one step polarity, and the negative step cuts off the
+       pair device that feeds the mirror diode, which can settle later.
+     - margin
+     - The settle bench runs from reset with +0.4 V and -0.4 V steps and prints the
+       longer time.
+     - The settle bench (t_settle_up_ns, t_settle_down_ns).
