@@ -1,0 +1,114 @@
+* typed out by netlist/trimdac.py; edit that script, not this file
+.subckt runhush_trimdac_source D G VDD
+xtop mid G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ stacked pair: unit sigma near 1 %
+xbot D G mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends runhush_trimdac_source
+
+.subckt runhush_trimdac_unit LEFT RIGHT G SL SR VDD
+xsrc d G VDD runhush_trimdac_source
+xsl LEFT SL d VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ long: off leakage well under the unit
+xsr RIGHT SR d VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends runhush_trimdac_unit
+
+.subckt runhush_trimdac T4 T3 T2 T1 T0 TRIML TRIMR IDAC VDD VSS
+
+* bit buffers
+xi4n t4b T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: low leakage, static inputs
+xi4p t4b T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb4n t4 t4b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb4p t4 t4b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3n t3b T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p t3b T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb3n t3 t3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb3p t3 t3b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2n t2b T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p t2b T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2n t2 t2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2p t2 t2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n t1b T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p t1b T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1n t1 t1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1p t1 t1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0n t0b T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0p t0b T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb0n t0 t0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb0p t0 t0b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reference diode, 32 units
+xref0 IDAC IDAC VDD runhush_trimdac_source
+xref1 IDAC IDAC VDD runhush_trimdac_source
+xref2 IDAC IDAC VDD runhush_trimdac_source
+xref3 IDAC IDAC VDD runhush_trimdac_source
+xref4 IDAC IDAC VDD runhush_trimdac_source
+xref5 IDAC IDAC VDD runhush_trimdac_source
+xref6 IDAC IDAC VDD runhush_trimdac_source
+xref7 IDAC IDAC VDD runhush_trimdac_source
+xref8 IDAC IDAC VDD runhush_trimdac_source
+xref9 IDAC IDAC VDD runhush_trimdac_source
+xref10 IDAC IDAC VDD runhush_trimdac_source
+xref11 IDAC IDAC VDD runhush_trimdac_source
+xref12 IDAC IDAC VDD runhush_trimdac_source
+xref13 IDAC IDAC VDD runhush_trimdac_source
+xref14 IDAC IDAC VDD runhush_trimdac_source
+xref15 IDAC IDAC VDD runhush_trimdac_source
+xref16 IDAC IDAC VDD runhush_trimdac_source
+xref17 IDAC IDAC VDD runhush_trimdac_source
+xref18 IDAC IDAC VDD runhush_trimdac_source
+xref19 IDAC IDAC VDD runhush_trimdac_source
+xref20 IDAC IDAC VDD runhush_trimdac_source
+xref21 IDAC IDAC VDD runhush_trimdac_source
+xref22 IDAC IDAC VDD runhush_trimdac_source
+xref23 IDAC IDAC VDD runhush_trimdac_source
+xref24 IDAC IDAC VDD runhush_trimdac_source
+xref25 IDAC IDAC VDD runhush_trimdac_source
+xref26 IDAC IDAC VDD runhush_trimdac_source
+xref27 IDAC IDAC VDD runhush_trimdac_source
+xref28 IDAC IDAC VDD runhush_trimdac_source
+xref29 IDAC IDAC VDD runhush_trimdac_source
+xref30 IDAC IDAC VDD runhush_trimdac_source
+xref31 IDAC IDAC VDD runhush_trimdac_source
+
+* bit 4, 16 units
+xu4_0 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_1 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_2 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_3 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_4 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_5 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_6 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_7 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_8 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_9 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_10 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_11 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_12 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_13 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_14 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_15 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+
+* bit 3, 8 units
+xu3_0 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+xu3_1 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+xu3_2 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+xu3_3 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+xu3_4 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+xu3_5 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+xu3_6 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+xu3_7 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+
+* bit 2, 4 units
+xu2_0 TRIML TRIMR IDAC t2b t2 VDD runhush_trimdac_unit
+xu2_1 TRIML TRIMR IDAC t2b t2 VDD runhush_trimdac_unit
+xu2_2 TRIML TRIMR IDAC t2b t2 VDD runhush_trimdac_unit
+xu2_3 TRIML TRIMR IDAC t2b t2 VDD runhush_trimdac_unit
+
+* bit 1, 2 units
+xu1_0 TRIML TRIMR IDAC t1b t1 VDD runhush_trimdac_unit
+xu1_1 TRIML TRIMR IDAC t1b t1 VDD runhush_trimdac_unit
+
+* bit 0, 1 unit
+xu0_0 TRIML TRIMR IDAC t0b t0 VDD runhush_trimdac_unit
+
+* estimated wire loads
+cw_gate IDAC VSS 60f $ gate line along 63 units
+.ends runhush_trimdac
