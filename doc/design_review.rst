@@ -108,7 +108,7 @@ loses margin or CI time, and *minor* otherwise.
      - blocking
      - RS and the phase-1 hold are released only on the first CLK rising edge after RST
        falls, so a full phase 1 and a full phase 2 follow.
-     - The rstsync bench and its row first_step at ss, -40 C.
+     - The rstsync bench and its row first_step at every corner.
    * - R2
      - No configuration checks the drawn OTA, so a routing loss of phase margin or a
        broken LVS would pass CI.

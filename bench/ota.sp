@@ -1,0 +1,53 @@
+* runhush ota open-loop gain
+.include ../netlist/runhush.spice
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* common mode through a source resistance
+vref refs 0 dc 0.6 ac 1
+rref refs inp 1k
+
+* trim code 16
+vt4 t4s 0 {vdd}
+vt3 t3s 0 0
+vt2 t2s 0 0
+vt1 t1s 0 0
+vt0 t0s 0 0
+rt4 t4s t4 1k
+rt3 t3s t3 1k
+rt2 t2s t2 1k
+rt1 t1s t1 1k
+rt0 t0s t0 1k
+
+xbias iota idac vdd vss runhush_bias
+xdac t4 t3 t2 t1 t0 triml trimr idac vdd vss runhush_trimdac
+xota inp inn out triml trimr iota vdd vss runhush_ota
+
+* dc servo: sets the operating point, open above a nanohertz
+rservo out inn 1g
+cservo inn vss 1
+
+* phase-2 load: cf in series with cs and the input, plus the rated load
+xcf out fb sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
+xcs fb vss sky130_fd_pr__cap_mim_m3_1 w=44.4 l=44.4
+xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+rfb fb vss 1g
+
+.control
+save v(out) v(inp) v(inn) v(triml) v(trimr) v(xota.tail)
++ @m.xota.xm1_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xm1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xota.xm2_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xm2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+op
+let margin1 = abs(@m.xota.xm1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin2 = abs(@m.xota.xm2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_vds_margin_mv = 1000*(margin1 + margin2 - abs(margin1 - margin2))/2
+print pair_vds_margin_mv
+
+ac dec 10 1 100meg
+let gain = vdb(out) - vdb(inp)
+meas ac gain_db find gain at=1
+meas ac gbw_hz when gain=0
+.endc
+.end

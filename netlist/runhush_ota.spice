@@ -1,0 +1,71 @@
+.subckt runhush_ota INP INN OUT TRIML TRIMR IBIAS VDD VSS
+
+* input pair, well on vdd
+xm1_0 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 20 fingers a side, 500 um^2: pair flicker
+xm2_0 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_1 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ l=2: pair gds sets first-stage gain
+xm2_1 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_2 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_2 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_3 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_3 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_4 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_4 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_5 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_5 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_6 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_6 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_7 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_7 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_8 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_8 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_9 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_9 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_10 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_10 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_11 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_11 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_12 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_12 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_13 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_13 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_14 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_14 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_15 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_15 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_16 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_16 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_17 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_17 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_18 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_18 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_19 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_19 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* mirror load
+xm3 TRIML TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ l=6, lvt, 40 uA tail: load flicker about twice the pair's
+xm4 TRIMR TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ not longer: mirror pole near 14 MHz, above the phase-2 crossover
+
+* bias diode and tail
+xmb IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, lvt: headroom for the bias sink
+xmt_0 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 40 uA: load noise referred to the input falls as 1/id
+xmt_1 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt_2 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt_3 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* second stage
+xm5 OUT TRIMR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ current density of xm4 at 150 uA
+xm6_0 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ four units: 150 uA, l=4 for second-stage gain
+xm6_1 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm6_2 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm6_3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* miller compensation
+xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF: gbw near 16 MHz, slew 14 V/us
+xrz TRIMR cz VSS sky130_fd_pr__res_high_po w=1 l=4 $ about 1.4 kOhm: zero onto the output pole
+
+* estimated wire loads
+cw_tail tail VSS 40f
+cw_cz cz VSS 10f
+cw_ibias IBIAS VSS 20f
+.ends runhush_ota

@@ -1,0 +1,98 @@
+# Runhush
+
+Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor charge amplifier on SKY130 that reads off-chip capacitive and piezo sensors. A non-inverting, parasitic-insensitive integrator samples VIN on Cs in phase 1 and dumps the charge onto Cf in phase 2, so VOUT steps by (Cs/Cf)(VIN - VREF) on every 1 MHz clock. Its OTA is a two-stage Miller amplifier whose PMOS input pair is sized for flicker noise, with 60 nV/rtHz at 1 kHz at its input as the headline figure. Production trims the offset through a five-bit code on pins.
+
+```
+ VIN --S1(P1)--+-- Cs --+--S4(P2E)--+-- INN --|-\
+ VREF -S2(P2)--+        +--S3(P1E)--VREF      |OTA >--+--- VOUT
+                                    VREF -- INP |+/   |
+                        INN --+-- Cf --+--------------+
+                              +-S5(RS)-+
+ CLK, RST --> clkgen --> P1 P1E P2 P2E RS (and complements)
+ bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
+ TRIM4..TRIM0 --> trimdac --> TRIML, TRIMR (first-stage nodes of the OTA)
+```
+
+Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in netlist/, wired by netlist/runhush.spice. Every size carries its reason beside the device.
+
+| Block | Content |
+|---|---|
+| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, n-well on VDD), nfet_01v8_lvt mirror load at L = 6 um, 40 uA tail, 150 uA second stage, Miller MIM capacitor with nulling resistor |
+| runhush_integrator | five low-Vt transmission gates, Cs and Cf, half-size dummies on the reset switch |
+| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop |
+| runhush_bias | beta multiplier with res_high_po (2.3 uA core), start-up that turns off, 10 uA IOTA and 2.08 uA IDAC |
+| runhush_trimdac | 31 steered unit sources (each two stacked pfet_01v8_lvt), typed out by netlist/trimdac.py |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
+| CLK | in | 1 MHz CMOS clock, phase 1 while high |
+| RST | in | high shorts Cf (VOUT = VREF) and holds phase 1 at once; the release waits for the first CLK rising edge after RST falls, so a full phase 1 and phase 2 follow |
+| TRIM4..TRIM0 | in | static offset trim code |
+| VREF | in | 0.60 V reference, virtual ground of the integrator |
+| VIN | in | sensor voltage, VREF - 0.4 V to VREF + 0.4 V |
+| VOUT | out | 0.2 V to 1.4 V, rated load 2 pF |
+
+## Results
+
+Every figure below comes from the schematic (no layout exists yet), from `signoff sim signoff/runhush.toml BENCH --corner C` run for each bench and corner with the sign-off's own temperature and supply sweeps. The worst value over the corners tt, ss and ff is given. Noise is from .noise on transistors.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| function_typical (gain error) | 0.5 % | 0.109 % | integrate, tt |
+| function | 0.5 % | 0.109 % | integrate, tt (ss 0.108, ff 0.099) |
+| supply_current | 350 uA | 206 uA | integrate, tt |
+| noise_1k | 60 nV/rtHz | 43.3 nV/rtHz | noise, ff, 85 C, 1.62 V |
+| noise_1k_stretch | 40 nV/rtHz | 43.3 nV/rtHz, missed | noise, ff, 85 C, 1.62 V |
+| noise_integrated | 8 uVrms | 4.04 uVrms | noise, ff, 85 C, 1.62 V |
+| dc_gain | 72 dB | 77.8 dB | ota, ss, -40 C, 1.62 V |
+| phase_margin | 60 deg | 68.6 deg | loop, ff, 85 C, 1.98 V |
+| phase_margin_reset | 45 deg | 53.9 deg | loop, ff, 85 C, 1.62 V |
+| settling | 400 ns | 190 ns | settle, ss, 85 C |
+| startup | 20 us | 0 us | startup, every point (IOTA is up before VDD reaches 1.62 V) |
+| trim_span | 6 mV | 6.33 mV | dac, tt |
+| offset_trimmed_typical | 250 uV | 201 uV | trim, tt, eight samples |
+| offset_trimmed_corners | 1000 uV | see signoff/pending | trim, ss and ff |
+| offset_untrimmed (reported) | none | 1897 uV | trim, tt, eight samples |
+| first_step (own row) | 2 mV | 0.32 mV | rstsync, ss |
+| model_agreement | 1 % of FS | not measured | the model is not built yet |
+
+The figures that the sign-off's own run gives are in build/signoff/runhush/spec/table.md after `make signoff`.
+
+## Use
+
+A fresh machine is set up and the benches are run at the typical corner by
+
+    make setup sim CORNER=tt
+
+and the tests pass with
+
+    make setup test
+
+`make setup` installs the Debian and Python packages that the project uses. The sign-off command `signoff` is a tool that the project needs and does not install. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending.
+
+| Command | Does |
+|---|---|
+| `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their low-Vt flavours into gm/ID, fT, gm/gds and Vgs tables in build/size, then the OTA's sizes, its per-device noise table beside ngspice .noise, the mirror pole beside the crossovers, and the sampled kT/C estimate |
+| `make sim CORNER=ss TEMP=-40` | the benches at one corner (tt, ss or ff) through `signoff sim`, with an optional TEMP and VDD |
+| `make trim SEED=7` | the production trim at tt on one mismatch sample, printing the code and the residual offset |
+| `make test` | the tests of the sizing and trim code |
+| `make signoff` | `signoff run` on signoff/runhush.toml |
+| `make layout`, `make model`, `make datasheet` | not built yet, and listed in signoff/pending |
+
+The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac and rstsync. The trim bench is the command `python3 -m runhush.trim --bench`.
+
+## Production trim
+
+After reset the macro integrates VIN = VREF for four cycles, and the drift of VOUT per cycle is the offset at that code. The search reads the DAC's sign from codes 16 and 15, decides each bit from the MSB down, and keeps the better of the final code and its upper neighbour. It stops with an error on a missing or non-finite measurement, on an offset that moves against the DAC's sign, and on a search that ends on code 0 or 31 with more than half a step left. In the sign-off the code is found with the typical models at 1.8 V and 27 C for each mismatch sample and the residual is measured at the run's own corner.
+
+## CI
+
+`.ci/run` runs `make setup test` and then `signoff run signoff/runhush.toml` whole, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+
+| Measured | Time |
+|---|---|
+| whole CI run on 8 cores | CI_TIME |
+| one ss trim sample (tt search and two ss evaluations) | 60 s, from `signoff sim signoff/runhush.toml trim --corner ss --samples 2 -j 2` on 8 cores shared with other benches |
