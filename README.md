@@ -37,7 +37,7 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), from `signoff sim signoff/runhush.toml BENCH --corner C` run for each bench and corner with the sign-off's own temperature and supply sweeps. The worst value over the corners tt, ss and ff is given. Noise is from .noise on transistors.
+Every figure below comes from the schematic (no layout exists yet), from the `signoff run signoff/runhush.toml` of `.ci/run` on a clean clone, which runs each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows. The worst value over all of those runs is given, and the same figures came from `signoff sim` of each bench at each corner. Noise is from .noise on transistors.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -54,12 +54,12 @@ Every figure below comes from the schematic (no layout exists yet), from `signof
 | startup | 20 us | 0 us | startup, every point (IOTA is up before VDD reaches 1.62 V) |
 | trim_span | 6 mV | 6.33 mV | dac, tt |
 | offset_trimmed_typical | 250 uV | 201 uV | trim, tt, eight samples |
-| offset_trimmed_corners | 1000 uV | see signoff/pending | trim, ss and ff |
-| offset_untrimmed (reported) | none | 1897 uV | trim, tt, eight samples |
-| first_step (own row) | 2 mV | 0.32 mV | rstsync, ss |
+| offset_trimmed_corners | 1000 uV | 661 uV | trim, ff, eight samples (ss 639 uV) |
+| offset_untrimmed (reported) | none | 1897 uV, largest of eight | trim, tt, eight samples |
+| first_step (own row) | 2 mV | 0.32 mV | rstsync, ss (ff 0.10 mV) |
 | model_agreement | 1 % of FS | not measured | the model is not built yet |
 
-The figures that the sign-off's own run gives are in build/signoff/runhush/spec/table.md after `make signoff`.
+`make signoff` writes the same table to build/signoff/runhush/spec/table.md.
 
 ## Use
 
@@ -94,5 +94,5 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores | CI_TIME |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME) | 519 s, of which the signoff run's spec check took 445 s |
 | one ss trim sample (tt search and two ss evaluations) | 60 s, from `signoff sim signoff/runhush.toml trim --corner ss --samples 2 -j 2` on 8 cores shared with other benches |
