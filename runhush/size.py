@@ -336,8 +336,8 @@ def parse_ota(text):
     return currents, capacitances, contributions, vectors["inoise_spectrum"] ** 2
 
 
-def simulate_ota(devices):
-    work = BUILD / "ota_noise"
+def simulate_ota(devices, folder=BUILD):
+    work = pathlib.Path(folder) / "ota_noise"
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "ota.sp"
     deck.write_text(ota_deck(devices))

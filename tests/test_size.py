@@ -74,7 +74,7 @@ def test_per_device_table_agrees_with_ngspice_noise(tmp_path):
     for flavour in sorted({d["model"] for d in devices if d["model"].startswith(("nfet", "pfet"))}):
         lengths = sorted({d["l"] for d in devices if d["model"] == flavour})
         tables[flavour] = size.Device(size.sweep_flavour(flavour, lengths, tmp_path))
-    currents, _, contributions, total = size.simulate_ota(devices)
+    currents, _, contributions, total = size.simulate_ota(devices, tmp_path)
     rows, _, _, _ = size.predicted_contributions(devices, tables, currents)
     predicted = size.grouped({name: row["flicker"] + row["thermal"] for name, row in rows.items()})
     simulated = size.grouped(contributions)
