@@ -94,5 +94,5 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME) | 519 s, of which the signoff run's spec check took 445 s |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME) | 519 s in one run and 1167 s in a second run of nearly the same tree (spec check 445 s and 1082 s), so the time moves with the load on the machine |
 | one ss trim sample (tt search and two ss evaluations) | 60 s, from `signoff sim signoff/runhush.toml trim --corner ss --samples 2 -j 2` on 8 cores shared with other benches |
