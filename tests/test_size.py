@@ -64,11 +64,11 @@ def test_ngspice_output_without_spectrum_raises():
         size.parse_ota("dev xm3 1e-5 1e-13\n")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_per_device_table_agrees_with_ngspice_noise(tmp_path):
     # The tables are swept at |vds| 0.6 V with the body on the source, while the pair's
     # well sits on vdd and each device has its own vds, so each group agrees within
     # 25 % in power and the total within 15 %. A factor of 2 in any group fails.
+    assert shutil.which("ngspice"), "ngspice is not installed, so the per-device noise table can't be checked"
     devices = size.read_netlist()
     tables = {}
     for flavour in sorted({d["model"] for d in devices if d["model"].startswith(("nfet", "pfet"))}):
