@@ -63,9 +63,4 @@ xm6_3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd
 * miller compensation
 xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF: gbw near 16 MHz, slew 14 V/us
 xrz TRIMR cz VSS sky130_fd_pr__res_high_po w=1 l=4 $ about 1.4 kOhm: zero onto the output pole
-
-* estimated wire loads
-cw_tail tail VSS 40f
-cw_cz cz VSS 10f
-cw_ibias IBIAS VSS 20f
 .ends runhush_ota
