@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it at
 the worst corner. A second reading of the plan added the cases R1 to R3. Each finding below
 is kept with its failing case, its severity, the fix and the run or test that covers it.
+The first cut on transistors was then reviewed on the schematic, with runs at one corner
+each and at the crossings outside the locked corners, which added the cases RC1 to RC7.
 Severity is *blocking* where a row of the specification would fail, *margin* where a row
 loses margin or CI time, and *minor* otherwise.
 
@@ -123,3 +125,59 @@ loses margin or CI time, and *minor* otherwise.
      - The settle bench runs from reset with +0.4 V and -0.4 V steps and prints the
        longer time.
      - The settle bench (t_settle_up_ns, t_settle_down_ns).
+   * - RC1
+     - At ff, 85 C and 1.62 V the low-Vt PMOS half of the reset switch, its gate at VDD,
+       leaks 7.4 nA from VOUT into INN with VOUT at 1.4 V. The last step into the top of
+       the range falls 2.1 mV short, and a held output drifts 1.9 mV a cycle.
+     - blocking
+     - S5 is an NMOS switch alone with its NMOS dummy, since both of its ends sit at VREF
+       during reset.
+     - The swing bench (last-step gain error and hold drift at each end of the output range)
+       and its rows at every corner, at -40 and 85 C and at 1.62 and 1.98 V.
+   * - RC2
+     - The OTA's gain falls at the ends of the output range (55 dB at 1.4 V and 60 dB at
+       0.2 V at ff, 85 C, 1.62 V, against 78 dB at VREF), because the second stage runs out
+       of headroom.
+     - margin
+     - The ota bench also prints the gain with VOUT held at 0.2 V and 1.4 V. One revision of
+       the second stage was tried before the OTA was drawn (doc/design-notes.md).
+     - The ota bench (gain_low_db, gain_high_db) and the swing bench.
+   * - RC3
+     - For a corner run the trim searched with the kit's .lib section, which leaves out the
+       configuration's reltol, so the same die read differently in the typical and the corner
+       decks and 3 of 8 codes differed between the tt and the corner runs.
+     - blocking
+     - The typical deck of the search is the corner's own header with the typical process,
+       resistor and capacitor files in its place, keeping its options and seed, at 1.8 V and
+       27 C. The bench prints the code, and the numerical error of the four-cycle offset is
+       measured and stated in doc/design-notes.md.
+     - The trim rows, whose codes must agree at tt, ss and ff for every sample, and
+       ``tests/test_trim.py``, which builds both headers as the bench does.
+   * - RC4
+     - The per-device noise test was marked to skip without ngspice, so a machine without it
+       passed the test suite silently.
+     - minor
+     - The test fails when ngspice is missing.
+     - ``tests/test_size.py``.
+   * - RC5
+     - The trim deck loaded VOUT with an ideal capacitor.
+     - minor
+     - The trim deck uses the kit's MIM capacitor like the other benches.
+     - The trim rows.
+   * - RC6
+     - The channel charge of the top-plate switch divides according to the impedances on
+       each side as it opens, so a resistive VIN source of some kilohms moves the offset
+       after trim by hundreds of microvolts.
+     - minor
+     - None in the circuit. The datasheet states the source resistance and capacitance for
+       which the trimmed offset holds.
+     - Not built yet: the datasheet and its runs (signoff/pending).
+   * - RC7
+     - ``make trim SEED=-1``: ngspice refuses the seed with a warning and draws a new die in
+       every deck, so the search blames the DAC's sign. ``--bench`` outside the sign-off
+       stopped with a bare key name.
+     - minor
+     - The trim refuses a seed that is not a non-negative integer, fails on ngspice's seed
+       warning in any log, and says plainly when ``--bench`` runs outside the sign-off.
+     - ``tests/test_trim.py`` (negative and non-numeric seeds, a log with the seed warning,
+       ``--bench`` without its environment).
