@@ -26,7 +26,9 @@ xdac t4 t3 t2 t1 t0 triml trimr idac vdd vss runhush_trimdac
 xota inp inn out triml trimr iota vdd vss runhush_ota
 
 * dc servo: sets the operating point, open above a nanohertz
-rservo out inn 1g
+* vshift moves the output operating point to vref + vshift for the gain at the ends of the range
+vshift out servo dc 0
+rservo servo inn 1g
 cservo inn vss 1
 
 * phase-2 load: cf in series with cs and the input, plus the rated load
@@ -37,17 +39,27 @@ rfb fb vss 1g
 
 .control
 save v(out) v(inp) v(inn) v(triml) v(trimr) v(xota.tail)
-+ @m.xota.xm1_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xm1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xota.xm2_0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xm2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
-let margin1 = abs(@m.xota.xm1_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin2 = abs(@m.xota.xm2_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let pair_vds_margin_mv = 1000*(margin1 + margin2 - abs(margin1 - margin2))/2
-print pair_vds_margin_mv
+
+* source-drain voltage of the pair, taken from nets because the extracted devices are renumbered
+let vsd_left = v(xota.tail) - v(triml)
+let vsd_right = v(xota.tail) - v(trimr)
+let pair_vsd_mv = 1000*(vsd_left + vsd_right - abs(vsd_left - vsd_right))/2
+print pair_vsd_mv
 
 ac dec 10 1 100meg
 let gain = vdb(out) - vdb(inp)
 meas ac gain_db find gain at=1
 meas ac gbw_hz when gain=0
+
+* output held at the ends of its range, 0.2 V and 1.4 V
+alter vshift dc = -0.4
+ac dec 10 1 10
+let gain = vdb(out) - vdb(inp)
+meas ac gain_low_db find gain at=1
+alter vshift dc = 0.8
+ac dec 10 1 10
+let gain = vdb(out) - vdb(inp)
+meas ac gain_high_db find gain at=1
 .endc
 .end

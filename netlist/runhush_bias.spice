@@ -11,7 +11,7 @@ xr1 rs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=64.5 $ 30 kOhm: core current 2
 
 * output mirrors
 xmo1 IOTA n1 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xmn1: 10 uA
-xmo2 IDAC n1 VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=4 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 2.1 uA: trim span 6.3 mV at 20 uA a pair side
+xmo2 IDAC n1 VSS VSS sky130_fd_pr__nfet_01v8 w=48.5 l=4 ad=14.065 as=14.065 pd=97.58 ps=97.58 $ 2.97 uA: trim span 6.3 mV at 30 uA a pair side
 
 * start-up
 xms1 p1 kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down while n1 is low

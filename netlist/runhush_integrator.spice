@@ -17,12 +17,10 @@ xs4n b P2E INN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 xs4p b P2EB INN VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ n and p channel charge near equal at vref
 
 * s5 reset
-xs5n INN RS OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 Ohm keeps the reset loop stable
-xs5p INN RSB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xs5n INN RS OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nmos alone: both ends at vref in reset, 200 Ohm keeps the reset loop stable
 
-* s5 half-size dummies on inn
+* s5 half-size dummy on inn
 xd5n INN RSB INN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ takes back the charge s5 leaves on inn at release
-xd5p INN RS INN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cs, top plate on b
 xcs1 b a sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

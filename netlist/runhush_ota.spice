@@ -43,24 +43,26 @@ xm1_19 TRIML INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.6
 xm2_19 TRIMR INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * mirror load
-xm3 TRIML TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ l=6, lvt, 40 uA tail: load flicker about twice the pair's
-xm4 TRIMR TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ not longer: mirror pole near 14 MHz, above the phase-2 crossover
+xm3 TRIML TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ l=6, lvt, 30 uA a side: load flicker near the pair's
+xm4 TRIMR TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide: low density sets xm5 near 0.1 V vdsat, mirror pole near 10 MHz
 
 * bias diode and tail
-xmb IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, lvt: headroom for the bias sink
-xmt_0 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 40 uA: load noise referred to the input falls as 1/id
-xmt_1 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt_2 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt_3 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 10 uA at low density: xm6 stays saturated at VOUT = 1.4 V and VDD = 1.62 V
+xmt_0 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ six units, 60 uA: load noise referred to the input falls with the tail
+xmt_1 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmt_2 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmt_3 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmt_4 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmt_5 tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * second stage
-xm5 OUT TRIMR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ current density of xm4 at 150 uA
-xm6_0 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ four units: 150 uA, l=4 for second-stage gain
-xm6_1 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xm6_2 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xm6_3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm5 OUT TRIMR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ current density of xm4 at 150 uA
+xm6_0 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58 $ four units: 150 uA, l=4 for second-stage gain
+xm6_1 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58 $ 13.5 times xmb, not 15, because l=4 carries less current than xmb's l=2
+xm6_2 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
+xm6_3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
 
 * miller compensation
-xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF: gbw near 16 MHz, slew 14 V/us
-xrz TRIMR cz VSS sky130_fd_pr__res_high_po w=1 l=4 $ about 1.4 kOhm: zero onto the output pole
+xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=46.5 l=46.5 $ 4.3 pF: gbw near 15 MHz at tt, slew 14 V/us
+xrz TRIMR cz VSS sky130_fd_pr__res_high_po w=1 l=6 $ about 2.3 kOhm: zero below the output pole, margin for the extracted core
 .ends runhush_ota

@@ -32,12 +32,12 @@ COLUMNS = ["l_um", "w_um", "vgs", "id", "gm", "gds", "cgg", "sid_1k", "sid_white
 
 # budget at tt, 27 C
 TARGET = {
-    "tail_a": 40e-6,
+    "tail_a": 60e-6,
     "stage2_a": 150e-6,
-    "pair_flicker_v2": 450e-18,
-    "load_flicker_v2": 900e-18,
-    "load_gm_id": 11.0,
-    "gbw_hz": 20e6,
+    "pair_flicker_v2": 400e-18,
+    "load_flicker_v2": 400e-18,
+    "load_gm_id": 14.9,
+    "gbw_hz": 15.5e6,
     "beta": 0.4,
     "cs_f": 4e-12,
     "cf_f": 4e-12,
