@@ -40,7 +40,8 @@ loses margin or CI time, and *minor* otherwise.
        85 C and works in triode.
      - blocking
      - The pair's n-well is tied to VDD.
-     - The ota bench at ff, which also prints the pair's vds - vdsat.
+     - The ota bench at ff, which also prints the pair's source-drain voltage
+       (pair_vsd_mv).
    * - DR4
      - In phase 2, INN has no DC path, so an open-loop operating point rails the OTA and
        the phase margin is that of a saturated stage.
@@ -117,7 +118,8 @@ loses margin or CI time, and *minor* otherwise.
      - blocking
      - A configuration of kind analog for the drawn OTA core, with its own limits on the
        extracted netlist, run by CI with every configuration in signoff/.
-     - Not built yet: the layout comes later (signoff/pending).
+     - signoff/runhush_ota.toml (DRC, LVS and dc_gain on the extracted core), run by CI,
+       and its planted layout fault.
    * - R3
      - The settle bench applied one step polarity, and the negative step cuts off the
        pair device that feeds the mirror diode, which can settle later.
@@ -140,7 +142,7 @@ loses margin or CI time, and *minor* otherwise.
        of headroom.
      - margin
      - The ota bench also prints the gain with VOUT held at 0.2 V and 1.4 V. One revision of
-       the second stage was tried before the OTA was drawn (doc/design-notes.md).
+       the second stage was tried before the OTA was drawn (Design notes, OTA revision before drawing).
      - The ota bench (gain_low_db, gain_high_db) and the swing bench.
    * - RC3
      - For a corner run the trim searched with the kit's .lib section, which leaves out the
@@ -150,7 +152,7 @@ loses margin or CI time, and *minor* otherwise.
      - The typical deck of the search is the corner's own header with the typical process,
        resistor and capacitor files in its place, keeping its options and seed, at 1.8 V and
        27 C. The bench prints the code, and the numerical error of the four-cycle offset is
-       measured and stated in doc/design-notes.md.
+       measured and stated in the design notes (Trim).
      - The trim rows, whose codes must agree at tt, ss and ff for every sample, and
        ``tests/test_trim.py``, which builds both headers as the bench does.
    * - RC4

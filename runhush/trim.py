@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +21,21 @@ CYCLES = 4
 PERIOD = 1e-6
 VREF = 0.6
 TYPICAL = {"process": "tt", "vdd": 1.8, "temp": 27.0}
+SEED_LIMIT = 2**31 - 1
+BENCH_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_RES",
+                     "SIGNOFF_CAP", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
+
+# corner files of the kit's combined models and their typical counterparts
+TYPICAL_FILES = (
+    (r"continuous/parameters_fet_[a-z]+\.spice", "continuous/parameters_fet_tt.spice"),
+    (r"continuous/parameters_res_[a-z]+\.spice", "continuous/parameters_res_nom.spice"),
+    (r"continuous/parameters_cap_[a-z]+\.spice", "continuous/parameters_cap_nom.spice"),
+    (r"corners/[a-z]+\.spice", "corners/tt.spice"),
+    (r"corners/[a-z]+/specialized_cells\.spice", "corners/tt/specialized_cells.spice"),
+    (r"rescap/res_[a-z]+__cap_[a-z]+\.spice", "rescap/res_typical__cap_typical.spice"),
+    (r"rescap/res_[a-z]+__cap_[a-z]+__lin\.spice", "rescap/res_typical__cap_typical__lin.spice"),
+)
+SEED_WARNING = re.compile(r"(?im)^\s*warning\b.*\bseed\b.*$")
 
 
 class TrimError(Exception):
@@ -78,12 +94,71 @@ def search(measure):
 
 # decks
 
-def typical_header(seed):
-    """Models of the typical corner at 1.8 V and 27 C, with the same mismatch draw as any corner of this seed."""
+def seed_number(text):
+    """A mismatch seed: 0 for none, else one that ngspice takes (it refuses 0, negatives and 2**31 or more)."""
+    if not re.fullmatch(r"\d+", str(text).strip()) or int(text) > SEED_LIMIT:
+        raise argparse.ArgumentTypeError(f"the seed must be an integer from 0 to {SEED_LIMIT}, not {text!r}")
+    return int(text)
+
+
+def standalone_header(seed):
+    """The typical models at 1.8 V and 27 C with the sign-off's own options, for a run outside the sign-off."""
+    if not os.environ.get("PDK_ROOT"):
+        raise TrimError("PDK_ROOT is not set, so the kit's models can't be found")
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise TrimError(f"the kit's model library {library} is missing")
+    options = tomllib.loads((ROOT / "signoff/runhush.toml").read_text()).get("spice", {}).get("options")
+    if options is None:
+        raise TrimError("signoff/runhush.toml gives no [spice] options for the decks")
     section = "tt_mm" if seed else "tt"
-    return "\n".join([f".lib {library} {section}", f".option seed={seed or 1}",
-                      f".temp {TYPICAL['temp']}", f".param vdd={TYPICAL['vdd']}", ""])
+    return "\n".join([f".lib {library} {section}", f".option seed={seed or 1} {options}",
+                      f".temp {TYPICAL['temp']:g}", f".param vdd={TYPICAL['vdd']:g}", ""])
+
+
+def typical_header(corner_header):
+    """The corner's header with the typical process, resistor and capacitor files at 1.8 V and 27 C.
+
+    Its options, seed and mismatch switch stay, so the search sees the same die under the same
+    numerics as the corner's own decks.
+    """
+    lines = ["* typical models at 1.8 V and 27 C in place of the corner's"]
+    swapped, temps, supplies, seeds = set(), 0, 0, 0
+    for line in corner_header.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            raise TrimError(f"the corner's header loads a library section ({line.strip()}), so its corner files can't be swapped")
+        if keyword == ".include":
+            path = words[1].strip("\"'") if len(words) > 1 else ""
+            for pattern, typical in TYPICAL_FILES:
+                match = re.fullmatch(rf"(.*/libs\.tech/combined/){pattern}", path)
+                if match:
+                    if pattern in swapped:
+                        raise TrimError(f"the corner's header includes a second file in place of {typical}: {path}")
+                    swapped.add(pattern)
+                    replacement = Path(match[1] + typical)
+                    if not replacement.is_file():
+                        raise TrimError(f"the typical model file {replacement} is missing")
+                    line = f".include {replacement}"
+                    break
+        elif keyword == ".temp":
+            temps += 1
+            line = f".temp {TYPICAL['temp']:g}"
+        elif re.match(r"(?i)\.param\s+vdd\s*=", line):
+            supplies += 1
+            line = f".param vdd={TYPICAL['vdd']:g}"
+        elif keyword in (".option", ".options") and re.search(r"(?i)\bseed\s*=", line):
+            seeds += 1
+        lines.append(line)
+
+    missing = [typical for pattern, typical in TYPICAL_FILES if pattern not in swapped]
+    if missing:
+        raise TrimError(f"the corner's header includes no counterpart of {', '.join(missing)}")
+    if (temps, supplies, seeds) != (1, 1, 1):
+        raise TrimError(f"the corner's header must set .temp, .param vdd and .option seed once each "
+                        f"(found {temps}, {supplies} and {seeds})")
+    return "\n".join(lines) + "\n"
 
 
 def top_level():
@@ -113,8 +188,10 @@ rclk clks clk 100
 vrst rsts 0 pwl(0 {vdd} {release} {vdd} {release + 2e-9} 0)
 rrst rsts rst 100
 {trim_sources}
-cload vout 0 2p
 xdut vin vref vout clk rst t4 t3 t2 t1 t0 vdd 0 runhush
+
+* rated load, listed after the macro because the kit's capacitor takes random draws and would shift the die
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 .control
 set num_threads=1
@@ -128,14 +205,27 @@ meas tran vend find v(vout) at={end}
 
 
 def run_deck(text, folder, name):
+    # ngspice takes seed=random and seed=1.5 without a word, and neither draws the die of the sample
+    for value in re.findall(r"(?im)^\.options?\b.*?\bseed\s*=\s*(\S+)", text):
+        if not re.fullmatch(r"\d+", value) or not 1 <= int(value) <= SEED_LIMIT:
+            raise TrimError(f"the deck {name} sets seed={value}, which is not an integer from 1 to {SEED_LIMIT}")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise TrimError(f"ngspice failed on {path} (exit {done.returncode})")
+    check_seed(done.stdout + done.stderr, log)
     return done.stdout
+
+
+def check_seed(text, log):
+    """Fail on any seed warning, because the decks of one search may then draw different dies."""
+    warning = SEED_WARNING.search(text)
+    if warning:
+        raise TrimError(f"ngspice warned about the seed in {log}: {warning[0].strip()}")
 
 
 def offset_from_log(text):
@@ -179,32 +269,45 @@ def leaf_cells():
                      for name in ("ota", "integrator", "clkgen", "bias", "trimdac"))
 
 
+def bench_settings():
+    """Header, netlist, supply and folder from the sign-off's environment."""
+    missing = [name for name in BENCH_ENVIRONMENT if name not in os.environ]
+    if missing:
+        raise TrimError(f"--bench runs only under the sign-off (signoff sim or signoff run), and {', '.join(missing)} "
+                        f"{'is' if len(missing) == 1 else 'are'} not set; without --bench the trim runs on its own with --seed")
+    try:
+        if os.environ["SIGNOFF_SEED"]:
+            seed_number(os.environ["SIGNOFF_SEED"])
+    except argparse.ArgumentTypeError as error:
+        raise TrimError(f"SIGNOFF_SEED: {error}") from None
+    header_corner = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    same = (os.environ["SIGNOFF_PROCESS"] == TYPICAL["process"] and os.environ["SIGNOFF_RES"] == "typ"
+            and os.environ["SIGNOFF_CAP"] == "typ" and vdd == TYPICAL["vdd"]
+            and float(os.environ["SIGNOFF_TEMP"]) == TYPICAL["temp"])
+    header_search = header_corner if same else typical_header(header_corner)
+    return header_search, header_corner, cells, vdd, same, Path(os.environ["SIGNOFF_DIR"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="runhush.trim", description="production offset trim")
     parser.add_argument("--bench", action="store_true", help="run under signoff: corner, seed and netlist from SIGNOFF_*")
-    parser.add_argument("--seed", type=int, default=0, help="mismatch sample (0: none)")
+    parser.add_argument("--seed", type=seed_number, default=0, help=f"mismatch sample, 1 to {SEED_LIMIT} (0: none)")
     parser.add_argument("--out", default="build/trim", help="run folder")
     args = parser.parse_args(argv)
 
     try:
         if args.bench:
-            seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-            header_corner = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            same = (os.environ["SIGNOFF_PROCESS"] == TYPICAL["process"] and vdd == TYPICAL["vdd"]
-                    and float(os.environ["SIGNOFF_TEMP"]) == TYPICAL["temp"])
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header_search = header_corner if same else typical_header(seed)
+            header_search, header_corner, cells, vdd, same, folder = bench_settings()
         else:
-            seed = args.seed
-            header_search = header_corner = typical_header(seed)
-            cells, vdd, same, folder = leaf_cells(), TYPICAL["vdd"], True, Path(args.out) / f"seed{seed}"
+            header_search = header_corner = standalone_header(args.seed)
+            cells, vdd, same, folder = leaf_cells(), TYPICAL["vdd"], True, Path(args.out) / f"seed{args.seed}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
             os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
         code, residual, untrimmed = trim(header_search, header_corner, cells, vdd, folder, same)
-    except (TrimError, KeyError, OSError, ValueError) as error:
+    except (TrimError, OSError, ValueError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
 

@@ -13,14 +13,14 @@ Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor ch
  TRIM4..TRIM0 --> trimdac --> TRIML, TRIMR (first-stage nodes of the OTA)
 ```
 
-Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in netlist/, wired by netlist/runhush.spice. Every size carries its reason beside the device.
+Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in netlist/, wired by netlist/runhush.spice. Every size carries its reason beside the device. The trim DAC's netlist is typed out by netlist/trimdac.py. The OTA is drawn, and every row of the macro is simulated on its extracted netlist with the other four blocks as schematics.
 
 | Block | Content |
 |---|---|
-| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, n-well on VDD), nfet_01v8_lvt mirror load at L = 6 um, 40 uA tail, 150 uA second stage, Miller MIM capacitor with nulling resistor |
-| runhush_integrator | five low-Vt transmission gates, Cs and Cf, half-size dummies on the reset switch |
+| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, n-well on VDD), nfet_01v8_lvt mirror load of 120/6, 60 uA tail, 150 uA second stage at low current density for headroom at both ends of the output range, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor. It is the drawn block (layout/runhush_ota.py) |
+| runhush_integrator | four low-Vt transmission gates, an NMOS reset switch with its half-size dummy, Cs and Cf |
 | runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop |
-| runhush_bias | beta multiplier with res_high_po (2.3 uA core), start-up that turns off, 10 uA IOTA and 2.08 uA IDAC |
+| runhush_bias | beta multiplier with res_high_po (2.3 uA core), start-up that turns off, 10 uA IOTA and 2.97 uA IDAC |
 | runhush_trimdac | 31 steered unit sources (each two stacked pfet_01v8_lvt), typed out by netlist/trimdac.py |
 
 ## Pins
@@ -80,17 +80,19 @@ and the tests pass with
 | `make trim SEED=7` | the production trim at tt on one mismatch sample, printing the code and the residual offset |
 | `make test` | the tests of the sizing and trim code |
 | `make signoff` | `signoff run` on signoff/runhush.toml |
-| `make layout`, `make model`, `make datasheet` | not built yet, and listed in signoff/pending |
+| `make layout` | draws the OTA core with gdstk into build/layout/runhush_ota.gds, then `signoff run signoff/runhush_ota.toml` checks it in KLayout and Magic (DRC), Magic and netgen (LVS) and re-simulates the ota bench on the extracted netlist |
+| `make crossings` | the blocks' shortest benches once at the crossings outside the locked corners, through bench/crossings.toml (outside CI, see doc/crossings.md) |
+| `make model`, `make datasheet` | not built yet, and listed in signoff/pending |
 
-The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac and rstsync. The trim bench is the command `python3 -m runhush.trim --bench`.
+The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync and swing. The trim bench is the command `python3 -m runhush.trim --bench`.
 
 ## Production trim
 
-After reset the macro integrates VIN = VREF for four cycles, and the drift of VOUT per cycle is the offset at that code. The search reads the DAC's sign from codes 16 and 15, decides each bit from the MSB down, and keeps the better of the final code and its upper neighbour. It stops with an error on a missing or non-finite measurement, on an offset that moves against the DAC's sign, and on a search that ends on code 0 or 31 with more than half a step left. In the sign-off the code is found with the typical models at 1.8 V and 27 C for each mismatch sample and the residual is measured at the run's own corner.
+After reset the macro integrates VIN = VREF for four cycles, and the drift of VOUT per cycle is the offset at that code. The search reads the DAC's sign from codes 16 and 15, decides each bit from the MSB down, and keeps the better of the final code and its upper neighbour. It stops with an error on a missing or non-finite measurement, on an offset that moves against the DAC's sign, and on a search that ends on code 0 or 31 with more than half a step left. In the sign-off the code is found for each mismatch sample at 1.8 V and 27 C with a deck whose header is the corner's own, with the typical process, resistor and capacitor files swapped in and its options and seed kept, so the same seed is the same die. The residual is then measured at the run's own corner with that code. `make trim` refuses a seed that is not a non-negative integer, and the trim fails on any seed warning of ngspice.
 
 ## CI
 
-`.ci/run` runs `make setup test` and then `signoff run signoff/runhush.toml` whole, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+`.ci/run` runs `make setup test`, checks that signoff, ngspice, Magic, netgen and KLayout are installed, draws the OTA core, runs `signoff run` whole on every configuration in signoff/ (runhush.toml of kind models and runhush_ota.toml of kind analog), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR in any of them.
 
 | Measured | Time |
 |---|---|

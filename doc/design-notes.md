@@ -1,14 +1,16 @@
 # Design notes
 
-Each failure met while building the first cut on transistors, with its cause and the fix.
+Each failure met while building Runhush, with its cause and the fix.
 
-## OTA
+## First cut on transistors
+
+### OTA
 
 **Load flicker over budget at the planned first-stage current.** With about 7.5 uA a pair side the pair runs in weak inversion, so gm1 is set by its current and the mirror's drain noise over gm1^2 dominated, as the design review expected. The first stage was raised to a 40 uA tail (20 uA a side), and the loads became nfet_01v8_lvt (lower NOIA than nfet_01v8) at L = 6 um. `make size` then gives 1490 nV^2/Hz (38.6 nV/rtHz) at tt, 27 C, against 1250 in the plan, with the load still about twice the pair. A longer load was not taken, because the mirror pole (14 MHz at L = 6 um) would fall toward the phase-2 crossover.
 
 **Load width counted twice in the sizing report.** `make size` summed the widths of both load devices and printed a load of 80/6 beside a computed width for one side, which made the netlist look twice too wide. The report now gives the width of one side for the pair and the load alike.
 
-## Bias and trim DAC
+### Bias and trim DAC
 
 **`.param ln` in a sweep deck.** ngspice reads `ln` as its natural-log function, so a parameter of that name broke the expression parser. The parameter was renamed.
 
@@ -21,3 +23,45 @@ Each failure met while building the first cut on transistors, with its cause and
 **Trim span too small after the first-stage change.** The step h = Iu/gm1 falls as gm1 rises, and with the pair at 20 uA a side the planned 1.25 uA reference gave a span of only 3.73 mV. The DAC reference was raised to 2.08 uA (IDAC mirror W from 20 to 34 um), which gives 6.33 mV at tt.
 
 **Bias current moving with the supply.** IOTA moved by 3.7 % each way over 1.62 to 1.98 V, from the channel-length modulation of the beta multiplier's NMOS pair. Their length went from 2 to 4 um, which leaves 2.6 %.
+
+## OTA revision before drawing
+
+**Reset switch leak at the top of the range.** The PMOS half of S5, its gate at VDD, leaked from VOUT into INN once VOUT neared VDD. The swing bench showed it at ff, 85 C and 1.62 V as a 2.32 % error on the last step into 1.4 V and a hold drift 2025 uV a cycle above the drift at VREF. S5 is now an NMOS switch alone with its NMOS dummy, which gave 0.37 % and 222 uV with the first-cut OTA, and 0.18 % and 131 uV worst with the revised OTA.
+
+**Second-stage headroom at the ends of the range.** At ff, 85 C and 1.62 V the first cut's gain fell to 54.6 dB with VOUT at 1.4 V and to 59.2 dB at 0.2 V, against 78 dB at VREF. At 1.4 V the vdsat of xm6 (0.263 V) exceeded its 0.22 V of headroom. At 0.2 V the vdsat of xm5 was 0.171 V. The bias diode xmb sets the current density of xm6 and the load xm4 sets that of xm5, so both were made wider: xmb from 16 to 96 um, the load from 40 to 120 um and xm5 from 100 to 200 um. This was one recorded attempt at 72 dB at both ends. Other variants were also run: xmb at 48 and 64 um (61.6 and 63.2 dB at 1.4 V), load and xm5 at 80 and 133 um (62.2 and 63.9 dB), xm6 at L = 2 um (1.5 dB worse), and the pair at L = 4 um (68.9 dB, but a reset margin of 52 degrees and a phase-2 crossover of 5.3 MHz). The worst end gain reached is 66.9 dB on the schematic, and 72 dB holds only at ss, -40 C and, for the top end, at 1.98 V. At 85 C a vdsat floor near 0.1 to 0.15 V leaves 0.05 to 0.1 V of the 0.2 V headroom, so the output devices' gds still rises 4 to 15 times. More first-stage gain (a cascode or a third stage) would be needed, which is a change of topology, so the attempt stops here. No row of the specification is set on these figures, and the swing rows, which measure the same effect at the system level, are met.
+
+**xm6 current after the widening.** With xm6 at 4 x 650 um against xmb at 96 um the mirror ratio is 13.5, not 15, because a length of 4 um carries less current at the same gate voltage than the diode's 2 um. At a ratio of 15 the second stage drew 165 uA.
+
+**Noise stretch.** The tail was raised from 40 to 60 uA (six units), with the load at 120/6, Cc at 4.3 pF (46.5 um square), Rz at l = 6 um (2.33 kOhm) and the IDAC mirror at 48.5 um (2.97 uA). The worst noise at 1 kHz went from 43.3 to 33.8 nV/rtHz (noise bench, ff, 85 C, 1.62 V, schematic), so the stretch figure is met. Rz at l = 6 um in place of 4 um gave a reset margin of 67.2 against 59.2 degrees and a settling time at ss of 214 against 246 ns. The supply at tt rose from 206 to 230 uA.
+
+**Trim span after the first-stage change.** An IDAC mirror of 51 um gave a span of 6.66 mV, a half step h of 215 uV and a trimmed offset of 210 uV at tt. Returning to the planned 6.3 mV span (48.5 um) gave 126 uV over eight samples.
+
+**Rz value.** The first cut's comment gave Rz as 1.4 kOhm. The kit's res_high_po at w = 1 um and l = 4 um is 1.68 kOhm at tt.
+
+**End gains not printed.** A one-point `ac dec 1 1 1` sweep can't be read by `meas find at=`, so the first version of the end-gain figures printed nothing. The sweep is now `ac dec 10 1 10`.
+
+**Planted mirror fault lost.** With the 60 uA tail, the mirror load at l = 1 um raised the worst noise only to 54.2 nV/rtHz, so the fault was no longer caught. Once the OTA was drawn, an OTA schematic fault no longer reaches the simulated netlist at all, and the circuit fault moved to the trim DAC's generator (bit k given 2*k units), which the dac bench catches on trim_span.
+
+## Drawn OTA core
+
+**MIM spacing to via2.** The OUT trunk's via2 sat 0.1 um from capm, which only Magic's full rules flagged (capm.8). The capm was moved to 0.6 um from the trunk's centre, with the bottom plate still over the trunk.
+
+**Merged via2 cuts.** After the resize, IBIAS tracks from both wells met the channel trunk at almost the same height, and their two via2 cuts merged into one long cut (KLayout via2.1a_b). Such tracks now share one via and a metal2 patch.
+
+**Device probes on the extraction.** The ota bench printed the pair's vds - vdsat from `@m` device probes. The extracted devices are renumbered, so the deck failed on the drawn core. The bench now prints the pair's source-drain voltage from nets (pair_vsd_mv), which stays above 600 mV at tt against a vdsat near 0.1 V in weak inversion.
+
+**Schematic blocks beside the drawn core.** Listing the bias and the trim DAC as cells with an empty layout in the OTA's own configuration left dc_gain unmeasured. Only runhush_ota is listed there, and the deck's include of the top level brings the other blocks as schematic transistors.
+
+**Settling on the extraction.** The drawn core slows the negative step at ss and 85 C from 214 ns on the schematic to 294 ns (settle bench at ss, extracted OTA), which stays within the 400 ns row. The n-well junction adds about 2.6 pF from VDD to VSS and the IBIAS trunk couples about 0.2 pF to OUT.
+
+## Trim
+
+**Search deck without the configuration's options.** For a corner run the search loaded the kit's `.lib tt_mm` section with a seed of its own and no reltol, so the same die read differently in the typical and the corner decks and the codes of the tt and corner runs differed. The typical deck is now the corner's own header with the typical process, resistor and capacitor files swapped in, at 1.8 V and 27 C, keeping its options, seed and mismatch switch. Over eight samples the codes are then equal at tt, ss and ff (`signoff sim signoff/runhush.toml trim --corner tt,ss,ff --samples 8`, extracted OTA: 14, 16, 14, 15, 16, 16, 15, 13).
+
+**Numerical error of the four-cycle offset.** One die (tt sample 1) was measured with the trim's own deck and the sign-off's header at the configuration's reltol of 1e-4 and at 1e-5. With the extracted OTA the trimmed code 14 read 36.28 and 31.83 uV (4.45 uV apart) and code 16 read 902.18 and 896.10 uV (6.1 uV apart). At the ss corner code 14 read 307.73 and 316.43 uV (8.7 uV apart). On the schematic a reltol of 1e-6 moved the result by 0.1 uV or less from 1e-5, so 1e-5 is taken as converged. The error of 5 to 9 uV a cycle lies well inside the 47 uV that the DAC's half step (203 uV) leaves of the 250 uV row. At ngspice's default reltol of 1e-3, which the former search deck used, the same die read 45 uV off on the schematic, which is nearly all of those 47 uV.
+
+**Load capacitor moved the die.** The kit's MIM capacitor takes random draws of its own. Listed before the macro as the rated load, it shifted the mismatch of every later device, and tt sample 1 read 686.6 uV at code 16 in place of 1099.25 uV. The load is listed after the macro, which leaves the draws of the macro's devices as in the other benches.
+
+**Seeds that ngspice refuses or ignores.** ngspice-45 refuses a seed of 0, a negative seed and one of 2^31 or more with the warning "Cannot convert 'option seed=N' to seed value, skipped!" and then draws a new die in every deck. It warns on a second seed option, and takes `seed=1.5` and `seed=random` without a word. The trim now refuses a seed that is not an integer from 0 to 2^31 - 1 before any deck runs, refuses a deck whose seed option is not an integer from 1 to 2^31 - 1, and fails on any seed warning in a log.
+
+**Two samples with nearly equal first draws.** Seeds 1 and 2 shift the first of two pair devices by 4.02 and 4.04 mV, so a same-die test that compared one device could not tell the two seeds apart. The test compares both devices of the pair.

@@ -1,0 +1,113 @@
+# Crossings
+
+The locked corners pair each process with one end of the ranges: ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.98 V and 85 C with low ones, and tt at 1.8 V and 27 C. The ota, loop, noise, startup and swing rows also sweep supply and temperature inside each of them, but the rstsync row runs at each corner's own point and the dac row at tt alone, and no locked corner has skewed transistors or passives that move against the transistors. The crossings below are the combinations that the specification's ranges (1.62 to 1.98 V, -40 to 85 C) allow beyond those. Each block's shortest bench was run once at every crossing, outside CI.
+
+Every figure on this page comes from one run of `make crossings JOBS=3` on the revised OTA and reset switch, with the OTA extracted from its layout by Magic (capacitance only) and the other blocks on the schematic. The 15 crossings took 25 minutes on 8 cores shared with a trim run. An earlier run with the OTA on the schematic gave the same verdicts. The OTA's own figures moved by less than 1 % of their rows' limits between the two runs, and the swing figures by up to 14 % (hold_drift_low_uv at ss, -40 C, 1.98 V read 51 uV on the schematic and 86 uV with the extracted OTA).
+
+## Crossings
+
+bench/crossings.toml includes the sign-off configuration unchanged and adds four corners. The supply and temperature of each run are set with `--at`, so each corner's own vdd and temp only name its locked point.
+
+| Corner | Transistors | Resistors and capacitors | Locked point |
+|---|---|---|---|
+| ss | ss | high | -40 C, 1.62 V |
+| ff | ff | low | 85 C, 1.98 V |
+| ss_rc_low | ss | low | -40 C, 1.62 V |
+| ff_rc_high | ff | high | 85 C, 1.98 V |
+| sf | sf | typical | none |
+| fs | fs | typical | none |
+
+| Case | Crossings |
+|---|---|
+| slow and cold | ss at -40 C and 1.62 V, ss at -40 C and 1.98 V |
+| fast and hot at low supply | ff at 85 C and 1.62 V |
+| slow and hot at low supply | ss at 85 C and 1.62 V |
+| fast and cold at high supply | ff at -40 C and 1.98 V |
+| passives against transistors | ss_rc_low at -40 C and 1.62 V, ff_rc_high at 85 C and 1.98 V |
+| skewed transistors | sf and fs at each of -40 and 85 C with each of 1.62 and 1.98 V |
+
+The slow and cold crossing at 1.62 V is the ss corner's own point, repeated so that every bench has a figure there (the dac row runs at tt alone). The skewed corners were run at all four ends rather than a chosen subset, because a crossing costs about one minute. Their passives are typical, as in the PDK's own sf and fs sections.
+
+## Benches
+
+The OTA is covered by ota, loop and noise, the integrator and clock generator by rstsync and swing, the bias by startup and the trim DAC by dac. Each limit in a column heading is the row's. A t_start_us of 0 means that IOTA was within 90 % of its final value before the supply ramp passed 1.62 V. The Rows column gives the sign-off's verdict on every row of that table's benches at that crossing, including noise_1k_stretch.
+
+### OTA
+
+| Crossing | gain_db (min 72) | pm_deg (min 60) | pm_reset_deg (min 45) | vn_1k_nv (max 60) | vn_int_uv (max 8) | Rows |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 76.3 | 84.4 | 80.8 | 28.4 | 2.54 | met |
+| ss, -40 C, 1.98 V | 76.6 | 85.1 | 83.9 | 27.7 | 2.47 | met |
+| ff, 85 C, 1.62 V | 77.4 | 76.5 | 67.3 | 33.8 | 3.08 | met |
+| ss, 85 C, 1.62 V | 77.4 | 84.2 | 77.7 | 33.7 | 3.05 | met |
+| ff, -40 C, 1.98 V | 77.4 | 78.3 | 74.0 | 27.2 | 2.43 | met |
+| ss_rc_low, -40 C, 1.62 V | 76.9 | 78.4 | 71.5 | 27.9 | 2.49 | met |
+| ff_rc_high, 85 C, 1.98 V | 77.5 | 84.0 | 79.8 | 33.4 | 3.03 | met |
+| sf, -40 C, 1.62 V | 76.3 | 81.0 | 76.9 | 28.4 | 2.53 | met |
+| sf, -40 C, 1.98 V | 76.7 | 82.0 | 79.9 | 27.8 | 2.46 | met |
+| sf, 85 C, 1.62 V | 77.4 | 80.5 | 73.5 | 33.6 | 3.04 | met |
+| sf, 85 C, 1.98 V | 77.6 | 80.7 | 75.5 | 33.3 | 2.99 | met |
+| fs, -40 C, 1.62 V | 76.9 | 81.5 | 75.9 | 27.8 | 2.51 | met |
+| fs, -40 C, 1.98 V | 77.3 | 81.9 | 78.5 | 27.2 | 2.45 | met |
+| fs, 85 C, 1.62 V | 77.0 | 80.5 | 72.1 | 33.9 | 3.09 | met |
+| fs, 85 C, 1.98 V | 77.5 | 80.4 | 74.1 | 33.4 | 3.04 | met |
+
+### Integrator and clock generator
+
+| Crossing | first_step_error_mv (max 2) | step_error_high_pct (max 0.5) | step_error_low_pct (max 0.5) | hold_drift_high_uv (max 250) | hold_drift_low_uv (max 250) | Rows |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 0.378 | 0.161 | 0.108 | 135 | 70 | met |
+| ss, -40 C, 1.98 V | 0.269 | 0.138 | 0.092 | 111 | 86 | met |
+| ff, 85 C, 1.62 V | 0.178 | 0.177 | 0.120 | 126 | 79 | met |
+| ss, 85 C, 1.62 V | 0.305 | 0.162 | 0.108 | 120 | 71 | met |
+| ff, -40 C, 1.98 V | 0.197 | 0.127 | 0.084 | 99 | 65 | met |
+| ss_rc_low, -40 C, 1.62 V | 0.337 | 0.158 | 0.106 | 120 | 65 | met |
+| ff_rc_high, 85 C, 1.98 V | 0.193 | 0.123 | 0.102 | 102 | 72 | met |
+| sf, -40 C, 1.62 V | 0.314 | 0.184 | 0.095 | 125 | 71 | met |
+| sf, -40 C, 1.98 V | 0.269 | 0.135 | 0.095 | 136 | 59 | met |
+| sf, 85 C, 1.62 V | 0.305 | 0.160 | 0.108 | 122 | 71 | met |
+| sf, 85 C, 1.98 V | 0.260 | 0.126 | 0.104 | 98 | 77 | met |
+| fs, -40 C, 1.62 V | 0.206 | 0.171 | 0.104 | 124 | 64 | met |
+| fs, -40 C, 1.98 V | 0.188 | 0.122 | 0.094 | 102 | 73 | met |
+| fs, 85 C, 1.62 V | 0.182 | 0.189 | 0.122 | 132 | 74 | met |
+| fs, 85 C, 1.98 V | 0.171 | 0.120 | 0.115 | 104 | 72 | met |
+
+### Bias and trim DAC
+
+| Crossing | t_start_us (max 20) | i_iota_ua | v_kick_mv | span_mv (min 6 at tt) | min_step_mv | Rows |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 0 | 7.17 | 1.2 | 5.41 | 0.348 | missed: trim_span |
+| ss, -40 C, 1.98 V | 0 | 7.67 | 39.4 | 5.05 | 0.325 | missed: trim_span |
+| ff, 85 C, 1.62 V | 0 | 13.12 | 4.1 | 7.54 | 0.486 | met |
+| ss, 85 C, 1.62 V | 0 | 9.96 | 4.1 | 7.03 | 0.453 | met |
+| ff, -40 C, 1.98 V | 0 | 10.19 | 21.7 | 5.28 | 0.340 | missed: trim_span |
+| ss_rc_low, -40 C, 1.62 V | 0 | 9.67 | 0.7 | 5.67 | 0.365 | missed: trim_span |
+| ff_rc_high, 85 C, 1.98 V | 0 | 10.23 | 36.1 | 6.78 | 0.436 | met |
+| sf, -40 C, 1.62 V | 0 | 7.96 | 0.4 | 5.62 | 0.362 | missed: trim_span |
+| sf, -40 C, 1.98 V | 0 | 8.51 | 16.8 | 5.21 | 0.336 | missed: trim_span |
+| sf, 85 C, 1.62 V | 0 | 11.08 | 3.1 | 7.23 | 0.466 | met |
+| sf, 85 C, 1.98 V | 0 | 11.57 | 18.1 | 6.96 | 0.449 | met |
+| fs, -40 C, 1.62 V | 0 | 8.37 | 1.5 | 5.42 | 0.349 | missed: trim_span |
+| fs, -40 C, 1.98 V | 0 | 8.91 | 143.7 | 5.12 | 0.330 | missed: trim_span |
+| fs, 85 C, 1.62 V | 0 | 11.45 | 5.7 | 7.29 | 0.470 | met |
+| fs, 85 C, 1.98 V | 0 | 11.93 | 33.8 | 7.04 | 0.453 | met |
+
+## Misses
+
+trim_span is missed at every crossing at -40 C, with spans from 5.05 mV (ss, 1.98 V) to 5.67 mV (ss_rc_low, 1.62 V) against 6 mV. The row holds at tt alone, because production trims at the typical corner and 27 C. The span follows the temperature, since the unit current is a copy of the bias and the pair works near weak inversion (Runhush architecture, Offset and trim). At tt and 1.8 V it is 5.26, 6.33 and 7.09 mV at -40, 27 and 85 C, so 17 % smaller at -40 C and 12 % larger at 85 C than at 27 C, a little less than the thermal voltage alone would give. The offset that the typical code leaves at the cold corner is held by offset_trimmed_corners, which the trim run of eight samples met at 518.62 uV at ss (extracted OTA). Holding 6 mV at the coldest crossing would need about 7.5 mV at tt, which puts the half step near 243 uV and leaves almost nothing of the 250 uV of offset_trimmed_typical, so no change is proposed.
+
+Every other row is met at every crossing. The start-up node kick rises with the supply (up to 143.7 mV at fs, -40 C, 1.98 V, against about 1 mV at 1.62 V) but stays far below the threshold of the injector that it drives. A copy of the startup deck at that crossing (the bias on the schematic, as in the sign-off), with the injector's drain current saved, gave 3.6 fA over the last 10 us against 2.03 uA in the core's diode.
+
+## Commands
+
+`make crossings JOBS=3` runs the following for each crossing, with CORNER, T and V from the tables above, and writes the sign-off's output to build/crossings/CORNER_TC_VV.log. It ends with an error that lists the crossings with a missed row.
+
+    signoff sim bench/crossings.toml ota loop noise rstsync startup dac swing --corner CORNER --at temp=T --at vdd=V --out build/crossings/CORNER_TC_VV -j 3
+
+For example, the slow and cold crossing at high supply is
+
+    signoff sim bench/crossings.toml ota loop noise rstsync startup dac swing --corner ss --at temp=-40 --at vdd=1.98 --out build/crossings/ss_-40C_1.98V -j 3
+
+The span at tt over temperature came from
+
+    signoff sim bench/crossings.toml dac --corner tt --at temp=-40,27,85 --out build/crossings/dac_tt -j 3
