@@ -37,27 +37,45 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), from the `signoff run signoff/runhush.toml` of `.ci/run` on a clean clone, which runs each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows. The worst value over all of those runs is given, and the same figures came from `signoff sim` of each bench at each corner. Noise is from .noise on transistors.
+Every figure below comes from the `signoff run` of both configurations by `.ci/run` on a clean clone with an empty HOME. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The OTA is simulated from its extracted layout (Magic, capacitance only) and the other four blocks from their schematics, so every figure is of that mixed netlist, which the sign-off's own table calls schematic because four blocks are not drawn. Noise is from .noise on transistors.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | function_typical (gain error) | 0.5 % | 0.109 % | integrate, tt |
-| function | 0.5 % | 0.109 % | integrate, tt (ss 0.108, ff 0.099) |
-| supply_current | 350 uA | 206 uA | integrate, tt |
-| noise_1k | 60 nV/rtHz | 43.3 nV/rtHz | noise, ff, 85 C, 1.62 V |
-| noise_1k_stretch | 40 nV/rtHz | 43.3 nV/rtHz, missed | noise, ff, 85 C, 1.62 V |
-| noise_integrated | 8 uVrms | 4.04 uVrms | noise, ff, 85 C, 1.62 V |
-| dc_gain | 72 dB | 77.8 dB | ota, ss, -40 C, 1.62 V |
-| phase_margin | 60 deg | 68.6 deg | loop, ff, 85 C, 1.98 V |
-| phase_margin_reset | 45 deg | 53.9 deg | loop, ff, 85 C, 1.62 V |
-| settling | 400 ns | 190 ns | settle, ss, 85 C |
+| function | 0.5 % | 0.133 % | integrate, ss |
+| supply_current | 350 uA | 231 uA | integrate, tt |
+| noise_1k | 60 nV/rtHz | 33.8 nV/rtHz | noise, ff, 85 C, 1.62 V |
+| noise_1k_stretch | 40 nV/rtHz | 33.8 nV/rtHz | noise, ff, 85 C, 1.62 V |
+| noise_integrated | 8 uVrms | 3.08 uVrms | noise, ff, 85 C, 1.62 V |
+| dc_gain (macro and drawn OTA) | 72 dB | 76.3 dB | ota, ss, -40 C, 1.62 V |
+| phase_margin | 60 deg | 76.5 deg | loop, ff, 85 C, 1.8 V |
+| phase_margin_reset | 45 deg | 67.3 deg | loop, ff, 85 C, 1.62 V |
+| settling | 400 ns | 305 ns | settle, ff, 85 C |
 | startup | 20 us | 0 us | startup, every point (IOTA is up before VDD reaches 1.62 V) |
 | trim_span | 6 mV | 6.33 mV | dac, tt |
-| offset_trimmed_typical | 250 uV | 201 uV | trim, tt, eight samples |
-| offset_trimmed_corners | 1000 uV | 661 uV | trim, ff, eight samples (ss 639 uV) |
-| offset_untrimmed (reported) | none | 1897 uV, largest of eight | trim, tt, eight samples |
-| first_step (own row) | 2 mV | 0.32 mV | rstsync, ss (ff 0.10 mV) |
+| offset_trimmed_typical | 250 uV | 198 uV | trim, tt, eight samples |
+| offset_trimmed_corners | 1000 uV | 519 uV | trim, ss, eight samples (ff 423 uV) |
+| offset_untrimmed (reported) | none | 1380 uV, largest of eight | trim, tt, eight samples |
+| first_step (own row) | 2 mV | 0.378 mV | rstsync, ss |
+| swing_step_high (own row) | 0.5 % | 0.177 % | swing, ff, 85 C, 1.62 V |
+| swing_step_low (own row) | 0.5 % | 0.128 % | swing, ff, 85 C, 1.98 V |
+| swing_hold_high (own row) | 250 uV | 135 uV | swing, ss, -40 C, 1.62 V |
+| swing_hold_low (own row) | 250 uV | 86 uV | swing, ss, -40 C, 1.98 V |
 | model_agreement | 1 % of FS | not measured | the model is not built yet |
+
+The trim codes of the eight samples are 14, 16, 14, 15, 16, 16, 15 and 13, the same at tt, ss and ff.
+
+The ota bench also prints the gain with VOUT held at each end of the output range. No row judges these figures, and they stay below the 72 dB of dc_gain at 85 C after one revision of the second stage (Design notes, OTA revision before drawing).
+
+| Figure | Worst | Where | At -40 C, worst |
+|---|---|---|---|
+| gain_low_db (VOUT = 0.2 V) | 66.9 dB | ff, 85 C, 1.98 V | 72.6 dB |
+| gain_high_db (VOUT = 1.4 V) | 66.9 dB | ff, 85 C, 1.62 V | 71.7 dB |
+| pair_vsd_mv (pair source-drain voltage) | 589 mV | ff, 85 C, 1.62 V | 704 mV |
+
+The drawn core (signoff/runhush_ota.toml, kind analog) has no DRC error in KLayout's deck or Magic's full rules and matches its schematic in LVS. Its area is 40,042 um^2 (runhush_ota.area_um2) and its extracted wiring capacitance 4,121 fF (runhush_ota.wiring_fF), most of it the n-well junction between VDD and VSS (about 2.6 pF). A picture of it is doc/runhush_ota_layout.png, written by layout/plot.py.
+
+Both planted faults are caught in the same run: the trim DAC generator giving bit k 2*k units (tests/faults/dac_unit_count.patch) fails trim_span, and a pair row with its drains crossed (tests/faults/cross_pair_drains.patch) fails LVS.
 
 `make signoff` writes the same table to build/signoff/runhush/spec/table.md.
 
@@ -96,5 +114,5 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME) | 519 s in one run and 1167 s in a second run of nearly the same tree (spec check 445 s and 1082 s), so the time moves with the load on the machine |
-| one ss trim sample (tt search and two ss evaluations) | 60 s, from `signoff sim signoff/runhush.toml trim --corner ss --samples 2 -j 2` on 8 cores shared with other benches |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME), with the OTA extracted | 720 s, of which the macro's spec check took 674 s and the drawn OTA's whole run about 25 s |
+| trim at tt, ss and ff over eight samples (`signoff sim signoff/runhush.toml trim --corner tt,ss,ff --samples 8 -j 3`, extracted OTA) | 1040 s on 3 cores, 49.5 CPU-minutes |
