@@ -20,7 +20,7 @@ setup:
 size:
 	python3 -m runhush.size
 
-sim:
+sim: build/layout/runhush_ota.gds
 	$(if $(filter $(CORNER),$(CORNERS)),,$(error unknown corner '$(CORNER)': the corners are $(CORNERS)))
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT) -j $(JOBS)
 
@@ -30,7 +30,7 @@ trim:
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: build/layout/runhush_ota.gds
 	signoff run $(CONFIG) -j $(JOBS)
 
 # corner:temp:vdd, each run once outside CI
