@@ -8,12 +8,13 @@ JOBS ?= $(shell nproc)
 
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: setup size sim trim test signoff crossings layout model datasheet clean
+.PHONY: setup size sim trim test signoff crossings source-records ota-range layout model model-records datasheet clean
 
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
 	command -v ngspice >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq ngspice >/dev/null
+	command -v iverilog >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq iverilog >/dev/null
 	python3 -m pip install -q -r requirements.txt
 	@command -v signoff >/dev/null || { echo "setup: the signoff command is not installed" >&2; exit 1; }
 
@@ -49,14 +50,70 @@ crossings:
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings with a missed row or a failed run:$$failed" >&2; exit 1; fi
 
+RECORD_CORNERS := tt ss ff
+
+# vin source sweep at each corner, then a few points with large time constants after settle cycles (rsource:csource:cycles)
+SOURCE_RESISTANCES := 10,100,300,1k,3k,10k,30k,100k
+SOURCE_CAPACITANCES := 0,10p,100p,1n
+SOURCE_SETTLED := 30k:100p:15 10k:1n:50 100k:100p:40
+
+source-records:
+	@mkdir -p build/records/source doc/records; \
+	for corner in $(RECORD_CORNERS); do \
+	  echo "== $$corner"; \
+	  signoff sim bench/records.toml source --corner $$corner --at rsource=$(SOURCE_RESISTANCES) --at csource=$(SOURCE_CAPACITANCES) \
+	    --out build/records/source/$$corner -j 3 > build/records/source/$$corner.log 2>&1; \
+	  tail -n 1 build/records/source/$$corner.log; \
+	done; \
+	for point in $(SOURCE_SETTLED); do \
+	  rsource=$${point%%:*}; rest=$${point#*:}; csource=$${rest%%:*}; settle=$${rest#*:}; name=settled_$${rsource}_$${csource}; \
+	  echo "== $$name"; \
+	  signoff sim bench/records.toml source --corner $$(echo $(RECORD_CORNERS) | tr ' ' ,) --at rsource=$$rsource --at csource=$$csource \
+	    --at settle=$$settle --out build/records/source/$$name -j 3 > build/records/source/$$name.log 2>&1; \
+	  tail -n 1 build/records/source/$$name.log; \
+	done
+	python3 -m runhush.source impedance --corners "$(RECORD_CORNERS)" --rsource $(SOURCE_RESISTANCES) \
+	  --csource $(SOURCE_CAPACITANCES) --settled "$(SOURCE_SETTLED)" --logs build/records/source \
+	  --csv doc/records/source_impedance.csv --md doc/records/source_impedance.md
+
+OTA_RANGE_TEMPS := -40,27,85
+OTA_RANGE_SUPPLIES := 1.62,1.8,1.98
+
+ota-range:
+	@mkdir -p build/records/ota_range doc/records; \
+	for corner in $(RECORD_CORNERS); do \
+	  echo "== $$corner"; \
+	  signoff sim bench/records.toml ota_range --corner $$corner --at temp=$(OTA_RANGE_TEMPS) --at vdd=$(OTA_RANGE_SUPPLIES) \
+	    --out build/records/ota_range/$$corner -j 3 > build/records/ota_range/$$corner.log 2>&1; \
+	  tail -n 1 build/records/ota_range/$$corner.log; \
+	done
+	python3 -m runhush.source gain-range --corners "$(RECORD_CORNERS)" --temp=$(OTA_RANGE_TEMPS) --vdd $(OTA_RANGE_SUPPLIES) \
+	  --logs build/records/ota_range --csv doc/records/ota_gain_range.csv
+
 layout: build/layout/runhush_ota.gds
 	signoff run signoff/runhush_ota.toml -j $(JOBS)
 
 build/layout/runhush_ota.gds: layout/runhush_ota.py
 	python3 layout/runhush_ota.py $@
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+MODEL_RUN ?= build/signoff/runhush/spec/model/tt/command.log
+
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -s runhush_tb -o build/model/runhush_tb model/runhush.sv model/runhush_tb.sv
+	@vvp -n build/model/runhush_tb > build/model/runhush_tb.log 2>&1; status=$$?; cat build/model/runhush_tb.log; \
+	  if [ $$status -ne 0 ]; then echo "make model: the bench exited with status $$status" >&2; exit 1; fi; \
+	  if grep -q '^FAIL' build/model/runhush_tb.log; then echo "make model: a check failed" >&2; exit 1; fi; \
+	  grep -Eq '^checks: [1-9][0-9]* passed, 0 failed$$' build/model/runhush_tb.log || \
+	    { echo "make model: build/model/runhush_tb.log has no final count with every check passed" >&2; exit 1; }
+
+model-records:
+	python3 -m runhush.records --run $(MODEL_RUN)
+
+SIGNOFF_RUN ?= build/signoff
+
+datasheet:
+	python3 -m runhush.datasheet --run $(SIGNOFF_RUN)
 
 clean:
 	rm -rf build

@@ -81,5 +81,10 @@ let min_step_mv = 1000*vecmin(steps)
 echo "span_mv = $&span_mv"
 echo "max_step_mv = $&max_step_mv"
 echo "min_step_mv = $&min_step_mv"
+
+* transfer for the datasheet, indexed by code
+let codes = vector(32)
+setscale codes
+wrdata dac_transfer.dat vcode
 .endc
 .end

@@ -73,6 +73,7 @@ vprober innr fbr dc 0 ac 1
 iprober vss innr dc 0 ac 0
 
 .control
+set num_threads=1
 op
 let vout_op_mv = 1000*(v(out) - v(ref))
 let vout_reset_mv = 1000*(v(outr) - v(ref))
@@ -110,5 +111,8 @@ meas ac ph_cross_reset find loopr_ph when loopr_db=0
 let pm_deg = 180 + ph_cross
 let pm_reset_deg = 180 + ph_cross_reset
 print pm_deg pm_reset_deg
+
+* curves for the datasheet
+wrdata loop_gain.dat loop_db loop_ph loopr_db loopr_ph
 .endc
 .end

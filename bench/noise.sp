@@ -29,6 +29,7 @@ xota inp out out triml trimr iota vdd vss runhush_ota
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 .control
+set num_threads=1
 op
 noise v(out) vref dec 20 10 10k
 setplot noise2
@@ -39,5 +40,10 @@ noise v(out) vref dec 1 1k 1k
 setplot noise3
 let vn_1k_nv = 1e9*inoise_spectrum
 print vn_1k_nv
+
+* spectrum for the datasheet
+noise v(out) vref dec 10 10 10meg
+setplot noise4
+wrdata noise_spectrum.dat inoise_spectrum
 .endc
 .end

@@ -38,6 +38,7 @@ xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 rfb fb vss 1g
 
 .control
+set num_threads=1
 save v(out) v(inp) v(inn) v(triml) v(trimr) v(xota.tail)
 op
 

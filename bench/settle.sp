@@ -57,5 +57,8 @@ if t_settle_down_ns > t_settle_up_ns
   let t_settle_ns = t_settle_down_ns
 end
 print t_settle_ns t_settle_up_ns t_settle_down_ns
+
+* curves for the datasheet
+wrdata settle.dat errup errdown clkn
 .endc
 .end

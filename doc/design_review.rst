@@ -60,8 +60,9 @@ loses margin or CI time, and *minor* otherwise.
        model would miss by more than its 1 % of full scale.
      - blocking
      - The integrate bench reports offset_uv from its two runs at the bench's code.
-     - The integrate bench. The model and its planted fault are not built yet
-       (signoff/pending).
+     - The integrate bench, the model bench's model_agreement at every corner, and the
+       planted fault ``model_offset_dropped``, which drops the model's offset term and fails
+       model_agreement.
    * - DR7
      - A span designed at 6.0 mV meets trim_span with no margin, and no code is neutral.
      - blocking
@@ -173,7 +174,10 @@ loses margin or CI time, and *minor* otherwise.
      - minor
      - None in the circuit. The datasheet states the source resistance and capacitance for
        which the trimmed offset holds.
-     - Not built yet: the datasheet and its runs (signoff/pending).
+     - ``make source-records`` at tt, ss and ff, and the datasheet's application
+       conditions. The runs show that a capacitance on VIN moves the offset too (up to
+       +45 uV at tt and +102 uV at ff behind 100 Ohm), so the trimmed offset holds at tt
+       only up to 300 Ohm with no capacitor, or up to 100 Ohm with 10 pF to 1 nF.
    * - RC7
      - ``make trim SEED=-1``: ngspice refuses the seed with a warning and draws a new die in
        every deck, so the search blames the DAC's sign. ``--bench`` outside the sign-off

@@ -249,6 +249,21 @@ def aliased_density(s0, wc, period, hold, frequency):
     return (hold / period) ** 2 * s0 * (a / 2) * sinc ** 2 * fold
 
 
+def sampled_ktc(cs, temperature):
+    """Sampled kT/C noise of the integrator, an estimate: 2kT/Cs a sample, referred to the input.
+
+    Returns the rms value a sample in volts and the density at 1 kHz folded by the first-order
+    aliasing expression (T 1 us, hold 0.5 us, 1 kOhm switch), in V/rtHz.
+    """
+    if cs <= 0 or temperature <= 0:
+        raise SizeError("capacitance and temperature must be positive")
+    variance = 2 * BOLTZMANN * temperature / cs
+    period, hold, ron = 1e-6, 0.5e-6, 1e3
+    wc = 1 / (ron * cs)
+    folded = aliased_density(2 * variance / wc, wc, period, hold, 1e3)
+    return math.sqrt(variance), math.sqrt(folded)
+
+
 # the hand-written netlist
 
 def read_netlist(path=OTA_NETLIST):
@@ -465,16 +480,11 @@ def report(tables, devices, ngspice_result):
           f"cc {cc_value * 1e12:.2f} pF, second stage {stage2 * 1e6:.1f} uA; first-stage gain {gain_first:.0f}")
 
     print()
-    temperature = 300.15
     cs = TARGET["cs_f"]
-    variance = 2 * BOLTZMANN * temperature / cs
-    period, hold, ron = 1e-6, 0.5e-6, 1e3
-    wc = 1 / (ron * cs)
-    s0 = 2 * variance / wc
-    folded = aliased_density(s0, wc, period, hold, 1e3)
-    print(f"sampled kT/C, an estimate: 2kT/Cs = {math.sqrt(variance) * 1e6:.1f} uVrms a sample (Cs 4 pF); folded by "
-          f"the first-order aliasing expression (T 1 us, hold 0.5 us, switch 1 kOhm, wcT {wc * period:.0f}) "
-          f"{math.sqrt(folded) * 1e9:.1f} nV/rtHz at 1 kHz")
+    rms, folded = sampled_ktc(cs, 300.15)
+    print(f"sampled kT/C, an estimate: 2kT/Cs = {rms * 1e6:.1f} uVrms a sample (Cs 4 pF); folded by "
+          f"the first-order aliasing expression (T 1 us, hold 0.5 us, switch 1 kOhm, wcT {1e-6 / (1e3 * cs):.0f}) "
+          f"{folded * 1e9:.1f} nV/rtHz at 1 kHz")
     return rows, contributions
 
 

@@ -44,6 +44,21 @@ def test_aliasing_grows_as_wct_when_large():
     assert low == pytest.approx(expected, rel=1e-3)
 
 
+def test_sampled_ktc_known_answer():
+    # 2kT/C at 300 K on 4 pF is 45.5 uV; a factor of 2 in C or T moves it by 1.41
+    rms, folded = size.sampled_ktc(4e-12, 300.0)
+    assert rms == pytest.approx(45.51e-6, rel=2e-3)
+    assert size.sampled_ktc(2e-12, 300.0)[0] / rms == pytest.approx(math.sqrt(2), rel=1e-6)
+    assert size.sampled_ktc(4e-12, 600.0)[1] / folded == pytest.approx(math.sqrt(2), rel=1e-6)
+
+
+def test_sampled_ktc_refuses_bad_input():
+    with pytest.raises(size.SizeError):
+        size.sampled_ktc(0, 300.0)
+    with pytest.raises(size.SizeError):
+        size.sampled_ktc(4e-12, -1.0)
+
+
 def test_missing_table_raises(tmp_path):
     with pytest.raises(size.SizeError):
         size.load_table(tmp_path / "nfet_01v8.csv")

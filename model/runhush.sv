@@ -1,0 +1,93 @@
+`timescale 1ns / 1ps
+
+module runhush #(
+  parameter real GAIN = 1.0,
+  parameter real OFFSET = 0.0,
+  parameter real TRIM_STEP = 0.0,
+  parameter real RESET_STEP = 0.0,
+  parameter real VOUT_MIN = 0.2,
+  parameter real VOUT_MAX = 1.4,
+  parameter real NOISE_DENSITY = 0.0,
+  parameter real KTC_RMS = 0.0,
+  parameter real SAMPLE_RATE = 1e6,
+  parameter int NOISE = 0,
+  parameter int SEED = 1
+) (
+  input real VIN,
+  input real VREF,
+  output real VOUT,
+  input logic CLK,
+  input logic RST,
+  input logic TRIM4, TRIM3, TRIM2, TRIM1, TRIM0
+);
+
+  localparam real NAN = 0.0 / 0.0;
+  localparam real TWO_PI = 6.283185307179586;
+
+  // an estimate, because devices are silent in transient and ngspice has no periodic noise
+  // analysis: the OTA's .noise density taken as white to half the sample rate, and the
+  // sampled kT/C estimate, both at the input
+  localparam real NOISE_RMS = GAIN * $sqrt(KTC_RMS * KTC_RMS + NOISE_DENSITY * NOISE_DENSITY * SAMPLE_RATE / 2.0);
+
+  wire [4:0] code = {TRIM4, TRIM3, TRIM2, TRIM1, TRIM0};
+
+  bit released = 0;
+  logic clock_was = 1'bx;
+  bit [63:0] state = SEED;
+
+  // Icarus 13 returns 1 for $isunknown of a concatenation, so the reduction is used instead
+  function automatic bit unknown(input logic [6:0] pins);
+    return (^pins) === 1'bx;
+  endfunction
+
+  // splitmix64 in place of $random, whose first draws from small seeds are near zero and
+  // alike from seed to seed
+  function automatic real uniform();
+    bit [63:0] word;
+    state = state + 64'h9e3779b97f4a7c15;
+    word = state;
+    word = (word ^ (word >> 30)) * 64'hbf58476d1ce4e5b9;
+    word = (word ^ (word >> 27)) * 64'h94d049bb133111eb;
+    word = word ^ (word >> 31);
+    return (real'(word >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real normal();
+    real radius, angle;
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    angle = TWO_PI * uniform();
+    return radius * $cos(angle);
+  endfunction
+
+  function automatic real error_step(input logic [4:0] value);
+    integer index;
+    index = value;
+    return OFFSET + (index - 16) * TRIM_STEP;
+  endfunction
+
+  // a NaN passes through both comparisons, so an unknown level stays unknown
+  function automatic real limited(input real level);
+    if (level > VOUT_MAX) return VOUT_MAX;
+    if (level < VOUT_MIN) return VOUT_MIN;
+    return level;
+  endfunction
+
+  // evaluate once before the first wait, so pins driven at time zero are seen whatever the order
+  always begin
+    if (unknown({CLK, RST, code})) begin
+      VOUT = NAN;
+    end else if (RST) begin
+      released = 0;
+      VOUT = VREF + RESET_STEP;
+    end else if ((^clock_was) !== 1'bx && CLK !== clock_was) begin
+      if (CLK && !released) begin
+        released = 1;
+      end else if (!CLK && released) begin
+        VOUT = limited(VOUT + GAIN * (VIN - VREF) + error_step(code) + (NOISE != 0 ? NOISE_RMS * normal() : 0.0));
+      end
+    end
+    clock_was = CLK;
+    @(CLK, RST, code, VREF);
+  end
+
+endmodule

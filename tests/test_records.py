@@ -1,0 +1,217 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from runhush import records
+
+CASES = Path(__file__).resolve().parent / "cases"
+TYPED_RUN = CASES / "model_run_tt.log"
+
+
+def typed_text():
+    return TYPED_RUN.read_text()
+
+
+def without(name):
+    return "\n".join(line for line in typed_text().splitlines() if not line.startswith(name + " "))
+
+
+# parameter source
+
+def test_typed_run_gives_every_parameter_in_si_units():
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    assert parameters["GAIN"] == pytest.approx(0.998909, rel=1e-12)
+    assert parameters["OFFSET"] == pytest.approx(347.5e-6, rel=1e-12)
+    assert parameters["TRIM_STEP"] == pytest.approx(408.4e-6, rel=1e-12)
+    assert parameters["RESET_STEP"] == pytest.approx(0.4545e-3, rel=1e-12)
+    assert parameters["NOISE_DENSITY"] == pytest.approx(30.25e-9, rel=1e-12)
+    assert parameters["KTC_RMS"] == pytest.approx(45.52e-6, rel=1e-12)
+    assert parameters["VOUT_MIN"] == 0.2
+    assert parameters["VOUT_MAX"] == 1.4
+    assert parameters["SAMPLE_RATE"] == 1e6
+
+
+def test_log_lines_and_results_around_the_parameters():
+    text = "model bench at tt\n" + typed_text() + "vout_model_v = 1.2203\nerror_pct_fs = 0.12\nnote: done\n"
+    values = records.parse_run(text)
+    assert values["gain"] == 0.998909
+    assert values["error_pct_fs"] == 0.12
+
+
+def test_read_run_keeps_the_notes():
+    values, notes = records.read_run(TYPED_RUN)
+    assert values["ktc_uv"] == 45.52
+    assert notes[0].startswith("test input written here")
+
+
+@pytest.mark.parametrize("name", list(records.PARAMETERS))
+def test_missing_parameter_fails(name):
+    with pytest.raises(records.RecordError, match=f"gives no {name}"):
+        records.parse_run(without(name))
+
+
+@pytest.mark.parametrize("line", ["gain = 0.99o", "gain = ", "gain = 0.99 V", "gain = nan", "gain = inf"])
+def test_garbled_value_fails(line):
+    with pytest.raises(records.RecordError, match="gain"):
+        records.parse_run(without("gain") + "\n" + line + "\n")
+
+
+def test_twice_given_parameter_fails():
+    with pytest.raises(records.RecordError, match="given twice"):
+        records.parse_run(typed_text() + "gain = 0.998\n")
+
+
+def test_empty_run_fails():
+    with pytest.raises(records.RecordError, match="gives no gain"):
+        records.parse_run("")
+
+
+def test_missing_run_file_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="is missing"):
+        records.read_run(tmp_path / "command.log")
+
+
+@pytest.mark.parametrize("replace, message", [
+    (("gain = 0.998909", "gain = -0.998909"), "must be positive"),
+    (("vout_min_v = 0.2", "vout_min_v = 1.5"), "is not below"),
+    (("ktc_uv = 45.52", "ktc_uv = -45.52"), "negative"),
+])
+def test_impossible_parameter_fails(replace, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.parse_run(typed_text().replace(*replace))
+
+
+def test_main_without_a_run_fails_plainly(tmp_path, capsys):
+    status = records.main(["--run", str(tmp_path / "none.log"), "--out", str(tmp_path / "records"),
+                           "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "is missing" in capsys.readouterr().err
+    assert not (tmp_path / "records").exists()
+
+
+# linearity fit
+
+def test_fit_of_a_straight_line():
+    xs = [-0.4 + 0.05 * index for index in range(17)]
+    slope, intercept, deviations = records.fit_line(xs, [0.9989 * x + 347.5e-6 for x in xs])
+    assert slope == pytest.approx(0.9989, abs=1e-12)
+    assert intercept == pytest.approx(347.5e-6, abs=1e-15)
+    assert max(abs(d) for d in deviations) < 1e-15
+
+
+def test_fit_of_a_line_with_one_point_raised():
+    # a bump of 1 at x = 2 on y = 3x - 1 tilts the fit to 3.2x - 0.8
+    xs = [-2.0, -1.0, 0.0, 1.0, 2.0]
+    ys = [3 * x - 1 + (1.0 if x == 2 else 0.0) for x in xs]
+    slope, intercept, deviations = records.fit_line(xs, ys)
+    assert slope == pytest.approx(3.2, abs=1e-12)
+    assert intercept == pytest.approx(-0.8, abs=1e-12)
+    assert deviations == pytest.approx([0.2, 0.0, -0.2, -0.4, 0.4], abs=1e-12)
+
+
+def test_fit_takes_points_in_any_order():
+    xs = [2.0, -1.0, 0.0, 1.0, -2.0]
+    ys = [6.0, -4.0, -1.0, 2.0, -7.0]
+    slope, intercept, deviations = records.fit_line(xs, ys)
+    assert (slope, intercept) == pytest.approx((3.2, -0.8), abs=1e-12)
+    assert deviations == pytest.approx([0.4, 0.0, -0.2, -0.4, 0.2], abs=1e-12)
+
+
+@pytest.mark.parametrize("xs, ys", [([1.0], [1.0]), ([1.0, 2.0], [1.0]), ([1.0, 1.0], [1.0, 2.0]),
+                                    ([1.0, 2.0], [1.0, math.nan]), ([], [])])
+def test_fit_refuses_bad_points(xs, ys):
+    with pytest.raises(records.RecordError):
+        records.fit_line(xs, ys)
+
+
+@pytest.mark.parametrize("values, expected", [([0.1, -0.3], -0.3), ([-0.3, 0.1], -0.3),
+                                              ([0.3, -0.1], 0.3), ([-0.1, 0.3], 0.3)])
+def test_largest_keeps_the_sign_in_either_order(values, expected):
+    assert records.largest(values) == expected
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(records.RecordError):
+        records.largest([])
+
+
+# output range and noise
+
+def test_range_end_upwards_and_downwards():
+    assert records.range_end([0.6, 0.9, 1.2, 1.4, 1.4], 0.2, 1.4) == (2, 1.4)
+    assert records.range_end([0.6, 0.4, 0.2, 0.2], 0.2, 1.4) == (1, 0.2)
+
+
+def test_range_end_without_a_limit_fails():
+    with pytest.raises(records.RecordError, match="reaches no limit"):
+        records.range_end([0.6, 0.7, 0.8], 0.2, 1.4)
+
+
+def test_step_noise_is_the_change_of_the_difference():
+    noise, steps = records.step_noise([0.6, 1.6, -0.4, 1.6], [0.6, 0.6, 0.6, 0.6])
+    assert noise == pytest.approx([0.0, 1.0, -1.0, 1.0])
+    assert steps == pytest.approx([1.0, -2.0, 2.0])
+    assert records.rms(steps) == pytest.approx(math.sqrt(3))
+
+
+def test_step_noise_of_unequal_traces_fails():
+    with pytest.raises(records.RecordError):
+        records.step_noise([0.6, 0.7], [0.6])
+
+
+def test_noise_terms_and_shares():
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    ktc, ota = records.noise_terms(parameters)
+    assert math.sqrt(ktc) == pytest.approx(0.998909 * 45.52e-6, rel=1e-9)
+    assert math.sqrt(ota) == pytest.approx(0.998909 * 30.25e-9 * math.sqrt(0.5e6), rel=1e-9)
+    assert math.sqrt(ktc + ota) == pytest.approx(50.240e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("offset_steps, step_sign, code", [(0.3, 1, 16), (0.7, 1, 15), (-0.7, 1, 17),
+                                                           (0.7, -1, 17), (20.0, 1, 0), (-20.0, 1, 31)])
+def test_code_nearest_zero(offset_steps, step_sign, code):
+    step = step_sign * 408.4e-6
+    assert records.nearest_zero_code({"OFFSET": offset_steps * 408.4e-6, "TRIM_STEP": step}) == code
+
+
+def test_typed_run_trims_to_code_15():
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    assert records.nearest_zero_code(parameters) == 15
+
+
+# model output
+
+def test_trace_known_answer():
+    text = "cycle 0 6.0e-01\ncycle 1 6.1e-01\ncycle 2 6.2e-01\nvout = 6.2e-01\n"
+    assert records.parse_trace(text, 2) == [0.6, 0.61, 0.62]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cycle 0 6.0e-01\ncycle 2 6.2e-01\nvout = 6.2e-01\n", "no VOUT for cycle 1"),
+    ("cycle 0 6.0e-01\ncycle 1 6.1e-01\ncycle 2 6.2e-01\n", "no final"),
+    ("cycle 0 6.0e-01\ncycle 1 nan\ncycle 2 6.2e-01\nvout = 6.2e-01\n", "nan for cycle 1"),
+    ("cycle 0 6.0e-01\ncycle 1 6.1e-0x\ncycle 2 6.2e-01\nvout = 6.2e-01\n", "printed '6.1e-0x'"),
+    ("cycle 0 6.0e-01\ncycle 1 6.1e-01\ncycle 2 6.2e-01\nvout = 6.3e-01\n", "differs"),
+    ("cycle 0 6.0e-01\ncycle 1 6.1e-01\ncycle 1 6.1e-01\ncycle 2 6.2e-01\nvout = 6.2e-01\n", "twice"),
+    ("cycle 0 6.0e-01\ncycle 1 6.1e-01\ncycle 2 6.2e-01\ncycle 3 6.3e-01\nvout = 6.2e-01\n", "beyond"),
+    ("cycle 0 6.0e-01\nwarning: something\ncycle 1 6.1e-01\ncycle 2 6.2e-01\nvout = 6.2e-01\n", "not expected"),
+])
+def test_garbled_trace_fails(text, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.parse_trace(text, 2)
+
+
+def test_model_run_known_answer(tmp_path):
+    # from reset: VREF + RESET_STEP, then two steps of GAIN (VIN - VREF) + e(18)
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    trace = records.run_model(parameters, tmp_path, "known", VIN_DIFF=-3.5e-4, CODE=18, CYCLES=2)
+    start = 0.6 + 0.4545e-3
+    step = 0.998909 * -3.5e-4 + 347.5e-6 + 2 * 408.4e-6
+    assert trace == pytest.approx([start, start + step, start + 2 * step], abs=1e-9)
+
+
+def test_model_run_outside_the_codes_fails(tmp_path):
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    with pytest.raises(records.RecordError, match="vvp failed"):
+        records.run_model(parameters, tmp_path, "bad", CODE=32, CYCLES=1)

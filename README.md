@@ -37,7 +37,7 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations by `.ci/run` on a clean clone with an empty HOME. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The OTA is simulated from its extracted layout (Magic, capacitance only) and the other four blocks from their schematics, so every figure is of that mixed netlist, which the sign-off's own table calls schematic because four blocks are not drawn. Noise is from .noise on transistors.
+Every figure below comes from the `signoff run` of both configurations (`make layout`, then `make signoff`), the run from which `make datasheet` wrote doc/datasheet.md, and `.ci/run` on a clean clone with an empty HOME gave the same figures. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The OTA is simulated from its extracted layout (Magic, capacitance only) and the other four blocks from their schematics, so every figure is of that mixed netlist, which the sign-off's own table calls schematic because four blocks are not drawn. Noise is from .noise on transistors.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below comes from the `signoff run` of both configurations by `.ci/r
 | swing_step_low (own row) | 0.5 % | 0.128 % | swing, ff, 85 C, 1.98 V |
 | swing_hold_high (own row) | 250 uV | 135 uV | swing, ss, -40 C, 1.62 V |
 | swing_hold_low (own row) | 250 uV | 86 uV | swing, ss, -40 C, 1.98 V |
-| model_agreement | 1 % of FS | not measured | the model is not built yet |
+| model_agreement | 1 % of FS | 0.197 % (model 2.4 mV above the transistors after 64 cycles) | model, ss |
 
 The trim codes of the eight samples are 14, 16, 14, 15, 16, 16, 15 and 13, the same at tt, ss and ff.
 
@@ -75,7 +75,18 @@ The ota bench also prints the gain with VOUT held at each end of the output rang
 
 The drawn core (signoff/runhush_ota.toml, kind analog) has no DRC error in KLayout's deck or Magic's full rules and matches its schematic in LVS. Its area is 40,042 um^2 (runhush_ota.area_um2) and its extracted wiring capacitance 4,121 fF (runhush_ota.wiring_fF), most of it the n-well junction between VDD and VSS (about 2.6 pF). A picture of it is doc/runhush_ota_layout.png, written by layout/plot.py.
 
-Both planted faults are caught in the same run: the trim DAC generator giving bit k 2*k units (tests/faults/dac_unit_count.patch) fails trim_span, and a pair row with its drains crossed (tests/faults/cross_pair_drains.patch) fails LVS.
+The four planted faults are caught in the same run:
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| the trim DAC generator giving bit k 2*k units (tests/faults/dac_unit_count.patch) | circuit | trim_span, 4.09 mV at tt |
+| Cf with three of its four MIM units, so g rises to 1.33 (tests/faults/cf_unit_missing.patch) | circuit, a figure of the model | first_step, 133.8 mV at ss |
+| a pair row with its drains crossed (tests/faults/cross_pair_drains.patch) | layout | LVS of runhush_ota |
+| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.41 % at ss and 1.67 % at tt |
+
+The macro has no synthesised logic, so there is no logic fault.
+
+The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electrical characteristics with their runs, the curves, the sampled kT/C estimate beside the OTA's noise, and the VIN source for which the trimmed offset holds (up to 300 Ohm with no capacitor, or up to 100 Ohm with 10 pF to 1 nF, from `make source-records`). The model's records are doc/records/model_linearity.md and model_noise.md.
 
 `make signoff` writes the same table to build/signoff/runhush/spec/table.md.
 
@@ -100,9 +111,19 @@ and the tests pass with
 | `make signoff` | `signoff run` on signoff/runhush.toml |
 | `make layout` | draws the OTA core with gdstk into build/layout/runhush_ota.gds, then `signoff run signoff/runhush_ota.toml` checks it in KLayout and Magic (DRC), Magic and netgen (LVS) and re-simulates the ota bench on the extracted netlist |
 | `make crossings` | the blocks' shortest benches once at the crossings outside the locked corners, through bench/crossings.toml (outside CI, see doc/crossings.md) |
-| `make model`, `make datasheet` | not built yet, and listed in signoff/pending |
+| `make model` | compiles the real-number model (model/runhush.sv) and its self-checking testbench (model/runhush_tb.sv) in Icarus and runs it, failing on any failed check |
+| `make model-records` | the model's linearity over the input and output range and its output with noise over 4096 cycles, from the parameters of the last model bench run at tt (MODEL_RUN sets another), into doc/records/model_linearity.md and model_noise.md |
+| `make source-records` | the offset against the VIN source resistance and capacitance at tt, ss and ff (bench/source.sp through bench/records.toml), into doc/records/source_impedance.csv and .md |
+| `make ota-range` | the OTA's open-loop gain over the output range at tt, ss and ff (bench/ota_range.sp), into doc/records/ota_gain_range.csv |
+| `make datasheet` | doc/datasheet.md and its curves in doc/, from the last `signoff run` of both configurations (build/signoff, SIGNOFF_RUN sets another) and the records |
 
-The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync and swing. The trim bench is the command `python3 -m runhush.trim --bench`.
+The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync and swing. The trim bench is the command `python3 -m runhush.trim --bench`, and the model bench the command `python3 -m runhush.model --bench`.
+
+## Model
+
+model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST and TRIM4..TRIM0 as logic). At each phase 2 it adds g (VIN - VREF) + e(code) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. e(code) = e(16) + (code - 16) times the trim step. RST sets VOUT to VREF plus the reset step at once, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST or trim bit makes VOUT NaN. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
+
+The model bench runs, at its corner, the integrate deck for g, e(16) and the reset step, the dac deck for the trim step, the noise deck for the density, and the whole macro for 64 cycles from reset at VIN - VREF = 9.375 mV (VOUT ends near 1.2 V). It then runs the model in Icarus with those figures and prints error_pct_fs = 100 |VOUT model - VOUT transistors| / 1.2 V with every parameter that it used.
 
 ## Production trim
 
@@ -110,7 +131,7 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 ## CI
 
-`.ci/run` runs `make setup test`, checks that signoff, ngspice, Magic, netgen and KLayout are installed, draws the OTA core, runs `signoff run` whole on every configuration in signoff/ (runhush.toml of kind models and runhush_ota.toml of kind analog), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR in any of them.
+`.ci/run` runs `make setup test`, checks that signoff, ngspice, Magic, netgen, KLayout and Icarus are installed, runs `make model`, draws the OTA core, runs `signoff run` whole on every configuration in signoff/ (runhush.toml of kind models and runhush_ota.toml of kind analog), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR in any of them.
 
 | Measured | Time |
 |---|---|

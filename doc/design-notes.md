@@ -65,3 +65,21 @@ Each failure met while building Runhush, with its cause and the fix.
 **Seeds that ngspice refuses or ignores.** ngspice-45 refuses a seed of 0, a negative seed and one of 2^31 or more with the warning "Cannot convert 'option seed=N' to seed value, skipped!" and then draws a new die in every deck. It warns on a second seed option, and takes `seed=1.5` and `seed=random` without a word. The trim now refuses a seed that is not an integer from 0 to 2^31 - 1 before any deck runs, refuses a deck whose seed option is not an integer from 1 to 2^31 - 1, and fails on any seed warning in a log.
 
 **Two samples with nearly equal first draws.** Seeds 1 and 2 shift the first of two pair devices by 4.02 and 4.04 mV, so a same-die test that compared one device could not tell the two seeds apart. The test compares both devices of the pair.
+
+## Model
+
+**Model above the transistors.** After 64 cycles at VIN - VREF = 9.375 mV the model ends 2.2 to 2.4 mV above the transistors at every corner (`signoff sim signoff/runhush.toml model --corner tt`, then ss and ff, extracted OTA: error_pct_fs 0.184, 0.197 and 0.189 %). The gain and offset step are fitted to the integrate bench's two runs at +50 and -25 mV, and the fitted line overstates the step at 9.375 mV by about 36 uV a cycle. A charge term that grows with the square of the input would do this, and the remainder is a fifth of the 1 % row, so the model keeps its linear step.
+
+**Model bench time.** Run one after another, the model bench's four simulations took 8.5 minutes a corner, and the model fault, which signoff runs with one job, reruns them at the three corners in series (1536 s of faults in a `signoff run` on this tree). The four runs are independent, so the bench now runs up to three at once, and the 64-cycle transient alone sets its time (about 4.5 minutes, with 28,000 accepted time points). The faults then took 606 s. Neither a larger maximum step (10 to 50 ns) nor KLU shortened that transient by more than 10 %. The whole sign-off still takes about 33 minutes against the 30-minute aim, listed in signoff/pending.
+
+**Second circuit fault.** tests/faults/cf_unit_missing.patch leaves Cf with three of its four MIM units. On a patched copy at tt (`signoff sim signoff/runhush.toml rstsync integrate --corner tt`, extracted OTA) the gain g, which the model takes from the integrate run, rose from 0.9989 to 1.3313 (gain error 0.109 % before, 33.13 % after) and the first step after reset missed 0.4 V by 133.6 mV against 0.23 mV before. The model follows the circuit's g, so model_agreement can't see this slip, and first_step on the short rstsync bench catches it.
+
+**Model fault.** tests/faults/model_offset_dropped.patch drops the model's offset term. With the parameters of the three model runs above, the patched model misses the transistors by 1.67 % of full scale at tt, 2.41 % at ss and 0.96 % at ff, so model_agreement fails at tt and ss.
+
+## VIN source
+
+**Sensor capacitance moves the offset.** The plan expected a sensor's own capacitance, or a low source resistance, to leave the trimmed offset alone. At tt, 100 Ohm with 10 pF to 1 nF on VIN moves the offset by +42 to +45 uV a cycle against the trim's 100 Ohm with no capacitor, and 1 kOhm with none by -98 uV (`make source-records`, extracted OTA). The trimmed offset at tt has 51.7 uV of room under its 250 uV row, so the datasheet gives the source for which it holds: up to 300 Ohm with no capacitor, or up to 100 Ohm with 10 pF to 1 nF. A source outside that region must be trimmed through its own impedance. At ss and ff every point stays inside the 481 uV of room.
+
+**Slow sources and four cycles.** The macro draws 2 to 4 nA on average at VIN. Behind a large resistance and capacitance VIN drifts for many cycles after reset, so the four-cycle offset misses it. Three points were run again after about five time constants, and 100 kOhm with 100 pF moved from +33 to -130 uV, out of the region.
+
+**Solver tolerance of the source runs.** At the sign-off's reltol of 1e-4 the four-cycle offset of the source deck read up to 33 uV away from its value at 1e-5, while 1e-6 moved it by 0.2 uV or less. The source deck therefore runs at 1e-5. On this deck the trim's 100 Ohm point read 11 uV lower at 1e-4 than at 1e-5 (325.5 against 336.5 uV), more than the 5 to 9 uV measured on tt sample 1 (Trim, numerical error of the four-cycle offset), and still within the 47 uV that the DAC's half step leaves.
