@@ -2,12 +2,12 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from runhush import records
 from runhush.size import sampled_ktc
 from runhush.trim import top_level
 
@@ -140,26 +140,12 @@ def model_parameters(gain, offset, step, reset_step):
             "VOUT_MIN": VOUT_MIN, "VOUT_MAX": VOUT_MAX, "NOISE": 0}
 
 
-def run_model(parameters, folder, root=ROOT):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise ModelError(f"{tool} is not installed, so the model can't run")
-    settings = {**parameters, "VIN_DIFF": VIN_DIFF, "CODE": CODE, "CYCLES": CYCLES}
-    flags = [f"-Prunhush_run.{name}={value!r}" if isinstance(value, float) else f"-Prunhush_run.{name}={value}"
-             for name, value in settings.items()]
-    program = folder / "runhush_run.vvp"
-    command = ["iverilog", "-g2012", "-s", "runhush_run", *flags, "-o", str(program),
-               str(root / "model/runhush.sv"), str(root / "model/runhush_run.sv")]
-    built = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "model_build.log").write_text(" ".join(command) + "\n" + built.stdout + built.stderr)
-    if built.returncode:
-        raise ModelError(f"iverilog failed on the model (exit {built.returncode}), see {folder / 'model_build.log'}")
-    ran = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL)
-    (folder / "model_run.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode:
-        raise ModelError(f"vvp failed on the model (exit {ran.returncode}), see {folder / 'model_run.log'}")
-    return figures(ran.stdout, ["vout"], "the model run")["vout"]
+def run_model(parameters, folder):
+    try:
+        trace = records.run_model(parameters, folder, "model", VIN_DIFF=VIN_DIFF, CODE=CODE, CYCLES=CYCLES)
+    except records.RecordError as error:
+        raise ModelError(f"the model run failed: {error}") from None
+    return trace[-1]
 
 
 def compare(header, cells, vdd, temperature, folder):
