@@ -135,5 +135,5 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME), with the OTA extracted | 2068 s, of which the macro's spec check took 1498 s, its three faults 524 s (the model fault reruns the model bench at three corners in series) and the drawn OTA's whole run about 30 s. This is over the 30-minute aim, and listed in signoff/pending |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME), with the OTA extracted | 1773 s in the last of three runs (2068 and 1963 s before it), of which the macro's spec check took 1262 s, its three faults 468 s (the model fault reruns the model bench at three corners in series) and the drawn OTA's whole run about 30 s. Two of the three runs were over the 30-minute aim, which is listed in signoff/pending |
 | trim at tt, ss and ff over eight samples (`signoff sim signoff/runhush.toml trim --corner tt,ss,ff --samples 8 -j 3`, extracted OTA) | 1040 s on 3 cores, 49.5 CPU-minutes |
