@@ -93,8 +93,8 @@ ota-range:
 layout: build/layout/runhush_ota.gds
 	signoff run signoff/runhush_ota.toml -j $(JOBS)
 
-build/layout/runhush_ota.gds: layout/runhush_ota.py
-	python3 layout/runhush_ota.py $@
+build/layout/%.gds: layout/%.py layout/draw.py
+	python3 $< $@
 
 MODEL_RUN ?= build/signoff/runhush/spec/model/tt/command.log
 
