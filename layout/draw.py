@@ -109,8 +109,9 @@ def centroid_pattern(count, swap):
 
 
 class Row:
-    def __init__(self, kind, size, islands, strip_tracks, gate_tracks):
+    def __init__(self, kind, size, islands, strip_tracks, gate_tracks, lvt=True):
         self.kind = kind
+        self.lvt = lvt
         self.width, self.length = size[0], size[1]
         self.islands = islands
         self.strip_tracks = strip_tracks
@@ -169,7 +170,8 @@ class Row:
         x1 = x - ISLAND_GAP
 
         frame.rect(implant, x0 - 0.125, -0.125, x1 + 0.125, width + 0.125)
-        frame.rect("lvtn", x0 - 0.18, -0.18, x1 + 0.18, width + 0.18)
+        if self.lvt:
+            frame.rect("lvtn", x0 - 0.18, -0.18, x1 + 0.18, width + 0.18)
         frame.rect("npc", x0, -0.57, x1, -0.20)
 
         tracks = []
