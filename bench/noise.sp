@@ -1,4 +1,4 @@
-* runhush ota input noise
+* runhush ota input noise at trim codes 0, 16 and 31
 .include ../netlist/runhush.spice
 .param vdd=1.8
 
@@ -9,8 +9,8 @@ vss vss 0 0
 vref refs 0 dc 0.6 ac 1
 rref refs inp 50
 
-* trim code 16
-vt4 t4s 0 {vdd}
+* trim bits, set for each code below
+vt4 t4s 0 0
 vt3 t3s 0 0
 vt2 t2s 0 0
 vt1 t1s 0 0
@@ -30,20 +30,50 @@ xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 .control
 set num_threads=1
+
 op
-noise v(out) vref dec 20 10 10k
-setplot noise2
-let vn_int_uv = 1e6*inoise_total
-print vn_int_uv
+let high = v(vdd)
+set high = "$&high"
 
-noise v(out) vref dec 1 1k 1k
-setplot noise3
-let vn_1k_nv = 1e9*inoise_spectrum
-print vn_1k_nv
-
-* spectrum for the datasheet
+* spectrum at code 16 for the datasheet; the current plot after .noise is the integrated one
+alter vt4 dc = $high
+op
 noise v(out) vref dec 10 10 10meg
-setplot noise4
+setplot previous
 wrdata noise_spectrum.dat inoise_spectrum
+setplot const
+let worst_1k = 0
+let worst_int = 0
+
+* the shared idac reference cancels only when the units split evenly, so the ends are noisier
+foreach code 0 16 31
+  let x4 = $high*(floor($code/16))
+  let x3 = $high*(floor($code/8) - 2*floor($code/16))
+  let x2 = $high*(floor($code/4) - 2*floor($code/8))
+  let x1 = $high*(floor($code/2) - 2*floor($code/4))
+  let x0 = $high*($code - 2*floor($code/2))
+  alter vt4 dc = $&x4
+  alter vt3 dc = $&x3
+  alter vt2 dc = $&x2
+  alter vt1 dc = $&x1
+  alter vt0 dc = $&x0
+  op
+  noise v(out) vref dec 20 10 10k
+  let integrated = 1e6*inoise_total
+  echo "vn_int_uv_code$code = $&integrated"
+  if integrated > const.worst_int
+    let const.worst_int = integrated
+  end
+
+  * density at 1 kHz as the total over a 1 Hz band, so it is read from the current plot
+  noise v(out) vref lin 2 999.5 1000.5
+  let density = 1e9*inoise_total
+  echo "vn_1k_nv_code$code = $&density"
+  if density > const.worst_1k
+    let const.worst_1k = density
+  end
+end
+echo "vn_1k_nv = $&const.worst_1k"
+echo "vn_int_uv = $&const.worst_int"
 .endc
 .end

@@ -6,6 +6,9 @@ the worst corner. A second reading of the plan added the cases R1 to R3. Each fi
 is kept with its failing case, its severity, the fix and the run or test that covers it.
 The first cut on transistors was then reviewed on the schematic, with runs at one corner
 each and at the crossings outside the locked corners, which added the cases RC1 to RC7.
+The review of the macro as signed off with its OTA drawn, and of the plan for the chopped
+mode and the drawn macro, added RX1 to RX6 and CM1 to CM5. A row marked not built yet
+names the work that will cover it.
 Severity is *blocking* where a row of the specification would fail, *margin* where a row
 loses margin or CI time, and *minor* otherwise.
 
@@ -187,3 +190,88 @@ loses margin or CI time, and *minor* otherwise.
        warning in any log, and says plainly when ``--bench`` runs outside the sign-off.
      - ``tests/test_trim.py`` (negative and non-numeric seeds, a log with the seed warning,
        ``--bench`` without its environment).
+   * - RX1
+     - The 0.4 V step kicks IBIAS through xm6's gate-drain capacitance, and IBIAS recovers
+       with a time constant near 240 ns, so VOUT's error is 0.11 mV at 300 ns at ss and
+       0.14 mV at tt and the tail sets the settling time (305 ns at ff, 85 C).
+     - margin
+     - Not built yet. The second stage and the tail get bias lines that the output can't
+       kick, with the chopped mode's revision of the OTA.
+     - Not built yet. The settle bench will print the error 300 ns after the step as a figure.
+   * - RX2
+     - The model added g (VIN - VREF) + e each phase 2 and nothing that depends on VOUT, so
+       it matched only runs about as long as the 12-cycle fit. A 300-cycle run to 1.2 V
+       would miss by about 1 % of full scale.
+     - blocking
+     - The model subtracts the finite-gain leak (g/A)(VOUT - VREF) each phase 2, with A(VOUT)
+       from the corner's ota bench at 0.2 V, VREF and 1.4 V, and g and e are fitted with it.
+     - model_agreement, ``tests/test_model.py`` and ``tests/test_records.py`` (fit and
+       leak known answers), the model's testbench (leak at both ends of the range), and the
+       recorded 300-cycle comparison (doc/records/model_comparison.md).
+   * - RX3
+     - The datasheet gave the sampled kT/C noise only in the sample-and-hold view of the
+       paper's aliasing expression (22.8 nV/rtHz), which is the square root of 8 below the
+       white equivalent of a summed sample, and left out the OTA's sampled broadband noise.
+     - minor
+     - The paper's estimate stays, named as the sample-and-hold view. ``make size`` and the
+       datasheet add the per-sample rms, its white equivalent sqrt(2 sigma^2 / fs), the
+       OTA's sampled floor over the phase-2 loop's noise bandwidth, and the macro's total,
+       each labelled an estimate, beside the OTA's .noise headline.
+     - ``tests/test_size.py`` (45.5 uV a sample at 1 MHz gives 64.3 nV/rtHz, the noise
+       bandwidth of a first-order loop), ``make size`` and the datasheet.
+   * - RX4
+     - The noise rows saw the trim DAC at code 16 only, where the shared reference's noise
+       cancels. At ff, 85 C, 1.62 V codes 0 and 31 are about 2 nV/rtHz noisier.
+     - margin
+     - The noise bench runs codes 0, 16 and 31 and prints the worst as vn_1k_nv and
+       vn_int_uv, with each code's figures beside them.
+     - noise_1k, noise_integrated and noise_1k_stretch.
+   * - RX5
+     - 50 mV of 100 kHz ripple on VDD moves VOUT by about a fifth of it, through the input
+       pair's gate-to-well capacitance with the well on VDD.
+     - margin
+     - Not built yet. The pair's n-well moves to its common source with the chopped mode's
+       revision of the OTA, with a ripple bench and a row of the project's own.
+     - Not built yet (ripple bench and row).
+   * - RX6
+     - The model took its trim step from the follower's span, but an offset at INN also moves
+       node b, so the integrator's step is about 4 % larger and the model missed by 0.6 to
+       0.9 % of full scale at codes 0 and 31.
+     - margin
+     - The model bench measures the integrator's own offset at codes 0 and 31 in short runs and
+       takes the step from them, and prints the follower's step beside it.
+     - model_agreement, ``tests/test_model.py``, and the recorded comparison at codes 0 and 31
+       (doc/records/model_comparison.md).
+   * - CM1
+     - With the trim DAC inside the choppers, the switch charge of S3 and S4, which no chopper
+       acts on, could no longer be nulled.
+     - blocking
+     - Not built yet. The DAC stays on N1 and N2 outside the choppers and the chopped mode is
+       trimmed at tt.
+     - Not built yet (chopped trimmed-offset row).
+   * - CM2
+     - In chopped mode VOUT alternates between phases, so a read late in the cycle after an even
+       count leaves -2 Vos.
+     - blocking
+     - Not built yet. VOUT is read in phase 1 after an even count, and the model carries the
+       present state's offset in both phases.
+     - Not built yet (chopped benches and model row).
+   * - CM3
+     - The chopped noise estimate left out the toggle charge of the pair's gates, and the input
+       switches' overdrive was overstated.
+     - blocking
+     - Not built yet. The estimate adds the toggle charge, and the switches are sized at the
+       real overdrive.
+     - Not built yet (chopped noise estimate, loop bench in both states).
+   * - CM4
+     - With the top drawn, netlist/runhush.spice keeps estimated wire loads that LVS refuses,
+       and no row sees the top-level wiring.
+     - blocking
+     - Not built yet. The top cell's extraction replaces the leaves' in signoff/runhush.toml.
+     - Not built yet (every row on the assembled macro).
+   * - CM5
+     - Drawn blocks and the chopped rows push CI past its 30 minutes.
+     - margin
+     - The simulated netlist merges parallel fingers of 7 um or more in pieces of at most
+       1000 um (runhush/merge.py), and the leaf configurations carry one short row each.
+     - The CI time in the README, measured on a clean clone.

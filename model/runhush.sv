@@ -7,6 +7,9 @@ module runhush #(
   parameter real RESET_STEP = 0.0,
   parameter real VOUT_MIN = 0.2,
   parameter real VOUT_MAX = 1.4,
+  parameter real OTA_GAIN_LOW = 1e12,
+  parameter real OTA_GAIN_REF = 1e12,
+  parameter real OTA_GAIN_HIGH = 1e12,
   parameter real NOISE_DENSITY = 0.0,
   parameter real KTC_RMS = 0.0,
   parameter real SAMPLE_RATE = 1e6,
@@ -65,6 +68,24 @@ module runhush #(
     return OFFSET + (index - 16) * TRIM_STEP;
   endfunction
 
+  // open-loop gain at VOUT, ln A taken as straight between VOUT_MIN, VREF and VOUT_MAX
+  function automatic real ota_gain(input real level, input real reference);
+    real position;
+    if (level >= reference) begin
+      position = (level - reference) / (VOUT_MAX - reference);
+      if (position > 1.0) position = 1.0;
+      return $exp($ln(OTA_GAIN_REF) + position * ($ln(OTA_GAIN_HIGH) - $ln(OTA_GAIN_REF)));
+    end
+    position = (reference - level) / (reference - VOUT_MIN);
+    if (position > 1.0) position = 1.0;
+    return $exp($ln(OTA_GAIN_REF) + position * ($ln(OTA_GAIN_LOW) - $ln(OTA_GAIN_REF)));
+  endfunction
+
+  // charge left on the summing node by a finite gain, so the step shrinks with VOUT - VREF
+  function automatic real leak(input real level, input real reference);
+    return GAIN / ota_gain(level, reference) * (level - reference);
+  endfunction
+
   // a NaN passes through both comparisons, so an unknown level stays unknown
   function automatic real limited(input real level);
     if (level > VOUT_MAX) return VOUT_MAX;
@@ -83,7 +104,8 @@ module runhush #(
       if (CLK && !released) begin
         released = 1;
       end else if (!CLK && released) begin
-        VOUT = limited(VOUT + GAIN * (VIN - VREF) + error_step(code) + (NOISE != 0 ? NOISE_RMS * normal() : 0.0));
+        VOUT = limited(VOUT + GAIN * (VIN - VREF) + error_step(code) - leak(VOUT, VREF)
+                       + (NOISE != 0 ? NOISE_RMS * normal() : 0.0));
       end
     end
     clock_was = CLK;

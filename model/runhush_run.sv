@@ -8,6 +8,9 @@ module runhush_run;
   parameter real RESET_STEP = 0.0;
   parameter real VOUT_MIN = 0.2;
   parameter real VOUT_MAX = 1.4;
+  parameter real OTA_GAIN_LOW = 1e12;
+  parameter real OTA_GAIN_REF = 1e12;
+  parameter real OTA_GAIN_HIGH = 1e12;
   parameter real NOISE_DENSITY = 0.0;
   parameter real KTC_RMS = 0.0;
   parameter real SAMPLE_RATE = 1e6;
@@ -26,7 +29,8 @@ module runhush_run;
 
   runhush #(
     .GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
-    .VOUT_MIN(VOUT_MIN), .VOUT_MAX(VOUT_MAX), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
+    .VOUT_MIN(VOUT_MIN), .VOUT_MAX(VOUT_MAX),
+    .OTA_GAIN_LOW(OTA_GAIN_LOW), .OTA_GAIN_REF(OTA_GAIN_REF), .OTA_GAIN_HIGH(OTA_GAIN_HIGH), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
     .SAMPLE_RATE(SAMPLE_RATE), .NOISE(NOISE), .SEED(SEED)
   ) dut (
     .VIN(vin), .VREF(vref), .VOUT(vout), .CLK(clk), .RST(rst),

@@ -16,6 +16,9 @@ module runhush_tb;
   localparam real LIMIT_STEP = 0.14;
   localparam int NOISE_CYCLES = 4096;
   localparam real EXACT = 1e-9;
+  localparam real GAIN_AT_LOW = 1000.0;
+  localparam real GAIN_AT_REF = 4000.0;
+  localparam real GAIN_AT_HIGH = 2000.0;
   localparam real NOISE_SIGMA = GAIN * $sqrt(KTC_RMS * KTC_RMS + NOISE_DENSITY * NOISE_DENSITY * SAMPLE_RATE / 2.0);
 
   logic clk = 1'b0;
@@ -27,7 +30,7 @@ module runhush_tb;
   logic probe_rst = 1'b1;
   logic probe_clk = 1'b0;
 
-  real unit_out, typed_out, narrow_out;
+  real unit_out, typed_out, narrow_out, leaky_out;
   real noisy_out, noisy_again_out, noisy_other_out, quiet_out;
   real trim_probe_out, rst_probe_out, clk_probe_out;
 
@@ -47,6 +50,11 @@ module runhush_tb;
 
   runhush #(.VOUT_MIN(NARROW_MIN), .VOUT_MAX(NARROW_MAX)) narrow (
     .VIN(vin), .VREF(vref), .VOUT(narrow_out), .CLK(clk), .RST(rst),
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+  );
+
+  runhush #(.OTA_GAIN_LOW(GAIN_AT_LOW), .OTA_GAIN_REF(GAIN_AT_REF), .OTA_GAIN_HIGH(GAIN_AT_HIGH)) leaky (
+    .VIN(vin), .VREF(vref), .VOUT(leaky_out), .CLK(clk), .RST(rst),
     .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
   );
 
@@ -201,6 +209,8 @@ module runhush_tb;
     restart();
     steps(64);
     check_value("64 cycles unit", unit_out, 1.2, 1e-6);
+    check("64 cycles leaky below unit", leaky_out < unit_out - 64 * 0.3e-3 / GAIN_AT_HIGH,
+          $sformatf("%.9f V, expected below %.9f V", leaky_out, unit_out - 64 * 0.3e-3 / GAIN_AT_HIGH));
     expected = VREF + RESET_STEP + 64 * (GAIN * VIN_DIFF + OFFSET);
     check_value("64 cycles typed", typed_out, expected, EXACT);
 
@@ -225,6 +235,7 @@ module runhush_tb;
     steps(1);
     check_value("off the upper limit unit", unit_out, 1.4 - LIMIT_STEP, EXACT);
     check_value("off the upper limit narrow", narrow_out, NARROW_MAX - LIMIT_STEP, EXACT);
+    check_value("leak at the upper limit", leaky_out, 1.4 - LIMIT_STEP - 0.8 / GAIN_AT_HIGH, EXACT);
     steps(12);
     check("lower limit unit", unit_out == 0.2, $sformatf("%.12f V, expected exactly 0.2 V", unit_out));
     check("lower limit narrow", narrow_out == NARROW_MIN,
@@ -233,6 +244,7 @@ module runhush_tb;
     steps(1);
     check_value("off the lower limit unit", unit_out, 0.2 + LIMIT_STEP, EXACT);
     check_value("off the lower limit narrow", narrow_out, NARROW_MIN + LIMIT_STEP, EXACT);
+    check_value("leak at the lower limit", leaky_out, 0.2 + LIMIT_STEP + 0.4 / GAIN_AT_LOW, EXACT);
 
     // noise
     vin = VREF;

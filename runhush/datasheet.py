@@ -1,4 +1,5 @@
 import argparse
+import cmath
 import csv
 import json
 import math
@@ -580,6 +581,14 @@ def netlist_of(data, configuration, row, figures):
     return f"model against {label}" if row.figure.startswith("model.") else label
 
 
+def point_figure(data, row_name, where):
+    """The figure of a row at one point of the sweep."""
+    found = [figure for figure in data["macro_values"].get(row_name, []) if figure.where == where]
+    if len(found) != 1:
+        raise DatasheetError(f"row {row_name} has {len(found)} figures at {where}, not one")
+    return found[0]
+
+
 def worst_at_temperature(data, row_name):
     """Worst noise_1k figure at each temperature of the sweep."""
     corners, found = data["corners"], {}
@@ -721,13 +730,39 @@ def render(data, sources, pictures):
     for temp, figure in noise_by_temp.items():
         rms, folded = size.sampled_ktc(cs, temp + 273.15)
         body.append([f"{temp:g}", f"{rms * 1e6:.1f}", f"{folded * 1e9:.1f}", f"{figure.value:.1f}", place(figure.where, corners)])
-    out.append("The OTA's own input noise comes from .noise on the extracted OTA with the schematic bias and DAC, referred "
-               "to its non-inverting input. ngspice has no periodic noise analysis and its devices are silent in transient, "
-               "so the sampled kT/C noise of the integrator is an estimate (runhush.size.sampled_ktc, printed by `make size`): "
-               "2kT/Cs a sample at the input, and its density folded to 1 kHz by the first-order aliasing expression with a "
-               "1 us period, a 0.5 us hold and a 1 kOhm switch.\n")
-    out.append(table(["Temperature (C)", "kT/C estimate, rms a sample (uV)", "kT/C estimate, folded at 1 kHz (nV/rtHz)",
+    out.append("The headline is the OTA's own input noise from .noise on the extracted OTA with the schematic bias and DAC, "
+               "referred to its non-inverting input, at trim codes 0, 16 and 31. ngspice has no periodic noise analysis and "
+               "its devices are silent in transient, so every sampled term below is an estimate. The first-order aliasing "
+               "expression of \"Noise Analysis and Low-Noise Design of MOS Analog Integrated Circuits\" (Section 4) gives the "
+               "sample-and-hold view of the kT/C noise, with a 1 us period, a 0.5 us hold and a 1 kOhm switch.\n")
+    out.append(table(["Temperature (C)", "kT/C estimate, rms a sample (uV)", "kT/C sample-and-hold view at 1 kHz (nV/rtHz)",
                       "OTA .noise at 1 kHz, worst (nV/rtHz)", "Where"], body) + "\n")
+    out.append("The integrator reads VOUT once a cycle and sums every sample, so a sampled term of rms sigma counts at the "
+               "input as a white density of sqrt(2 sigma^2 / fs) at fs = 1 MHz. The OTA's broadband noise is sampled at the "
+               "end of each phase 2, with its white floor (the .noise density at 1 MHz) over the noise bandwidth of the "
+               "phase-2 loop (the integral of |L/(1+L)|^2 over the loop bench's curve). The macro's total adds both sampled "
+               "terms to the OTA's .noise less its floor, at 1 kHz and over 10 Hz to 10 kHz. Each figure is an estimate "
+               "from the sign-off's loop and noise runs at the corner's own supply and temperature (spectrum at code 16).\n")
+    body = []
+    for name, corner in corners.items():
+        where = f"{name} temp={corner.temp:g} vdd={corner.vdd:g}"
+        frequency, density = data["noise"][name]
+        loop = data["loop"][name]
+        response = [10 ** (gain / 20) * cmath.exp(1j * math.radians(phase))
+                    for gain, phase in zip(loop["gain_db"], loop["phase_deg"])]
+        floor = size.noise_floor(frequency, density)
+        bandwidth = size.noise_bandwidth(loop["frequency"], response)
+        headline = point_figure(data, "noise_1k", where).value * 1e-9
+        integrated = point_figure(data, "noise_integrated", where).value * 1e-6
+        terms = size.sampled_noise(cs, corner.temp + 273.15, floor, bandwidth, headline, integrated)
+        body.append([place(where, corners), f"{terms['ktc_rms'] * 1e6:.1f}", f"{terms['ktc_white'] * 1e9:.1f}",
+                     f"{floor * 1e9:.1f}", f"{bandwidth / 1e6:.2f}", f"{terms['ota_rms'] * 1e6:.1f}",
+                     f"{terms['ota_white'] * 1e9:.1f}", f"{headline * 1e9:.1f}", f"{terms['total_1k'] * 1e9:.1f}",
+                     f"{integrated * 1e6:.2f}", f"{terms['total_integrated'] * 1e6:.2f}"])
+    out.append(table(["Where", "kT/C rms a sample (uV)", "kT/C white equivalent (nV/rtHz)", "OTA floor (nV/rtHz)",
+                      "Phase-2 noise bandwidth (MHz)", "OTA sampled rms (uV)", "OTA sampled white equivalent (nV/rtHz)",
+                      "OTA .noise at 1 kHz, headline (nV/rtHz)", "Macro total at 1 kHz, estimate (nV/rtHz)",
+                      "OTA .noise 10 Hz to 10 kHz (uVrms)", "Macro total 10 Hz to 10 kHz, estimate (uVrms)"], body) + "\n")
     out.append(f"The noise of the real-number model is recorded in \"{data['model_noise'][0]}\"{verdict_of(data['model_noise'])}, "
                f"and its linearity over the input range in \"{data['model_linearity'][0]}\"{verdict_of(data['model_linearity'])}. "
                "Both come from the model, not from transistors.\n")

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from runhush import records
+from runhush import records, trim
 from runhush.size import sampled_ktc
 from runhush.trim import top_level
 
@@ -24,6 +24,8 @@ RELEASE = 2.2e-6
 FIRST_SAMPLE = 2.99e-6
 INTEGRATE_CYCLES = 12
 INTEGRATE_STEPS = (0.05, -0.025)
+TRIM_CODES = (0, 31)
+FIT_ROUNDS = 6
 PARALLEL_RUNS = 3
 BENCH_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)")
@@ -53,21 +55,60 @@ def figures(text, names, source):
     return values
 
 
-def integrator_terms(vp0, vp12, vn0, vn12):
+def leak_sum(gains, gain, offset, start, step, cycles):
+    """Sum of (VOUT - VREF)/A(VOUT) over the cycles of a model run from start at a fixed input."""
+    parameters = {**gains, "GAIN": gain, "OFFSET": offset, "TRIM_STEP": 0.0,
+                  "VOUT_MIN": VOUT_MIN, "VOUT_MAX": VOUT_MAX}
+    total, level = 0.0, start
+    for _ in range(cycles):
+        total += (level - VREF) / records.ota_gain(parameters, level)
+        level = records.step(parameters, level, step, CODE)
+    return total
+
+
+def integrator_terms(vp0, vp12, vn0, vn12, gains=None):
     """Gain g, offset step e (V a cycle at VOUT) and reset step from the two integrate runs.
 
-    Each run steps by g*step + e a cycle for twelve cycles, at +50 mV and then at -25 mV.
+    Each run steps by g*step + e - (g/A)(VOUT - VREF) a cycle for twelve cycles, at +50 mV and then
+    at -25 mV. The leak depends on the path, so the fit is repeated on the model's own path; without
+    gains the OTA is taken as ideal.
     """
     up, down = INTEGRATE_STEPS
     rise, fall = vp12 - vp0, vn12 - vn0
-    gain = (rise - fall) / (INTEGRATE_CYCLES * (up - down))
-    offset = (fall * up - rise * down) / (INTEGRATE_CYCLES * (up - down))
+    cycles = INTEGRATE_CYCLES
+    leak_up = leak_down = 0.0
+    for _ in range(FIT_ROUNDS if gains else 1):
+        gain = (rise - fall) / (cycles * (up - down) - leak_up + leak_down)
+        offset = (rise + gain * leak_up) / cycles - gain * up
+        if gains:
+            leak_up = leak_sum(gains, gain, offset, vp0, up, cycles)
+            leak_down = leak_sum(gains, gain, offset, vn0, down, cycles)
     return gain, offset, vp0 - VREF
 
 
-def trim_step(gain, span):
-    """Change of e per code: the follower's span (V31 - V0)/2 covers 31 codes each way."""
+def code_offset(drift, cycles, start, gain, gains):
+    """Offset step e at a code from the drift a cycle of a run at VIN = VREF, less the leak on its path."""
+    offset = drift
+    for _ in range(FIT_ROUNDS):
+        offset = drift + gain * leak_sum(gains, gain, offset, start, 0.0, cycles) / cycles
+    return offset
+
+
+def trim_step(low, high):
+    """Change of e per code from the integrator's offset at two codes, (low code, e) and (high code, e)."""
+    (code_low, offset_low), (code_high, offset_high) = low, high
+    return (offset_high - offset_low) / (code_high - code_low)
+
+
+def follower_step(gain, span):
+    """Change of e per code from the follower's span (V31 - V0)/2, which covers 31 codes each way."""
     return gain * 2 * span / (CODES - 1)
+
+
+def ota_gains(figures_db):
+    """The OTA's open-loop gain in V/V at VOUT_MIN, VREF and VOUT_MAX from the ota bench's figures."""
+    names = {"OTA_GAIN_LOW": "gain_low_db", "OTA_GAIN_REF": "gain_db", "OTA_GAIN_HIGH": "gain_high_db"}
+    return {parameter: 10 ** (figures_db[name] / 20) for parameter, name in names.items()}
 
 
 def error_pct_fs(vout_model, vout_transistors):
@@ -86,11 +127,11 @@ def bench_deck(path, header, cells):
     return "\n".join([lines[0], header, cells, top_level(), *body]) + "\n"
 
 
-def macro_deck(header, cells, vdd):
-    trim = "\n".join(f"vt{bit} t{bit}s 0 {vdd if (CODE >> bit) & 1 else 0}\nrt{bit} t{bit}s t{bit} 1k"
+def macro_deck(header, cells, vdd, cycles=CYCLES, vin_diff=VIN_DIFF, code=CODE):
+    trim = "\n".join(f"vt{bit} t{bit}s 0 {vdd if (code >> bit) & 1 else 0}\nrt{bit} t{bit}s t{bit} 1k"
                      for bit in reversed(range(5)))
-    end = FIRST_SAMPLE + CYCLES * 1e-6
-    return f"""runhush {CYCLES} cycles from reset at VIN - VREF = {VIN_DIFF * 1e3:g} mV
+    end = FIRST_SAMPLE + cycles * 1e-6
+    return f"""runhush {cycles} cycles from reset at VIN - VREF = {vin_diff * 1e3:g} mV, code {code}
 {header}
 {cells}
 {top_level()}
@@ -101,7 +142,7 @@ vclk clks 0 pulse(0 {vdd} 0.5u 3n 3n 497n 1u)
 rclk clks clk 200
 vrst rsts 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 3e-9} 0)
 rrst rsts rst 200
-vin ins 0 {VREF + VIN_DIFF}
+vin ins 0 {VREF + vin_diff}
 rin ins in 100
 vref refs 0 {VREF}
 rref refs ref 50
@@ -135,24 +176,26 @@ def simulate(text, folder, name):
 
 # the model in Icarus
 
-def model_parameters(gain, offset, step, reset_step):
+def model_parameters(gain, offset, step, reset_step, gains):
     return {"GAIN": gain, "OFFSET": offset, "TRIM_STEP": step, "RESET_STEP": reset_step,
-            "VOUT_MIN": VOUT_MIN, "VOUT_MAX": VOUT_MAX, "NOISE": 0}
+            "VOUT_MIN": VOUT_MIN, "VOUT_MAX": VOUT_MAX, **gains, "NOISE": 0}
 
 
-def run_model(parameters, folder):
+def run_model(parameters, folder, cycles, vin_diff, code):
     try:
-        trace = records.run_model(parameters, folder, "model", VIN_DIFF=VIN_DIFF, CODE=CODE, CYCLES=CYCLES)
+        trace = records.run_model(parameters, folder, "model", VIN_DIFF=vin_diff, CODE=code, CYCLES=cycles)
     except records.RecordError as error:
         raise ModelError(f"the model run failed: {error}") from None
     return trace[-1]
 
 
-def compare(header, cells, vdd, temperature, folder):
-    # the four runs are independent, and the 64-cycle run alone sets the bench's time
+def compare(header, cells, vdd, temperature, folder, cycles=CYCLES, vin_diff=VIN_DIFF, code=CODE):
+    # the runs are independent, and the long run of the macro alone sets the bench's time
     decks = {
-        "macro": macro_deck(header, cells, vdd),
+        "macro": macro_deck(header, cells, vdd, cycles, vin_diff, code),
         "integrate": bench_deck(ROOT / "bench/integrate.sp", header, cells),
+        "ota": bench_deck(ROOT / "bench/ota.sp", header, cells),
+        **{f"code{value:02d}": trim.deck(header, cells, value, vdd) for value in TRIM_CODES},
         "dac": bench_deck(ROOT / "bench/dac.sp", header, cells),
         "noise": bench_deck(ROOT / "bench/noise.sp", header, cells),
     }
@@ -160,23 +203,42 @@ def compare(header, cells, vdd, temperature, folder):
         pending = {name: pool.submit(simulate, text, folder, name) for name, text in decks.items()}
         logs = {name: job.result() for name, job in pending.items()}
 
+    gains = ota_gains(figures(logs["ota"], ["gain_low_db", "gain_db", "gain_high_db"], "the ota run"))
     runs = figures(logs["integrate"], ["vp0", "vp12", "vn0", "vn12"], "the integrate run")
-    gain, offset, reset_step = integrator_terms(runs["vp0"], runs["vp12"], runs["vn0"], runs["vn12"])
-    step = trim_step(gain, figures(logs["dac"], ["span_mv"], "the dac run")["span_mv"] * 1e-3)
+    gain, offset, reset_step = integrator_terms(runs["vp0"], runs["vp12"], runs["vn0"], runs["vn12"], gains)
+    ends = []
+    for value in TRIM_CODES:
+        drift = trim.offset_from_log(logs[f"code{value:02d}"])
+        if drift is None or not math.isfinite(drift):
+            raise ModelError(f"the run at code {value} prints no vstart and vend")
+        start = figures(logs[f"code{value:02d}"], ["vstart"], f"the run at code {value}")["vstart"]
+        ends.append((value, code_offset(drift, trim.CYCLES, start, gain, gains)))
+    step = trim_step(*ends)
+    follower = follower_step(gain, figures(logs["dac"], ["span_mv"], "the dac run")["span_mv"] * 1e-3)
     density = figures(logs["noise"], ["vn_1k_nv"], "the noise run")["vn_1k_nv"] * 1e-9
     ktc_rms, _ = sampled_ktc(CS, temperature + 273.15)
     vout_transistors = figures(logs["macro"], ["vout"], "the macro run")["vout"]
 
-    vout_model = run_model(model_parameters(gain, offset, step, reset_step), folder)
+    parameters = model_parameters(gain, offset, step, reset_step, gains)
+    vout_model = run_model(parameters, folder, cycles, vin_diff, code)
     return {
         "gain": gain,
         "offset_step_uv": offset * 1e6,
         "trim_step_uv": step * 1e6,
+        "follower_step_uv": follower * 1e6,
+        "offset_code0_uv": ends[0][1] * 1e6,
+        "offset_code31_uv": ends[1][1] * 1e6,
         "reset_step_mv": reset_step * 1e3,
+        "ota_gain_low": gains["OTA_GAIN_LOW"],
+        "ota_gain_ref": gains["OTA_GAIN_REF"],
+        "ota_gain_high": gains["OTA_GAIN_HIGH"],
         "noise_density_nv": density * 1e9,
         "ktc_uv": ktc_rms * 1e6,
         "vout_min_v": VOUT_MIN,
         "vout_max_v": VOUT_MAX,
+        "cycles": cycles,
+        "vin_diff_mv": vin_diff * 1e3,
+        "code": code,
         "vout_transistors_v": vout_transistors,
         "vout_model_v": vout_model,
         "error_pct_fs": error_pct_fs(vout_model, vout_transistors),
@@ -199,17 +261,23 @@ def main(argv=None):
                                      description="the model against the transistors after 64 cycles")
     parser.add_argument("--bench", action="store_true", required=True,
                         help="run under signoff: corner and netlist from SIGNOFF_*")
-    parser.parse_args(argv)
+    parser.add_argument("--cycles", type=int, default=CYCLES, help=f"cycles from reset (default {CYCLES})")
+    parser.add_argument("--vin-mv", type=float, default=VIN_DIFF * 1e3,
+                        help=f"VIN - VREF in mV (default {VIN_DIFF * 1e3:g})")
+    parser.add_argument("--code", type=int, default=CODE, help=f"trim code (default {CODE})")
+    args = parser.parse_args(argv)
+    if args.cycles < 1 or not 0 <= args.code < CODES or not math.isfinite(args.vin_mv):
+        parser.error("--cycles must be at least 1, --code from 0 to 31 and --vin-mv finite")
     try:
         header, cells, vdd, temperature, folder = bench_settings()
-        results = compare(header, cells, vdd, temperature, folder)
+        results = compare(header, cells, vdd, temperature, folder, args.cycles, args.vin_mv * 1e-3, args.code)
     except (ModelError, OSError, ValueError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
     # noise terms are printed for the record and are off in the comparison
     for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
     return 0
 
 

@@ -37,12 +37,13 @@ ENSEMBLE_TOLERANCE = 0.30
 LINEARITY_RULE = (
     f"The record passes when no point deviates from the line by more than {FIT_DEVIATION_MAX * 1e6:g} uV, "
     f"the fitted slope is within {FIT_GAIN_TOLERANCE * 1e6:g} ppm of GAIN and the intercept within "
-    f"{FIT_OFFSET_TOLERANCE * 1e9:g} nV of e({BENCH_CODE}), no step ends at a limit, and each limit is reached on "
+    f"{FIT_OFFSET_TOLERANCE * 1e9:g} nV of e({BENCH_CODE}) less the leak at the reset level, no step ends at a limit, and each limit is reached on "
     f"the cycle that the equations give and held within {LIMIT_TOLERANCE * 1e9:g} nV.")
 NOISE_RULE = (
     f"The record passes when the step noise rms is within {STEP_NOISE_TOLERANCE * 100:g} % of the expected "
     f"value, the accumulated rms over the {len(ENSEMBLE_SEEDS)} seeds within {ENSEMBLE_TOLERANCE * 100:g} % of "
-    f"sqrt({NOISE_CYCLES}) times that value (the spread of an rms over {len(ENSEMBLE_SEEDS)} draws is about "
+    f"that value summed over {NOISE_CYCLES} cycles, each earlier draw shrunk by 1 - GAIN/OTA_GAIN_REF a cycle "
+    f"(the spread of an rms over {len(ENSEMBLE_SEEDS)} draws is about "
     f"{100 / math.sqrt(2 * len(ENSEMBLE_SEEDS)):.1f} %), and no run reaches a limit of the output range.")
 
 # printed name: model parameter, scale to SI units
@@ -55,6 +56,9 @@ PARAMETERS = {
     "ktc_uv": ("KTC_RMS", 1e-6),
     "vout_min_v": ("VOUT_MIN", 1.0),
     "vout_max_v": ("VOUT_MAX", 1.0),
+    "ota_gain_low": ("OTA_GAIN_LOW", 1.0),
+    "ota_gain_ref": ("OTA_GAIN_REF", 1.0),
+    "ota_gain_high": ("OTA_GAIN_HIGH", 1.0),
 }
 RESULTS = ("vout_transistors_v", "vout_model_v", "error_pct_fs")
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -96,6 +100,9 @@ def parse_run(text, source="the model run"):
     if values["vout_min_v"] >= values["vout_max_v"]:
         raise RecordError(f"{source}: vout_min_v = {values['vout_min_v']:g} is not below "
                           f"vout_max_v = {values['vout_max_v']:g}")
+    for name in ("ota_gain_low", "ota_gain_ref", "ota_gain_high"):
+        if values[name] <= 0:
+            raise RecordError(f"{source}: {name} = {values[name]:g} must be positive")
     for name in ("noise_density_nv", "ktc_uv"):
         if values[name] < 0:
             raise RecordError(f"{source}: {name} = {values[name]:g} is negative")
@@ -121,6 +128,32 @@ def read_run(path):
 
 def error_step(parameters, code):
     return parameters["OFFSET"] + (code - BENCH_CODE) * parameters["TRIM_STEP"]
+
+
+def ota_gain(parameters, vout):
+    """Open-loop gain at VOUT, ln A straight between VOUT_MIN, VREF and VOUT_MAX as in the model."""
+    if vout >= VREF:
+        position, end = min(1.0, (vout - VREF) / (parameters["VOUT_MAX"] - VREF)), parameters["OTA_GAIN_HIGH"]
+    else:
+        position, end = min(1.0, (VREF - vout) / (VREF - parameters["VOUT_MIN"])), parameters["OTA_GAIN_LOW"]
+    reference = parameters["OTA_GAIN_REF"]
+    return math.exp(math.log(reference) + position * (math.log(end) - math.log(reference)))
+
+
+def leak(parameters, vout):
+    return parameters["GAIN"] / ota_gain(parameters, vout) * (vout - VREF)
+
+
+def step(parameters, vout, vin_diff, code):
+    """VOUT after one phase 2, within the output range."""
+    level = vout + parameters["GAIN"] * vin_diff + error_step(parameters, code) - leak(parameters, vout)
+    return min(max(level, parameters["VOUT_MIN"]), parameters["VOUT_MAX"])
+
+
+def accumulated_rms(parameters, sigma, cycles):
+    """rms of the noise summed over cycles, each earlier draw shrunk by the leak near VREF."""
+    keep = 1 - parameters["GAIN"] / parameters["OTA_GAIN_REF"]
+    return sigma * math.sqrt(sum(keep ** (2 * k) for k in range(cycles)))
 
 
 def noise_terms(parameters):
@@ -289,12 +322,14 @@ def result_lines(rule, failures):
 def linearity(parameters, work):
     lines, failures = [], []
     gain, low, high = parameters["GAIN"], parameters["VOUT_MIN"], parameters["VOUT_MAX"]
-    offset = error_step(parameters, BENCH_CODE)
+    start = VREF + parameters["RESET_STEP"]
+    offset = error_step(parameters, BENCH_CODE) - leak(parameters, start)
 
-    lines += ["The model is linear by construction within its output range, so this record shows the "
-              "model's transfer and its limits, not the transistors' nonlinearity, which the swing bench "
-              "measures. Every figure here comes from the model (model/runhush.sv driven by "
-              "model/runhush_run.sv in Icarus), none from a schematic or an extracted layout.", ""]
+    lines += ["The model's step is linear in the input, and its only dependence on VOUT is the leak of the "
+              "OTA's finite gain, so this record shows the model's transfer and its limits, not the "
+              "transistors' nonlinearity, which the swing bench measures. Every figure here comes from the "
+              "model (model/runhush.sv driven by model/runhush_run.sv in Icarus), none from a schematic or "
+              "an extracted layout.", ""]
 
     # input range
     lines += ["## Input range", "",
@@ -319,7 +354,7 @@ def linearity(parameters, work):
     worst = largest(deviations)
     lines += ["", "| Fit | Model run | Model equation |", "|---|---|---|",
               f"| slope | {slope:.9f} | GAIN = {gain:.9f} |",
-              f"| intercept (uV a cycle) | {intercept * 1e6:.4f} | e({BENCH_CODE}) = {offset * 1e6:.4f} |",
+              f"| intercept (uV a cycle) | {intercept * 1e6:.4f} | e({BENCH_CODE}) less the leak at reset = {offset * 1e6:.4f} |",
               f"| largest deviation (uV) | {worst * 1e6:+.1e} | 0 |",
               f"| largest deviation (% FS) | {worst / FULL_SCALE * 100:+.1e} | 0 |", ""]
     if abs(worst) > FIT_DEVIATION_MAX:
@@ -328,8 +363,8 @@ def linearity(parameters, work):
     if abs(slope - gain) > FIT_GAIN_TOLERANCE * gain:
         failures.append(f"the fitted slope {slope:.9f} differs from GAIN {gain:.9f}")
     if abs(intercept - offset) > FIT_OFFSET_TOLERANCE:
-        failures.append(f"the fitted intercept {intercept * 1e6:.4f} uV differs from e({BENCH_CODE}) "
-                        f"{offset * 1e6:.4f} uV")
+        failures.append(f"the fitted intercept {intercept * 1e6:.4f} uV differs from e({BENCH_CODE}) less the "
+                        f"leak at reset, {offset * 1e6:.4f} uV")
 
     # output range
     lines += ["## Output range", "",
@@ -340,11 +375,16 @@ def linearity(parameters, work):
     traces = {}
     try:
         for direction, sign, limit in (("up", 1, high), ("down", -1, low)):
-            step = gain * sign * RANGE_INPUT + offset
-            start = VREF + parameters["RESET_STEP"]
-            if step * sign <= 0:
-                raise RecordError(f"the step {step * 1e3:+.3f} mV does not move VOUT {direction}")
-            expected = math.floor((limit - start) / step)
+            expected, level = 0, start
+            while True:
+                following = step(parameters, level, sign * RANGE_INPUT, BENCH_CODE)
+                if (following - level) * sign <= 0:
+                    raise RecordError(f"the step at {level:.6f} V does not move VOUT {direction}")
+                if following >= high or following <= low:
+                    break
+                expected, level = expected + 1, following
+                if expected > RANGE_CYCLES_MAX:
+                    break
             cycles = expected + 3
             if cycles > RANGE_CYCLES_MAX:
                 raise RecordError(f"reaching the {direction} limit takes {cycles} cycles, "
@@ -420,7 +460,7 @@ def noise(parameters, work):
 
     step_rms = rms(steps)
     ensemble_rms = rms(finals)
-    expected_total = math.sqrt(NOISE_CYCLES) * sigma
+    expected_total = accumulated_rms(parameters, sigma, NOISE_CYCLES)
     lines += ["## Noise figures", "",
               "| Figure | Model run | Expected (estimate) |", "|---|---|---|",
               f"| step noise rms (uV) | {step_rms * 1e6:.3f} | {sigma * 1e6:.3f} |",
@@ -439,7 +479,7 @@ def noise(parameters, work):
               "|---|---|---|---|---|"]
     for cycle in NOISE_POINTS:
         lines.append(f"| {cycle} | {noisy[cycle]:.6f} | {quiet[cycle]:.6f} | {accumulated[cycle] * 1e6:+.1f} | "
-                     f"{math.sqrt(cycle) * sigma * 1e6:.1f} |")
+                     f"{accumulated_rms(parameters, sigma, cycle) * 1e6:.1f} |")
     lines.append("")
 
     if sigma == 0:

@@ -16,6 +16,8 @@ BIAS_NETLIST = ROOT / "netlist" / "runhush_bias.spice"
 BUILD = ROOT / "build" / "size"
 
 BOLTZMANN = 1.380649e-23
+SAMPLE_RATE = 1e6
+FLOOR_FREQUENCY = 1e6
 MIM_F_PER_UM2 = 2.0e-15
 
 FLAVOURS = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]
@@ -264,6 +266,61 @@ def sampled_ktc(cs, temperature):
     return math.sqrt(variance), math.sqrt(folded)
 
 
+def white_equivalent(sigma, sample_rate):
+    """One-sided density at the input of a white sequence of rms sigma a sample at sample_rate, sqrt(2 sigma^2 / fs).
+
+    The integrator reads its output once a cycle and sums every sample, so a sampled term counts at
+    this density, not at the sample-and-hold view of the aliasing expression.
+    """
+    if sigma < 0 or sample_rate <= 0:
+        raise SizeError("the rms must not be negative and the sample rate must be positive")
+    return math.sqrt(2 * sigma ** 2 / sample_rate)
+
+
+def noise_bandwidth(frequency, loop):
+    """Noise bandwidth of the closed loop, the integral of |L/(1+L)|^2 df over the loop gain's curve.
+
+    Below the first point the response is taken as flat from 0 Hz, and the curve must end well past
+    the crossover.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 2 or len(frequency) != len(loop) or np.any(np.diff(frequency) <= 0):
+        raise SizeError("the loop curve needs two or more points at rising frequencies")
+    if not np.all(np.isfinite(loop)):
+        raise SizeError("the loop curve has a point that is not finite")
+    closed = np.abs(loop / (1 + loop)) ** 2
+    if closed[-1] > 1e-3 * closed.max():
+        raise SizeError(f"the loop curve ends at {frequency[-1]:.3g} Hz, before the closed loop has rolled off")
+    return float(frequency[0] * closed[0] + np.sum((closed[1:] + closed[:-1]) / 2 * np.diff(frequency)))
+
+
+def sampled_noise(cs, temperature, floor, bandwidth, density_1k, integrated, sample_rate=1e6, band=(10.0, 10e3)):
+    """The macro's input noise terms, each an estimate from .noise and kT/C.
+
+    floor is the OTA's white input density, bandwidth the phase-2 loop's noise bandwidth, and
+    density_1k and integrated the OTA's .noise figures at 1 kHz and over the band. The floor is
+    sampled at the end of each phase 2, so it enters the totals as a sampled term in place of its
+    own direct part, while the OTA's flicker noise adds directly.
+    """
+    if floor <= 0 or bandwidth <= 0 or density_1k <= 0 or integrated <= 0:
+        raise SizeError("the floor, bandwidth and OTA noise figures must be positive")
+    ktc_rms, _ = sampled_ktc(cs, temperature)
+    ota_rms = floor * math.sqrt(bandwidth)
+    ktc_white = white_equivalent(ktc_rms, sample_rate)
+    ota_white = white_equivalent(ota_rms, sample_rate)
+    white = ktc_white ** 2 + ota_white ** 2
+    width = band[1] - band[0]
+    return {
+        "ktc_rms": ktc_rms,
+        "ktc_white": ktc_white,
+        "ota_rms": ota_rms,
+        "ota_white": ota_white,
+        "total_1k": math.sqrt(max(density_1k ** 2 - floor ** 2, 0.0) + white),
+        "total_integrated": math.sqrt(max(integrated ** 2 - floor ** 2 * width, 0.0) + white * width),
+    }
+
+
 # the hand-written netlist
 
 def read_netlist(path=OTA_NETLIST):
@@ -359,6 +416,50 @@ def simulate_ota(devices, folder=BUILD):
     return parse_ota(run_ngspice(deck))
 
 
+# the macro's sampled noise from the loop and noise benches
+
+def wrdata_columns(path, count):
+    """The y columns of an ngspice wrdata file of count vectors, with the shared scale first."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SizeError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * count or len(data) < 2:
+        raise SizeError(f"{path}: expected {2 * count} columns and two or more rows, found {data.shape}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
+
+
+def noise_floor(frequency, density, at=FLOOR_FREQUENCY):
+    """The OTA's white input density, read at a frequency far above the flicker corner."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise SizeError(f"the spectrum from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not reach {at:.3g} Hz")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(density))))
+
+
+def phase2_loop(path):
+    frequency, (gain_db, phase_deg, _, _) = wrdata_columns(path, 4)
+    return frequency, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase_deg))
+
+
+def bench_noise_runs(folder=BUILD):
+    """The loop and noise benches at tt and 27 C on the schematic, for the sampled terms."""
+    from runhush import model, trim
+
+    work = pathlib.Path(folder) / "sampled"
+    work.mkdir(parents=True, exist_ok=True)
+    header = spice_header() + "\n.param vdd=1.8\n"
+    cells = trim.leaf_cells()
+    logs = {}
+    for name in ("loop", "noise"):
+        deck = work / f"{name}.sp"
+        deck.write_text(model.bench_deck(ROOT / f"bench/{name}.sp", header, cells))
+        logs[name] = run_ngspice(deck)
+    figures = model.figures(logs["noise"], ["vn_1k_nv", "vn_int_uv"], "the noise bench")
+    frequency, (density,) = wrdata_columns(work / "noise_spectrum.dat", 1)
+    return {"floor": noise_floor(frequency, density), "bandwidth": noise_bandwidth(*phase2_loop(work / "loop_gain.dat")),
+            "density_1k": figures["vn_1k_nv"] * 1e-9, "integrated": figures["vn_int_uv"] * 1e-6}
+
+
 # per-device table
 
 def predicted_contributions(devices, tables, currents):
@@ -403,7 +504,7 @@ def grouped(values):
 
 # report
 
-def report(tables, devices, ngspice_result):
+def report(tables, devices, ngspice_result, sampled=None):
     currents, capacitances, contributions, total_sim = ngspice_result
     rows, points, gm1, gain_first = predicted_contributions(devices, tables, currents)
     sizes = group_sizes(devices)
@@ -482,9 +583,21 @@ def report(tables, devices, ngspice_result):
     print()
     cs = TARGET["cs_f"]
     rms, folded = sampled_ktc(cs, 300.15)
-    print(f"sampled kT/C, an estimate: 2kT/Cs = {rms * 1e6:.1f} uVrms a sample (Cs 4 pF); folded by "
-          f"the first-order aliasing expression (T 1 us, hold 0.5 us, switch 1 kOhm, wcT {1e-6 / (1e3 * cs):.0f}) "
-          f"{folded * 1e9:.1f} nV/rtHz at 1 kHz")
+    print(f"sampled kT/C, an estimate: 2kT/Cs = {rms * 1e6:.1f} uVrms a sample (Cs 4 pF); sample-and-hold view, "
+          f"folded by the first-order aliasing expression (T 1 us, hold 0.5 us, switch 1 kOhm, wcT "
+          f"{1e-6 / (1e3 * cs):.0f}), {folded * 1e9:.1f} nV/rtHz at 1 kHz")
+    if sampled is not None:
+        terms = sampled_noise(cs, 300.15, sampled["floor"], sampled["bandwidth"], sampled["density_1k"],
+                              sampled["integrated"], SAMPLE_RATE)
+        print("macro input noise, estimates from .noise and kT/C (loop and noise benches at tt, 27 C, schematic):")
+        print(f"  kT/C           {terms['ktc_rms'] * 1e6:6.1f} uVrms a sample, white equivalent sqrt(2 sigma^2/fs) "
+              f"{terms['ktc_white'] * 1e9:.1f} nV/rtHz")
+        print(f"  OTA broadband  floor {sampled['floor'] * 1e9:.1f} nV/rtHz at {FLOOR_FREQUENCY / 1e6:g} MHz over the "
+              f"phase-2 loop's noise bandwidth {sampled['bandwidth'] / 1e6:.2f} MHz: {terms['ota_rms'] * 1e6:.1f} uVrms "
+              f"a sample, white equivalent {terms['ota_white'] * 1e9:.1f} nV/rtHz")
+        print(f"  total          {terms['total_1k'] * 1e9:.1f} nV/rtHz at 1 kHz, {terms['total_integrated'] * 1e6:.2f} "
+              f"uVrms from 10 Hz to 10 kHz, beside the OTA's .noise of {sampled['density_1k'] * 1e9:.1f} nV/rtHz and "
+              f"{sampled['integrated'] * 1e6:.2f} uVrms (the headline)")
     return rows, contributions
 
 
@@ -505,7 +618,7 @@ def main(argv=None):
             table = sweep_flavour(flavour, lengths)
         tables[flavour] = Device(table)
         print(f"table {BUILD / (flavour + '.csv')}: {len(table)} points")
-    report(tables, devices, simulate_ota(devices))
+    report(tables, devices, simulate_ota(devices), bench_noise_runs())
     return 0
 
 

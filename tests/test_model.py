@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from runhush import model
+from runhush import model, records
 
 
 def integrate_run(gain, offset, reset_step):
@@ -32,9 +32,54 @@ def test_integrator_terms_match_the_integrate_bench():
     assert -offset / gain * 1e6 == pytest.approx(-347.89, abs=0.05)
 
 
-def test_trim_step_from_span():
-    assert model.trim_step(1.0, 6.3345e-3) == pytest.approx(2 * 6.3345e-3 / 31)
-    assert model.trim_step(1.0, -6.3345e-3) < 0
+def test_follower_step_from_span():
+    assert model.follower_step(1.0, 6.3345e-3) == pytest.approx(2 * 6.3345e-3 / 31)
+    assert model.follower_step(1.0, -6.3345e-3) < 0
+
+
+def test_trim_step_from_two_codes_in_either_order():
+    assert model.trim_step((0, -6.81e-3), (31, 6.39e-3)) == pytest.approx(13.2e-3 / 31)
+    assert model.trim_step((31, 6.39e-3), (0, -6.81e-3)) == pytest.approx(13.2e-3 / 31)
+    assert model.trim_step((0, 6.81e-3), (31, -6.39e-3)) == pytest.approx(-13.2e-3 / 31)
+
+
+GAINS = {"OTA_GAIN_LOW": 2000.0, "OTA_GAIN_REF": 6000.0, "OTA_GAIN_HIGH": 1500.0}
+
+
+def model_path(gain, offset, start, step, cycles, gains):
+    parameters = {**gains, "GAIN": gain, "OFFSET": offset, "TRIM_STEP": 0.0, "VOUT_MIN": 0.2, "VOUT_MAX": 1.4}
+    level = start
+    for _ in range(cycles):
+        level = level + gain * step + offset - gain / records.ota_gain(parameters, level) * (level - 0.6)
+    return level
+
+
+def test_ota_gains_from_decibels():
+    gains = model.ota_gains({"gain_low_db": 60.0, "gain_db": 80.0, "gain_high_db": 66.0})
+    assert gains["OTA_GAIN_LOW"] == pytest.approx(1000.0)
+    assert gains["OTA_GAIN_REF"] == pytest.approx(10000.0)
+    assert gains["OTA_GAIN_HIGH"] == pytest.approx(1995.26, rel=1e-5)
+
+
+def test_integrator_terms_with_the_leak_known_answer():
+    start = 0.6 + 4.5e-4
+    vp12 = model_path(0.9985, 3.5e-4, start, 0.05, 12, GAINS)
+    vn12 = model_path(0.9985, 3.5e-4, start, -0.025, 12, GAINS)
+    gain, offset, _ = model.integrator_terms(start, vp12, start, vn12, GAINS)
+    assert gain == pytest.approx(0.9985, rel=1e-9)
+    assert offset == pytest.approx(3.5e-4, rel=1e-6)
+
+    # the same runs read without the leak give a gain low by about the leak's share
+    ideal_gain, _, _ = model.integrator_terms(start, vp12, start, vn12)
+    assert ideal_gain < gain - 1e-5
+
+
+def test_code_offset_adds_back_the_leak():
+    start = 0.6 + 4.5e-4
+    end = model_path(1.0, -6.8e-3, start, 0.0, 4, GAINS)
+    drift = (end - start) / 4
+    assert drift > -6.8e-3
+    assert model.code_offset(drift, 4, start, 1.0, GAINS) == pytest.approx(-6.8e-3, rel=1e-7)
 
 
 def test_error_is_a_share_of_full_scale_either_way():
@@ -86,12 +131,19 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
 
 
 def test_model_run_known_answer(tmp_path):
-    # 64 cycles of 9.375 mV from VREF + 0.5 mV with no offset end 0.6 V higher
-    parameters = model.model_parameters(1.0, 0.0, 4e-4, 5e-4)
-    vout = model.run_model(parameters, tmp_path)
+    # 64 cycles of 9.375 mV from VREF + 0.5 mV with no offset and an ideal OTA end 0.6 V higher
+    ideal = {"OTA_GAIN_LOW": 1e12, "OTA_GAIN_REF": 1e12, "OTA_GAIN_HIGH": 1e12}
+    parameters = model.model_parameters(1.0, 0.0, 4e-4, 5e-4, ideal)
+    vout = model.run_model(parameters, tmp_path, 64, 9.375e-3, 16)
     assert vout == pytest.approx(model.VREF + 5e-4 + 0.6, abs=1e-6)
 
-    parameters = model.model_parameters(0.999, 3.5e-4, 4e-4, 5e-4)
-    vout = model.run_model(parameters, tmp_path)
+    parameters = model.model_parameters(0.999, 3.5e-4, 4e-4, 5e-4, ideal)
+    vout = model.run_model(parameters, tmp_path, 64, 9.375e-3, 16)
     assert vout == pytest.approx(model.VREF + 5e-4 + 64 * (0.999 * 9.375e-3 + 3.5e-4), abs=1e-6)
+
+    # a finite gain and another code
+    parameters = model.model_parameters(0.999, 3.5e-4, 4e-4, 5e-4, GAINS)
+    vout = model.run_model(parameters, tmp_path, 16, -9.375e-3, 0)
+    expected = model_path(0.999, 3.5e-4 - 16 * 4e-4, model.VREF + 5e-4, -9.375e-3, 16, GAINS)
+    assert vout == pytest.approx(expected, abs=1e-7)
     assert math.isfinite(vout)

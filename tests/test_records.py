@@ -203,12 +203,38 @@ def test_garbled_trace_fails(text, message):
 
 
 def test_model_run_known_answer(tmp_path):
-    # from reset: VREF + RESET_STEP, then two steps of GAIN (VIN - VREF) + e(18)
+    # from reset: VREF + RESET_STEP, then two steps of GAIN (VIN - VREF) + e(18) less the leak
     parameters = records.model_parameters(records.parse_run(typed_text()))
     trace = records.run_model(parameters, tmp_path, "known", VIN_DIFF=-3.5e-4, CODE=18, CYCLES=2)
     start = 0.6 + 0.4545e-3
     step = 0.998909 * -3.5e-4 + 347.5e-6 + 2 * 408.4e-6
-    assert trace == pytest.approx([start, start + step, start + 2 * step], abs=1e-9)
+    gain_at = lambda vout: 8000 * 0.25 ** ((vout - 0.6) / 0.8)
+    first = start + step - 0.998909 / gain_at(start) * (start - 0.6)
+    second = first + step - 0.998909 / gain_at(first) * (first - 0.6)
+    assert trace == pytest.approx([start, first, second], abs=1e-9)
+    assert second < start + 2 * step - 2e-7
+
+
+@pytest.mark.parametrize("vout, gain", [(1.4, 2000), (0.6, 8000), (0.2, 3000), (1.0, 4000),
+                                        (0.4, math.sqrt(8000 * 3000)), (1.5, 2000), (0.1, 3000)])
+def test_ota_gain_between_the_three_points(vout, gain):
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    assert records.ota_gain(parameters, vout) == pytest.approx(gain, rel=1e-12)
+
+
+def test_leak_pulls_toward_vref_from_either_side():
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    assert records.leak(parameters, 1.4) == pytest.approx(0.998909 * 0.8 / 2000, rel=1e-12)
+    assert records.leak(parameters, 0.2) == pytest.approx(-0.998909 * 0.4 / 3000, rel=1e-12)
+    assert records.leak(parameters, 0.6) == 0
+
+
+def test_accumulated_noise_shrinks_with_the_leak():
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    assert records.accumulated_rms(parameters, 1.0, 1) == 1.0
+    keep = 1 - 0.998909 / 8000
+    assert records.accumulated_rms(parameters, 2.0, 2) == pytest.approx(2 * math.sqrt(1 + keep ** 2), rel=1e-12)
+    assert records.accumulated_rms(parameters, 1.0, 4096) < 0.9 * math.sqrt(4096)
 
 
 def test_model_run_outside_the_codes_fails(tmp_path):

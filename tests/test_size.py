@@ -1,6 +1,7 @@
 import math
 import shutil
 
+import numpy as np
 import pytest
 
 from runhush import size
@@ -96,3 +97,53 @@ def test_per_device_table_agrees_with_ngspice_noise(tmp_path):
     for group in ("pair", "load"):
         assert predicted[group] == pytest.approx(simulated[group], rel=0.25)
     assert sum(predicted.values()) == pytest.approx(total, rel=0.15)
+
+
+def test_white_equivalent_of_the_sampled_ktc():
+    assert size.white_equivalent(45.5e-6, 1e6) * 1e9 == pytest.approx(64.3, abs=0.05)
+    assert size.white_equivalent(45.5e-6, 0.5e6) == pytest.approx(math.sqrt(2) * size.white_equivalent(45.5e-6, 1e6))
+
+
+def test_white_equivalent_refuses_a_bad_rate():
+    with pytest.raises(size.SizeError):
+        size.white_equivalent(45.5e-6, 0)
+
+
+def test_noise_bandwidth_of_a_first_order_loop():
+    frequency = np.logspace(3, 9, 241)
+    crossover = 5e6
+    loop = crossover / (1j * frequency)
+    assert size.noise_bandwidth(frequency, loop) == pytest.approx(math.pi / 2 * crossover, rel=0.01)
+    assert size.noise_bandwidth(frequency, 2 * loop) == pytest.approx(math.pi * crossover, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, loop, message", [
+    (np.logspace(3, 6, 50), 5e6 / (1j * np.logspace(3, 6, 50)), "rolled off"),
+    (np.logspace(3, 9, 50)[::-1], 5e6 / (1j * np.logspace(3, 9, 50)[::-1]), "rising"),
+    (np.logspace(3, 9, 5), np.array([1, np.nan, 1, 1e-3, 1e-6]), "not finite"),
+])
+def test_noise_bandwidth_refuses_a_bad_curve(frequency, loop, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.noise_bandwidth(frequency, loop)
+
+
+def test_sampled_noise_terms_and_totals():
+    terms = size.sampled_noise(4e-12, 300.15, 13e-9, 8e6, 31e-9, 2.8e-6)
+    ktc_rms, _ = size.sampled_ktc(4e-12, 300.15)
+    assert terms["ktc_rms"] == ktc_rms
+    assert terms["ktc_white"] == pytest.approx(math.sqrt(2 * ktc_rms ** 2 / 1e6))
+    assert terms["ota_rms"] == pytest.approx(13e-9 * math.sqrt(8e6))
+    assert terms["ota_white"] == pytest.approx(math.sqrt(2 * 8e6 / 1e6) * 13e-9)
+    white = terms["ktc_white"] ** 2 + terms["ota_white"] ** 2
+    assert terms["total_1k"] == pytest.approx(math.sqrt(31e-9 ** 2 - 13e-9 ** 2 + white))
+    assert terms["total_integrated"] == pytest.approx(math.sqrt(2.8e-6 ** 2 + (white - 13e-9 ** 2) * 9990))
+    assert terms["total_1k"] > 31e-9
+
+
+def test_noise_floor_read_between_points():
+    frequency = np.array([1e5, 1e6, 1e7])
+    density = np.array([20e-9, 13e-9, 15e-9])
+    assert size.noise_floor(frequency, density) == pytest.approx(13e-9)
+    assert size.noise_floor(frequency, density, at=math.sqrt(1e5 * 1e6)) == pytest.approx(math.sqrt(20e-9 * 13e-9))
+    with pytest.raises(size.SizeError, match="does not reach"):
+        size.noise_floor(frequency[:2] / 100, density[:2])
