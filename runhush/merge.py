@@ -42,6 +42,8 @@ class Finger:
             key, separator, text = word.partition("=")
             if not separator:
                 raise ValueError(f"unparsed device parameter {word!r} in: {line}")
+            if key.lower() in params:
+                raise ValueError(f"device parameter {key} given twice in: {line}")
             params[key.lower()] = value(text)
         for key in ("w", "l"):
             if key not in params:
