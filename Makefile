@@ -1,14 +1,18 @@
+SHELL := /bin/bash
 CONFIG := signoff/runhush.toml
 LIMITS := signoff/runhush.limits.toml
 CORNERS := $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("$(LIMITS)", "rb"))["corner"]))')
 BENCHES := integrate ota loop noise settle startup dac rstsync swing
+LEAVES := runhush_ota runhush_integrator runhush_trimdac runhush_bias
+MERGED := $(LEAVES:%=build/merged/%.spice)
 CORNER ?= tt
 SEED ?= 7
 JOBS ?= $(shell nproc)
 
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: setup size sim trim test signoff crossings source-records ota-range layout model model-records datasheet clean
+.PHONY: setup size sim trim test signoff merged crossings source-records ota-range layout model model-records \
+	model-comparison datasheet clean
 
 setup:
 	apt-get update -qq
@@ -21,7 +25,7 @@ setup:
 size:
 	python3 -m runhush.size
 
-sim: build/layout/runhush_ota.gds
+sim: merged
 	$(if $(filter $(CORNER),$(CORNERS)),,$(error unknown corner '$(CORNER)': the corners are $(CORNERS)))
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT) -j $(JOBS)
 
@@ -31,8 +35,19 @@ trim:
 test:
 	python3 -m pytest -q tests
 
-signoff: build/layout/runhush_ota.gds
+signoff: merged
 	signoff run $(CONFIG) -j $(JOBS)
+
+# the macro simulates each drawn leaf from Magic's extraction with its parallel fingers merged
+merged: $(MERGED)
+
+.SECONDARY: $(LEAVES:%=build/layout/%.gds) $(LEAVES:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice runhush/merge.py
+	python3 -m runhush.merge $< $@
 
 # corner:temp:vdd, each run once outside CI
 CROSSINGS := ss:-40:1.62 ss:-40:1.98 ff:85:1.62 ss:85:1.62 ff:-40:1.98 ss_rc_low:-40:1.62 ff_rc_high:85:1.98 \
@@ -90,8 +105,9 @@ ota-range:
 	python3 -m runhush.source gain-range --corners "$(RECORD_CORNERS)" --temp=$(OTA_RANGE_TEMPS) --vdd $(OTA_RANGE_SUPPLIES) \
 	  --logs build/records/ota_range --csv doc/records/ota_gain_range.csv
 
-layout: build/layout/runhush_ota.gds
-	signoff run signoff/runhush_ota.toml -j $(JOBS)
+layout: merged
+	@for cell in $(LEAVES); do echo "== $$cell"; signoff run signoff/$$cell.toml -j $(JOBS) | tail -n 1; \
+	  [ "$${PIPESTATUS[0]}" -eq 0 ] || exit 1; done
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	python3 $< $@
@@ -109,6 +125,14 @@ model:
 
 model-records:
 	python3 -m runhush.records --run $(MODEL_RUN)
+
+COMPARISON_RUN := build/records/model_comparison
+
+model-comparison: merged
+	@mkdir -p build/records
+	signoff sim bench/records.toml model_long model_code0 model_code31 --corner tt --out $(COMPARISON_RUN) -j 3 \
+	  > $(COMPARISON_RUN).log 2>&1; status=$$?; tail -n 4 $(COMPARISON_RUN).log; [ $$status -eq 0 ]
+	python3 -m runhush.records --comparison $(COMPARISON_RUN)
 
 SIGNOFF_RUN ?= build/signoff
 

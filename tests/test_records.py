@@ -241,3 +241,55 @@ def test_model_run_outside_the_codes_fails(tmp_path):
     parameters = records.model_parameters(records.parse_run(typed_text()))
     with pytest.raises(records.RecordError, match="vvp failed"):
         records.run_model(parameters, tmp_path, "bad", CODE=32, CYCLES=1)
+
+
+# recorded comparisons
+
+COMPARISON_LOG = """gain = 0.99978
+offset_step_uv = 339.3
+trim_step_uv = 412.6
+follower_step_uv = 408.0
+ota_gain_low = 3452
+ota_gain_ref = 7311
+ota_gain_high = 6847
+cycles = {cycles}
+vin_diff_mv = 1.65
+code = 16
+vout_transistors_v = 1.2
+vout_model_v = {model}
+error_pct_fs = {error}
+"""
+
+
+def comparison_folder(tmp_path, errors):
+    for name, error in zip(records.COMPARISON_RUNS, errors):
+        folder = tmp_path / "spec" / name / "tt"
+        folder.mkdir(parents=True)
+        model = 1.2 + error * 1.2 / 100
+        (folder / "command.log").write_text(COMPARISON_LOG.format(cycles=300, model=model, error=error))
+    return tmp_path
+
+
+def test_comparison_lists_every_run(tmp_path):
+    lines, failures = records.comparison(comparison_folder(tmp_path, [0.2, 0.5, 0.9]))
+    assert failures == []
+    rows = [line for line in lines if line.startswith("| model_")]
+    assert len(rows) == 6
+    assert "| 0.900 |" in rows[2]
+
+
+def test_comparison_fails_over_the_limit_and_on_a_missing_run(tmp_path):
+    _, failures = records.comparison(comparison_folder(tmp_path, [0.2, 1.5]))
+    assert any("model_code0 misses by 1.500" in failure for failure in failures)
+    assert any("model_code31" in failure and "left no" in failure for failure in failures)
+
+
+def test_comparison_refuses_a_garbled_figure(tmp_path):
+    folder = comparison_folder(tmp_path, [0.2, 0.5, 0.9])
+    log = folder / "spec" / "model_long" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("error_pct_fs = 0.2", "error_pct_fs = 0.2x"))
+    with pytest.raises(records.RecordError, match="error_pct_fs"):
+        records.comparison(folder)
+    log.write_text(log.read_text().replace("error_pct_fs = 0.2x\n", ""))
+    _, failures = records.comparison(folder)
+    assert any("gives no error_pct_fs" in failure for failure in failures)
