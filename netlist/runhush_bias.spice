@@ -18,8 +18,4 @@ xms1 p1 kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xms2 kick n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases kick once the core runs
 xms3 kick n1 pu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, tens of nA when running
 xms4 pu n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire loads
-cw_n1 n1 VSS 20f
-cw_p1 p1 VSS 20f
 .ends runhush_bias
