@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "make datasheet (python3 -m runhush.datasheet)"
 MACRO = "runhush"
 OTA = "runhush_ota"
+BLOCKS = {"runhush_ota": "OTA", "runhush_integrator": "integrator", "runhush_trimdac": "trim DAC",
+          "runhush_bias": "bias", "runhush_clkgen": "clock generator"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SOURCE_HEADER = ["corner", "rsource_ohm", "csource_f", "offset_uv", "shift_uv"]
 GAIN_RANGE_HEADER = ["corner", "temp", "vdd", "vout_v", "gain_db"]
@@ -23,7 +25,6 @@ FAILED = "failed"
 SOURCE_RESULTS = ("offset_uv", "shift_uv")
 TRIM_FIELDS = {"code": int, "residual_uv": float, "untrimmed_uv": float}
 SETTLE_BAND_V = 0.2e-3
-LAYOUT_PICTURE = ROOT / "doc/runhush_ota_layout.png"
 
 Figure = namedtuple("Figure", "where value unit netlist")
 Row = namedtuple("Row", "name figure minimum maximum unit about stretch own")
@@ -185,19 +186,36 @@ def read_pending(path):
     return pending
 
 
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def describe(extracted):
+    """Which blocks a netlist takes from their extracted layouts and which from their schematics."""
+    drawn = [BLOCKS[cell] for cell in BLOCKS if cell in extracted]
+    rest = [BLOCKS[cell] for cell in BLOCKS if cell not in extracted]
+    if not drawn:
+        return "schematic blocks"
+    text = f"extracted {listed(drawn)}"
+    return text + (f", schematic {listed(rest)}" if rest else "")
+
+
 def netlist_label(figures, row, extracted, report):
     kinds = {figure.netlist for figure in figures}
     if not kinds <= {"schematic", "configured", "layout"} or len(kinds) != 1:
         raise DatasheetError(f"row {row.name}: netlist {', '.join(sorted(kinds))} is not one of schematic, configured, layout")
+    if not extracted:
+        raise DatasheetError("the configuration gives no block a layout, so its rows are not on an extraction")
     if kinds == {"layout"}:
-        return "extracted OTA" if extracted == {OTA} else "extracted"
-    if OTA not in extracted:
-        raise DatasheetError(f"the configuration gives {OTA} no layout, so its rows are not on the extracted OTA")
+        return f"extracted {listed(BLOCKS[cell] for cell in BLOCKS if cell in extracted)}"
     for note in report["checks"]["spec"].get("notes", []):
         cells, _, rest = note.partition(":")
-        if rest.strip().startswith("simulated from the SPICE netlist") and OTA in re.split(r",\s*", cells):
-            raise DatasheetError(f"the sign-off report says {OTA} was simulated from its schematic: {note}")
-    return "extracted OTA, schematic blocks"
+        named = set(re.split(r",\s*", cells))
+        if rest.strip().startswith("simulated from the SPICE netlist") and named & extracted:
+            raise DatasheetError(f"the sign-off report says {listed(sorted(named & extracted))} was simulated from its "
+                                 f"schematic: {note}")
+    return describe(extracted)
 
 
 # trim
@@ -336,15 +354,15 @@ def read_record(path, header, may_fail=()):
 
 
 def record_netlist(command):
-    """The netlist of a record made by signoff sim: its configuration must give the OTA its layout."""
+    """The netlist of a record made by signoff sim, from the configuration that it names as it is now."""
     words = command.split()
     configurations = [word for word in words if word.endswith(".toml")]
     if "signoff" not in words or "sim" not in words or len(configurations) != 1:
         raise DatasheetError(f"the record's command {command!r} is not one signoff sim of one configuration, "
                              "so its netlist can't be told")
-    if "--schematic" in words or OTA not in extracted_cells(load_configuration(ROOT / configurations[0])):
-        return "OTA schematic with the schematic bias and DAC"
-    return "extracted OTA with the schematic bias and DAC"
+    if "--schematic" in words:
+        return "schematic blocks"
+    return describe(extracted_cells(load_configuration(ROOT / configurations[0])))
 
 
 def record_title(path):
@@ -460,7 +478,6 @@ class Sources:
     def __init__(self, run, curves, records):
         self.run = Path(run)
         self.macro = self.run / MACRO
-        self.ota = self.run / OTA
         self.curves = [Path(folder) for folder in curves] if curves else [self.macro]
         self.records = Path(records)
 
@@ -486,21 +503,33 @@ def point_folder(corner, temp=True, vdd=True):
 
 def collect(sources):
     macro_tables = load_configuration(ROOT / "signoff/runhush.toml")
-    ota_tables = load_configuration(ROOT / "signoff/runhush_ota.toml")
     data = {
         "macro_rows": rows_of(macro_tables, ROOT / "signoff/runhush.toml"),
-        "ota_rows": rows_of(ota_tables, ROOT / "signoff/runhush_ota.toml"),
         "corners": corners_of(macro_tables),
         "macro_values": read_values(sources.macro / "spec/values.csv"),
-        "ota_values": read_values(sources.ota / "spec/values.csv"),
         "macro_report": read_report(sources.macro / "report.json"),
-        "ota_report": read_report(sources.ota / "report.json"),
         "pending": read_pending(ROOT / "signoff/pending"),
         "macro_extracted": extracted_cells(macro_tables),
-        "ota_extracted": {OTA},
-        "faults": [("runhush", path, fault) for path, fault in faults_of(macro_tables)]
-                  + [("runhush_ota", path, fault) for path, fault in faults_of(ota_tables)],
+        "faults": [(MACRO, path, fault) for path, fault in faults_of(macro_tables)],
+        "leaves": {},
     }
+    for cell in BLOCKS:
+        path = ROOT / f"signoff/{cell}.toml"
+        if not path.is_file():
+            continue
+        tables = load_configuration(path)
+        report = read_report(sources.run / cell / "report.json")
+        for figure in ("area_um2", "wiring_fF"):
+            if f"{cell}.{figure}" not in report.get("figures", {}):
+                raise DatasheetError(f"the {cell} report gives no {cell}.{figure}")
+        picture = ROOT / f"doc/{cell}_layout.png"
+        if not picture.is_file():
+            raise DatasheetError(f"missing {picture}")
+        data["leaves"][cell] = {"rows": rows_of(tables, path), "values": read_values(sources.run / cell / "spec/values.csv"),
+                                "report": report, "picture": picture}
+        data["faults"] += [(cell, fault_path, fault) for fault_path, fault in faults_of(tables)]
+    if OTA not in data["leaves"]:
+        raise DatasheetError(f"signoff/{OTA}.toml is missing")
     corners = data["corners"]
     samples = next((spec.get("samples") for _, t in macro_tables for spec in t.get("spec", [])
                     if spec.get("figure") == "trim.residual_uv"), None)
@@ -529,21 +558,23 @@ def collect(sources):
                                                            ("gain_db",))
     for name in ("model_linearity", "model_noise"):
         data[name] = (record_title(sources.records / f"{name}.md"), record_result(sources.records / f"{name}.md"))
-    if not LAYOUT_PICTURE.is_file():
-        raise DatasheetError(f"missing {LAYOUT_PICTURE}")
     return data
 
 
 def characteristics(data):
     """Rows of the electrical characteristics table, and the notes on rows that have no figure."""
     lines, unmeasured = [], []
-    configurations = [("macro", row) for row in data["macro_rows"]] + [("ota", row) for row in data["ota_rows"]]
+    configurations = [(MACRO, row) for row in data["macro_rows"]]
+    configurations += [(cell, row) for cell, leaf in data["leaves"].items() for row in leaf["rows"]]
     for configuration, row in configurations:
-        values, report = data[f"{configuration}_values"], data[f"{configuration}_report"]
+        if configuration == MACRO:
+            values, report = data["macro_values"], data["macro_report"]
+        else:
+            values, report = data["leaves"][configuration]["values"], data["leaves"][configuration]["report"]
         status = row_status(report, row)
         name = row.name
-        if configuration == "ota":
-            name += " (OTA alone)"
+        if configuration != MACRO:
+            name += f" ({BLOCKS[configuration]} alone)"
         marks = []
         if row.stretch:
             marks.append("reported" if row.minimum is None and row.maximum is None else "stretch")
@@ -554,7 +585,7 @@ def characteristics(data):
 
         figures = values.get(row.name, [])
         if not figures:
-            key = f"{MACRO if configuration == 'macro' else OTA}:spec:{row.name}"
+            key = f"{configuration}:spec:{row.name}"
             if key not in data["pending"]:
                 raise DatasheetError(f"row {row.name} has no figure and no line {key} in signoff/pending")
             unmeasured.append((row.name, data["pending"][key]))
@@ -570,14 +601,15 @@ def characteristics(data):
 
 
 def netlist_of(data, configuration, row, figures):
-    if configuration == "ota":
-        return netlist_label(figures, row, data["ota_extracted"], data["ota_report"]) if figures else "extracted OTA"
+    if configuration != MACRO:
+        report = data["leaves"][configuration]["report"]
+        return netlist_label(figures, row, {configuration}, report) if figures else f"extracted {BLOCKS[configuration]}"
     if figures:
         label = netlist_label(figures, row, data["macro_extracted"], data["macro_report"])
-    elif OTA not in data["macro_extracted"]:
-        raise DatasheetError(f"signoff/runhush.toml gives {OTA} no layout")
+    elif not data["macro_extracted"]:
+        raise DatasheetError("signoff/runhush.toml gives no block a layout")
     else:
-        label = "extracted OTA, schematic blocks"
+        label = describe(data["macro_extracted"])
     return f"model against {label}" if row.figure.startswith("model.") else label
 
 
@@ -651,7 +683,8 @@ def curve_sentence(paths, bench, netlist):
 
 def render(data, sources, pictures):
     corners = data["corners"]
-    macro_rows, ota_rows = data["macro_rows"], data["ota_rows"]
+    macro_rows = data["macro_rows"]
+    netlist = describe(data["macro_extracted"])
     rows, unmeasured = characteristics(data)
     (temp_low, temp_high), (vdd_low, vdd_high) = ranges(data)
     span = worst(row_named(macro_rows, "trim_span"), data["macro_values"]["trim_span"]).value
@@ -697,14 +730,16 @@ def render(data, sources, pictures):
     out.append("## Electrical characteristics\n")
     out.append(f"The figures come from the sign-off run in {run_name(sources)}. Each is the worst over the sign-off's "
                "corners, its temperature and supply sweeps inside each corner, and its mismatch samples. "
-               f"The macro's configuration (signoff/runhush.toml) ended {verdict_line(data['macro_report'])}, and the drawn "
-               f"OTA's configuration (signoff/runhush_ota.toml) ended {verdict_line(data['ota_report'])}, "
-               f"with signoff {data['macro_report']['version']}.\n")
+               f"The macro's configuration (signoff/runhush.toml) ended {verdict_line(data['macro_report'])}, "
+               + ", ".join(f"the drawn {BLOCKS[cell]}'s (signoff/{cell}.toml) {verdict_line(leaf['report'])}"
+                           for cell, leaf in data["leaves"].items())
+               + f", with signoff {data['macro_report']['version']}.\n")
     corner_text = ", ".join(f"{c.name} ({c.vdd:g} V, {c.temp:g} C)" for c in corners.values())
     out.append(f"The corners are {corner_text}, with resistors and capacitors high at ss and low at ff. Every row of the "
-               "macro is simulated with the OTA from its extracted layout (Magic, capacitance only) and the other four "
-               "blocks from their schematics, which the sign-off's own table calls schematic. The OTA's DC gain is also "
-               "judged on the extracted OTA alone. A stretch row gates nothing, a reported row has no limit, and an own "
+               f"macro is simulated on the {netlist}. Each drawn block comes from Magic's extraction (capacitance only) with "
+               "its parallel fingers of 7 um or more merged in pieces of at most 1000 um (runhush/merge.py), which the "
+               "sign-off's own table calls schematic. Each drawn block also has a row of its own judged on Magic's "
+               "extraction of that block alone. A stretch row gates nothing, a reported row has no limit, and an own "
                "row is the project's beside the specification's.\n")
     out.append(table(["Row", "Description", "Limit", "Worst", "Where", "Netlist", "Status"], rows) + "\n")
     for name, reason in unmeasured:
@@ -730,7 +765,7 @@ def render(data, sources, pictures):
     for temp, figure in noise_by_temp.items():
         rms, folded = size.sampled_ktc(cs, temp + 273.15)
         body.append([f"{temp:g}", f"{rms * 1e6:.1f}", f"{folded * 1e9:.1f}", f"{figure.value:.1f}", place(figure.where, corners)])
-    out.append("The headline is the OTA's own input noise from .noise on the extracted OTA with the schematic bias and DAC, "
+    out.append(f"The headline is the OTA's own input noise from .noise on the {netlist}, "
                "referred to its non-inverting input, at trim codes 0, 16 and 31. ngspice has no periodic noise analysis and "
                "its devices are silent in transient, so every sampled term below is an estimate. The first-order aliasing "
                "expression of \"Noise Analysis and Low-Noise Design of MOS Analog Integrated Circuits\" (Section 4) gives the "
@@ -790,30 +825,42 @@ def render(data, sources, pictures):
     out.append(table(["Fault", "Configuration", "Plants", "Must fail", "Result"], fault_rows(data)) + "\n")
     out.append("The macro has no synthesised logic, so it has no logic fault and no logic flow.\n")
 
+    out.append("## Layout\n")
+    out.append("Each drawn block is a short gdstk script in layout/ with the matching it needs. Its own configuration "
+               "requires zero DRC errors in KLayout's deck and Magic's full rules and an LVS match, and gives its area and "
+               "the capacitance of its extracted wiring."
+               + "".join(f" The {BLOCKS[cell]} is not drawn yet." for cell in BLOCKS if cell not in data["leaves"]) + "\n")
+    body = []
+    for cell, leaf in data["leaves"].items():
+        figures, checks = leaf["report"]["figures"], leaf["report"]["checks"]
+        body.append([BLOCKS[cell], f"{figures[cell + '.area_um2']:,.0f}", f"{figures[cell + '.wiring_fF']:,.0f}",
+                     checks["drc"]["status"], checks["lvs"]["status"]])
+    out.append(table(["Block", "Area (um^2)", "Wiring capacitance (fF)", "DRC", "LVS"], body) + "\n")
+
     out.append("## Curves\n")
     sections = [
-        ("Input noise spectrum", "noise_spectrum.png", curve_sentence(data["curve_points"]["noise"], "noise",
-                                                                     "extracted OTA with the schematic bias and DAC")),
+        ("Input noise spectrum", "noise_spectrum.png", curve_sentence(data["curve_points"]["noise"], "noise", netlist)),
         ("Loop gain in phase 2 and in reset", "loop_gain.png",
-         curve_sentence(data["curve_points"]["loop"], "loop", "extracted OTA with the schematic integrator, bias and DAC")
+         curve_sentence(data["curve_points"]["loop"], "loop", netlist)
          + " Solid lines are phase 2, dashed lines reset, and the dotted line is the phase at which the margin would be "
          f"{row_named(macro_rows, 'phase_margin').minimum:g} deg."),
         ("Settling", "settling.png",
-         curve_sentence(data["curve_points"]["settle"], "settle", "extracted OTA with the schematic blocks")
+         curve_sentence(data["curve_points"]["settle"], "settle", netlist)
          + f" The dotted line is the {SETTLE_BAND_V * 1e3:g} mV band (0.05 % of the 0.4 V step) and the dashed line the "
          f"{row_named(macro_rows, 'settling').maximum:g} ns limit."),
         ("Trim DAC transfer", "dac_transfer.png",
-         curve_sentence(data["curve_points"]["dac"], "dac", "extracted OTA as a follower with the schematic bias and DAC")),
+         curve_sentence(data["curve_points"]["dac"], "dac", netlist + ", the OTA as a follower")),
         ("Offsets of the mismatch samples", "offsets.png",
-         f"The bars come from the trim runs in {relative(sources.macro / 'spec/trim')}, on the extracted OTA with the "
-         "schematic blocks. The dashed lines are the limits of the trimmed rows."),
+         f"The bars come from the trim runs in {relative(sources.macro / 'spec/trim')}, on the {netlist}. "
+         "The dashed lines are the limits of the trimmed rows."),
         ("OTA gain over the output range", "ota_gain_range.png",
          f"The curve comes from the record of the OTA's gain over the output range ({data['gain_command']}), on the "
          f"{record_netlist(data['gain_command'])}. "
          f"{gain_range_sentence(data)}"),
-        ("Layout of the OTA", os.path.relpath(LAYOUT_PICTURE, pictures),
-         "The picture of the drawn OTA core is written by layout/plot.py from the layout that the sign-off extracts."),
     ]
+    sections += [(f"Layout of the {BLOCKS[cell]}", os.path.relpath(leaf["picture"], pictures),
+                  f"The picture is written by layout/plot.py from the layout that the sign-off extracts "
+                  f"(layout/{cell}.py).") for cell, leaf in data["leaves"].items()]
     for title, picture, sentence in sections:
         out.append(f"### {title}\n")
         out.append(f"{sentence}\n")
@@ -876,7 +923,7 @@ def gain_range_sentence(data):
 
 def fault_rows(data):
     rows = []
-    reports = {"runhush": data["macro_report"], "runhush_ota": data["ota_report"]}
+    reports = {MACRO: data["macro_report"], **{cell: leaf["report"] for cell, leaf in data["leaves"].items()}}
     for configuration, path, fault in data["faults"]:
         for key in ("name", "patch", "fails"):
             if key not in fault:
@@ -911,7 +958,7 @@ def pictures_of(data):
         "settling.png": curves.settling(data["settle"], SETTLE_BAND_V, row_named(data["macro_rows"], "settling").maximum),
         "dac_transfer.png": curves.dac_transfer(data["dac"]),
         "offsets.png": curves.offsets(data["trim"], limits_uv),
-        "ota_gain_range.png": curves.ota_gain_range(gains, row_named(data["ota_rows"], "dc_gain").minimum),
+        "ota_gain_range.png": curves.ota_gain_range(gains, row_named(data["leaves"][OTA]["rows"], "dc_gain").minimum),
     }
 
 
