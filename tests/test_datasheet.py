@@ -294,7 +294,7 @@ def test_netlist_label_refuses_a_schematic_ota():
     assert label == "extracted OTA and bias, schematic integrator, trim DAC and clock generator"
     with pytest.raises(DatasheetError, match="runhush_bias was simulated from its schematic"):
         datasheet.netlist_label(figures, row(maximum=1), {"runhush_ota", "runhush_bias"}, good)
-    with pytest.raises(DatasheetError, match="no layout"):
+    with pytest.raises(DatasheetError, match="gives no block a layout"):
         datasheet.netlist_label(figures, row(maximum=1), set(), good)
 
 
