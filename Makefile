@@ -112,6 +112,9 @@ layout: merged
 build/layout/%.gds: layout/%.py layout/draw.py
 	python3 $< $@
 
+# the dac's unit counts come from its netlist generator
+build/layout/runhush_trimdac.gds: netlist/trimdac.py
+
 MODEL_RUN ?= build/signoff/runhush/spec/model/tt/command.log
 
 model:

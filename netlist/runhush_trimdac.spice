@@ -12,27 +12,27 @@ xsr RIGHT SR d VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.6
 
 .subckt runhush_trimdac T4 T3 T2 T1 T0 TRIML TRIMR IDAC VDD VSS
 
-* bit buffers
-xi4n t4b T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: low leakage, static inputs
-xi4p t4b T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb4n t4 t4b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb4p t4 t4b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi3n t3b T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi3p t3b T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb3n t3 t3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb3p t3 t3b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi2n t2b T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi2p t2b T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb2n t2 t2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb2p t2 t2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi1n t1b T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi1p t1b T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1n t1 t1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1p t1 t1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi0n t0b T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi0p t0b T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb0n t0 t0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb0p t0 t0b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bit buffers; the switch gates are sl and sr, since spice ignores case and t4 would be the port T4
+xi4n sl4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: low leakage, static inputs
+xi4p sl4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb4n sr4 sl4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb4p sr4 sl4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3n sl3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p sl3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb3n sr3 sl3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb3p sr3 sl3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2n sl2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p sl2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2n sr2 sl2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2p sr2 sl2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n sl1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p sl1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1n sr1 sl1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1p sr1 sl1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0n sl0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0p sl0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb0n sr0 sl0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb0p sr0 sl0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference diode, 32 units
 xref0 IDAC IDAC VDD runhush_trimdac_source
@@ -69,46 +69,43 @@ xref30 IDAC IDAC VDD runhush_trimdac_source
 xref31 IDAC IDAC VDD runhush_trimdac_source
 
 * bit 4, 16 units
-xu4_0 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_1 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_2 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_3 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_4 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_5 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_6 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_7 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_8 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_9 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_10 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_11 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_12 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_13 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_14 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
-xu4_15 TRIML TRIMR IDAC t4b t4 VDD runhush_trimdac_unit
+xu4_0 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_1 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_2 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_3 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_4 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_5 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_6 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_7 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_8 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_9 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_10 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_11 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_12 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_13 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_14 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
+xu4_15 TRIML TRIMR IDAC sl4 sr4 VDD runhush_trimdac_unit
 
 * bit 3, 8 units
-xu3_0 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
-xu3_1 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
-xu3_2 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
-xu3_3 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
-xu3_4 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
-xu3_5 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
-xu3_6 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
-xu3_7 TRIML TRIMR IDAC t3b t3 VDD runhush_trimdac_unit
+xu3_0 TRIML TRIMR IDAC sl3 sr3 VDD runhush_trimdac_unit
+xu3_1 TRIML TRIMR IDAC sl3 sr3 VDD runhush_trimdac_unit
+xu3_2 TRIML TRIMR IDAC sl3 sr3 VDD runhush_trimdac_unit
+xu3_3 TRIML TRIMR IDAC sl3 sr3 VDD runhush_trimdac_unit
+xu3_4 TRIML TRIMR IDAC sl3 sr3 VDD runhush_trimdac_unit
+xu3_5 TRIML TRIMR IDAC sl3 sr3 VDD runhush_trimdac_unit
+xu3_6 TRIML TRIMR IDAC sl3 sr3 VDD runhush_trimdac_unit
+xu3_7 TRIML TRIMR IDAC sl3 sr3 VDD runhush_trimdac_unit
 
 * bit 2, 4 units
-xu2_0 TRIML TRIMR IDAC t2b t2 VDD runhush_trimdac_unit
-xu2_1 TRIML TRIMR IDAC t2b t2 VDD runhush_trimdac_unit
-xu2_2 TRIML TRIMR IDAC t2b t2 VDD runhush_trimdac_unit
-xu2_3 TRIML TRIMR IDAC t2b t2 VDD runhush_trimdac_unit
+xu2_0 TRIML TRIMR IDAC sl2 sr2 VDD runhush_trimdac_unit
+xu2_1 TRIML TRIMR IDAC sl2 sr2 VDD runhush_trimdac_unit
+xu2_2 TRIML TRIMR IDAC sl2 sr2 VDD runhush_trimdac_unit
+xu2_3 TRIML TRIMR IDAC sl2 sr2 VDD runhush_trimdac_unit
 
 * bit 1, 2 units
-xu1_0 TRIML TRIMR IDAC t1b t1 VDD runhush_trimdac_unit
-xu1_1 TRIML TRIMR IDAC t1b t1 VDD runhush_trimdac_unit
+xu1_0 TRIML TRIMR IDAC sl1 sr1 VDD runhush_trimdac_unit
+xu1_1 TRIML TRIMR IDAC sl1 sr1 VDD runhush_trimdac_unit
 
 * bit 0, 1 unit
-xu0_0 TRIML TRIMR IDAC t0b t0 VDD runhush_trimdac_unit
-
-* estimated wire loads
-cw_gate IDAC VSS 60f $ gate line along 63 units
+xu0_0 TRIML TRIMR IDAC sl0 sr0 VDD runhush_trimdac_unit
 .ends runhush_trimdac
