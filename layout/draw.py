@@ -109,15 +109,20 @@ def centroid_pattern(count, swap):
 
 
 class Row:
-    def __init__(self, kind, size, islands, strip_tracks, gate_tracks, lvt=True):
+    # lengths gives each island its own gate length; strips of a net in bare get no contact
+    # and no track; a tuple in strip_tracks puts nets of disjoint reach on one track level
+    def __init__(self, kind, size, islands, strip_tracks, gate_tracks, lvt=True, lengths=None, bare=(), pads=False):
         self.kind = kind
         self.lvt = lvt
+        self.pads = pads
         self.width, self.length = size[0], size[1]
         self.islands = islands
         self.strip_tracks = strip_tracks
         self.gate_tracks = gate_tracks
-        pitch = self.length + CONTACTED
-        self.span = sum(len(gates) * pitch + CONTACTED for _, gates in islands)
+        self.lengths = list(lengths) if lengths else [self.length] * len(islands)
+        self.bare = set(bare)
+        self.span = sum(len(gates) * (length + CONTACTED) + CONTACTED
+                        for (_, gates), length in zip(islands, self.lengths))
         self.span += ISLAND_GAP * (len(islands) - 1)
 
     def extent(self):
@@ -129,32 +134,37 @@ class Row:
         below, above = self.extent()
         width, length = self.width, self.length
         frame = Frame(canvas, y0 + above + width if flip else y0 + below, flip)
-        strip_y = {net: width + 0.8 + TRACK_PITCH * i for i, net in enumerate(self.strip_tracks)}
+        strip_y = {net: width + 0.8 + TRACK_PITCH * i for i, level in enumerate(self.strip_tracks)
+                   for net in ((level,) if isinstance(level, str) else level)}
         gate_y = {net: -1.1 - TRACK_PITCH * i for i, net in enumerate(self.gate_tracks)}
         reach = {}
         implant = "psdm" if self.kind == "p" else "nsdm"
 
         x = x0
-        for strips, gates in self.islands:
+        for (strips, gates), length in zip(self.islands, self.lengths):
             island_x0 = x
             for index, net in enumerate(strips):
                 centre = x + CONTACTED / 2
-                for y in spread(0.12, width - 0.12, 0.17, 0.34):
-                    frame.square("licon", centre, y, 0.17)
-                frame.rect("li", centre - 0.125, 0.04, centre + 0.125, width - 0.04)
-                contacts = spread(0.04, width - 0.04, 0.17, 0.36)
-                for y in contacts:
-                    frame.square("mcon", centre, y, 0.17)
-                track = strip_y[net]
-                frame.rect("met1", centre - STRIPE / 2, contacts[0] - 0.145, centre + STRIPE / 2, track + 0.16)
-                frame.square("via1", centre, track, 0.15)
-                reach.setdefault(("strip", net), []).append(centre)
+                if net not in self.bare:
+                    for y in spread(0.12, width - 0.12, 0.17, 0.34):
+                        frame.square("licon", centre, y, 0.17)
+                    frame.rect("li", centre - 0.125, 0.04, centre + 0.125, width - 0.04)
+                    contacts = spread(0.04, width - 0.04, 0.17, 0.36)
+                    for y in contacts:
+                        frame.square("mcon", centre, y, 0.17)
+                    track = strip_y[net]
+                    frame.rect("met1", centre - STRIPE / 2, contacts[0] - 0.145, centre + STRIPE / 2, track + 0.16)
+                    frame.square("via1", centre, track, 0.15)
+                    reach.setdefault(("strip", net), []).append(centre)
                 x += CONTACTED
                 if index == len(gates):
                     break
                 gate = gates[index]
                 frame.rect("poly", x, -0.55, x + length, width + 0.13)
                 centre = x + length / 2
+                # a gate shorter than its contact gets a poly pad around the contact
+                if self.pads:
+                    frame.rect("poly", centre - 0.135, -0.55, centre + 0.135, -0.22)
                 cuts = spread(x + 0.08, x + length - 0.08, 0.17, 0.34)
                 for cx in cuts:
                     frame.square("licon", cx, -0.385, 0.17)
