@@ -109,6 +109,9 @@ def merge(text, source_name="Magic's netlist"):
         if inside and words and words[0][0] in "Xx" and len(words) > 5 and MOS.match(words[5]):
             finger = Finger(line)
             devices += 1
+            # a dummy with every terminal on one net carries no current and loads no node
+            if len({*finger.ends, finger.gate, finger.bulk}) == 1:
+                continue
             if finger.key() not in groups:
                 groups[finger.key()] = []
                 order.append(finger.key())
@@ -127,7 +130,8 @@ def merge(text, source_name="Magic's netlist"):
         for group in pieces(groups[key]):
             merged.append(device_line(f"Xm{len(merged)}", group))
     out = [f"* written by runhush/merge.py from {source_name}: parallel fingers of {WIDE_BIN:g} um or more with the same",
-           f"* terminals, flavour, width and length summed in pieces of at most {PIECE_LIMIT:g} um; {devices} devices became {len(merged)}"]
+           f"* terminals, flavour, width and length summed in pieces of at most {PIECE_LIMIT:g} um, and dummies with every",
+           f"* terminal on one net left out; {devices} devices became {len(merged)}"]
     out += head + merged + tail
     return "\n".join(out) + "\n", devices, len(merged)
 

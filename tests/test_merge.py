@@ -19,7 +19,7 @@ def devices(text):
 
 def test_parallel_fingers_are_summed_with_their_junctions():
     text, before, after = merge.merge((CASES / "merge_fingers.spice").read_text())
-    assert (before, after) == (8, 6)
+    assert (before, after) == (10, 7)
     merged = devices(text)
     three = [d for d in merged if d[0][1] == "A" and d[2]["w"] == 30]
     assert len(three) == 1
@@ -39,6 +39,13 @@ def test_other_gate_length_width_and_narrow_fingers_stay_apart():
     assert [d for d in merged if d[2]["w"] == 11][0][2]["l"] == 2
     narrow = [d for d in merged if d[1] == "sky130_fd_pr__nfet_01v8"]
     assert [d[2]["w"] for d in narrow] == [2, 2]
+
+
+def test_shorted_dummies_leave_and_others_stay():
+    text, _, _ = merge.merge((CASES / "merge_fingers.spice").read_text())
+    merged = devices(text)
+    assert not [d for d in merged if set(d[0]) == {"VSS"}]
+    assert [d[0] for d in merged if d[0][1] == "VDD"] == [["VSS", "VDD", "VSS", "VSS"]]
 
 
 def test_every_other_element_is_kept():
