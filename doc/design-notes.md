@@ -78,6 +78,28 @@ Each failure met while building Runhush, with its cause and the fix.
 
 **Model fault.** tests/faults/model_offset_dropped.patch drops the model's offset term. With the parameters of the three model runs above, the patched model misses the transistors by 1.67 % of full scale at tt, 2.41 % at ss and 0.96 % at ff, so model_agreement fails at tt and ss.
 
+## Merged extraction
+
+**Extracted fingers as separate devices.** Magic writes each drawn finger as its own device, so the drawn OTA's 42 schematic devices became 278 and every transient of the macro slowed with it. runhush/merge.py (`make merged`) reads Magic's netlist of each drawn leaf and sums parallel fingers of 7 um or more with the same terminals, flavour, width and length, in pieces of at most 1000 um so that each stays in the kit's widest model bin (7 to 1010 um). Narrower fingers stay as drawn, every capacitor is kept, dummies with every terminal on one net are left out, and no device gets m. The sign-off takes the result as each cell's extracted netlist, checks it against the schematic and simulates it. The OTA came to 10 devices, xm6 to three of 880, 860 and 860 um. Before and after, measured on the tree with only the OTA drawn, at tt with `signoff sim signoff/runhush.toml BENCH --corner tt -j 1` (trim with `--samples 8 -j 2`), with the other blocks as schematics and two runs at a time on the machine:
+
+| Figure | Magic's netlist | Merged |
+|---|---|---|
+| integrate bench, wall time | 95.3 s | 37.2 s |
+| 64-cycle transient of the model bench, ngspice alone | 181 s | 81 s |
+| model bench, wall time | 216 s | 92 s |
+| trim at tt, eight samples, wall time | 485 s | 209 s |
+| gain_error_pct | 0.1091 % | 0.1092 % |
+| offset_uv (integrate) | -347.9 uV | -344.3 uV |
+| idd_ua | 230.5 uA | 230.0 uA |
+| gain_db, tt, 27 C, 1.8 V | 77.28 dB | 77.28 dB |
+| gain_db, -40 C to 85 C, 1.62 to 1.98 V | 76.68 to 77.68 dB | 76.68 to 77.68 dB |
+| vn_1k_nv, tt, 27 C, 1.8 V | 31.223 nV/rtHz | 31.199 nV/rtHz |
+| vn_int_uv, tt, 27 C, 1.8 V | 2.8137 uVrms | 2.8115 uVrms |
+| VOUT after 64 cycles (model bench) | 1.21983 V | 1.21973 V |
+| error_pct_fs | 0.184 % | 0.173 % |
+
+The offset per cycle moved by 3.6 uV, inside the 5 to 9 uV that the four-cycle offset moves between reltol 1e-4 and 1e-5 (Trim, numerical error), and the gain, noise and supply moved by 0.1 % or less. The noise falls by 0.08 % because the kit's threshold carries a width term, (0.008 x 7/w + 0.992), that is smaller for a wide merged device. The trim figures can't be compared sample by sample, because a merged device takes one mismatch draw where its fingers took one each, so the same seed is another die. The draw of the summed width has the same sigma as its fingers together, since the mismatch term scales as 1/sqrt(l w). Over the eight samples the trimmed offset was 8.9 to 198.3 uV before and 12.7 to 127.9 uV after, and the untrimmed offset 8.9 to 1380.1 uV before and 73.8 to 1215.4 uV after, with every code from 13 to 17.
+
 ## VIN source
 
 **Sensor capacitance moves the offset.** The plan expected a sensor's own capacitance, or a low source resistance, to leave the trimmed offset alone. At tt, 100 Ohm with 10 pF to 1 nF on VIN moves the offset by +42 to +45 uV a cycle against the trim's 100 Ohm with no capacitor, and 1 kOhm with none by -98 uV (`make source-records`, extracted OTA). The trimmed offset at tt has 51.7 uV of room under its 250 uV row, so the datasheet gives the source for which it holds: up to 300 Ohm with no capacitor, or up to 100 Ohm with 10 pF to 1 nF. A source outside that region must be trimmed through its own impedance. At ss and ff every point stays inside the 481 uV of room.
