@@ -98,7 +98,7 @@ Each failure met while building Runhush, with its cause and the fix.
 | VOUT after 64 cycles (model bench) | 1.21983 V | 1.21973 V |
 | error_pct_fs | 0.184 % | 0.173 % |
 
-The offset per cycle moved by 3.6 uV, inside the 5 to 9 uV that the four-cycle offset moves between reltol 1e-4 and 1e-5 (Trim, numerical error), and the gain, noise and supply moved by 0.1 % or less. The noise falls by 0.08 % because the kit's threshold carries a width term, (0.008 x 7/w + 0.992), that is smaller for a wide merged device. The trim figures can't be compared sample by sample, because a merged device takes one mismatch draw where its fingers took one each, so the same seed is another die. The draw of the summed width has the same sigma as its fingers together, since the mismatch term scales as 1/sqrt(l w). Over the eight samples the trimmed offset was 8.9 to 198.3 uV before and 12.7 to 127.9 uV after, and the untrimmed offset 8.9 to 1380.1 uV before and 73.8 to 1215.4 uV after, with every code from 13 to 17.
+The offset per cycle moved by 3.6 uV, inside the 5 to 9 uV that the four-cycle offset moves between reltol 1e-4 and 1e-5 (Trim, numerical error), and the gain, noise and supply moved by 0.1 % or less. The noise fell by 0.08 %. The cause was not traced further. The kit's threshold carries a width term, (0.008 x 7/w + 0.992), that differs between a finger and a merged device, which is one candidate. The trim figures can't be compared sample by sample, because a merged device takes one mismatch draw where its fingers took one each, so the same seed is another die. The draw of the summed width has the same sigma as its fingers together, since the mismatch term scales as 1/sqrt(l w). Over the eight samples the trimmed offset was 8.9 to 198.3 uV before and 12.7 to 127.9 uV after, and the untrimmed offset 8.9 to 1380.1 uV before and 73.8 to 1215.4 uV after, with every code from 13 to 17.
 
 ## VIN source
 
