@@ -33,8 +33,4 @@ xcf1 INN OUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcf2 INN OUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcf3 INN OUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcf4 INN OUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* estimated wire loads
-cw_a a VSS 40f
-cw_b b VSS 20f
 .ends runhush_integrator
