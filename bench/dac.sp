@@ -29,7 +29,7 @@ xbias iota idac vdd 0 runhush_bias
 xdac t4 t3 t2 t1 t0 triml trimr idac vdd 0 runhush_trimdac
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* estimated wire loads
+* top-level wiring between the blocks, estimated until the macro is drawn
 cw_triml triml 0 10f
 cw_trimr trimr 0 10f
 cw_out out 0 30f

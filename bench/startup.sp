@@ -27,7 +27,7 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 xdac t4 t3 t2 t1 t0 triml trimr idacdac vdd 0 runhush_trimdac
 
-* estimated wire loads
+* top-level wiring between the blocks, estimated until the macro is drawn
 cw_triml triml 0 10f
 cw_trimr trimr 0 10f
 cw_out out 0 30f

@@ -13,7 +13,7 @@ xota VREF inn VOUT triml trimr iota VDD VSS runhush_ota
 xbias iota idac VDD VSS runhush_bias
 xdac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 triml trimr idac VDD VSS runhush_trimdac
 
-* estimated wire loads
+* top-level wiring between the blocks, estimated until the macro is drawn
 cw_inn inn VSS 20f
 cw_out VOUT VSS 30f
 cw_triml triml VSS 10f
