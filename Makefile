@@ -72,7 +72,7 @@ SOURCE_RESISTANCES := 10,100,300,1k,3k,10k,30k,100k
 SOURCE_CAPACITANCES := 0,10p,100p,1n
 SOURCE_SETTLED := 30k:100p:15 10k:1n:50 100k:100p:40
 
-source-records:
+source-records: merged
 	@mkdir -p build/records/source doc/records; \
 	for corner in $(RECORD_CORNERS); do \
 	  echo "== $$corner"; \
@@ -89,12 +89,12 @@ source-records:
 	done
 	python3 -m runhush.source impedance --corners "$(RECORD_CORNERS)" --rsource $(SOURCE_RESISTANCES) \
 	  --csource $(SOURCE_CAPACITANCES) --settled "$(SOURCE_SETTLED)" --logs build/records/source \
-	  --csv doc/records/source_impedance.csv --md doc/records/source_impedance.md
+	  --values $(SIGNOFF_RUN)/runhush/spec/values.csv --csv doc/records/source_impedance.csv --md doc/records/source_impedance.md
 
 OTA_RANGE_TEMPS := -40,27,85
 OTA_RANGE_SUPPLIES := 1.62,1.8,1.98
 
-ota-range:
+ota-range: merged
 	@mkdir -p build/records/ota_range doc/records; \
 	for corner in $(RECORD_CORNERS); do \
 	  echo "== $$corner"; \

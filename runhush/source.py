@@ -8,14 +8,15 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from runhush import datasheet
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/runhush.limits.toml"
 BASE = (100.0, 0.0)
 FAILED = "failed"
 
-# worst residuals of `signoff sim signoff/runhush.toml trim --corner tt,ss,ff --samples 8 -j 3` (extracted OTA)
-# ff takes the ss figure, the larger of the two under the same limit
-WORST_TRIMMED_UV = {"tt": 198.3, "ss": 518.6, "ff": 518.6}
+VALUES = ROOT / "build/signoff/runhush/spec/values.csv"
+# ss and ff share one row, so both take the larger of their worst figures
 TRIM_ROWS = {"tt": "offset_trimmed_typical", "ss": "offset_trimmed_corners", "ff": "offset_trimmed_corners"}
 
 VOUT_MV = range(200, 1401, 100)
@@ -111,18 +112,25 @@ def read_log(path, bench):
     return parse_runs(path.read_text(errors="replace"), bench)
 
 
-def trim_room(limits_path=LIMITS):
-    """Room under each corner's trimmed-offset limit, limit less the worst sign-off figure."""
+def trim_room(limits_path=LIMITS, values_path=VALUES):
+    """Room under each corner's trimmed-offset limit, limit less the worst figure of the sign-off run."""
     try:
         rows = {row["name"]: row for row in tomllib.loads(Path(limits_path).read_text()).get("spec", [])}
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RecordError(f"the limits file {limits_path} can't be read: {error}") from None
+    try:
+        values = datasheet.read_values(values_path)
+    except datasheet.DatasheetError as error:
+        raise RecordError(f"the sign-off figures can't be read: {error}") from None
     room = {}
     for corner, name in TRIM_ROWS.items():
         if name not in rows or "max" not in rows[name]:
             raise RecordError(f"the limits file {limits_path} has no row {name} with a max")
+        if not values.get(name):
+            raise RecordError(f"{values_path} gives no figure of {name}")
         limit = float(rows[name]["max"])
-        room[corner] = (name, limit, WORST_TRIMMED_UV[corner], limit - WORST_TRIMMED_UV[corner])
+        worst = max(figure.value for figure in values[name])
+        room[corner] = (name, limit, worst, limit - worst)
     return room
 
 
@@ -299,6 +307,11 @@ def cell(point, room):
     return signed(point.shift_uv) + ("" if holds(point, room) else " (out)")
 
 
+def netlist():
+    """The blocks that bench/records.toml simulates from their extractions, as its configuration gives them now."""
+    return datasheet.describe(datasheet.extracted_cells(datasheet.load_configuration(ROOT / "bench/records.toml")))
+
+
 def impedance_markdown(points, settled, settled_runs, room, resistances, capacitances, corners, command):
     largest = region(points, [p for group in settled for p in group], room, resistances, capacitances)
     out = ["# VIN source impedance", "",
@@ -309,8 +322,8 @@ def impedance_markdown(points, settled, settled_runs, room, resistances, capacit
            "offset that the trim leaves. The circuit is unchanged, and the source for which the trimmed offset holds is "
            "given below.", "",
            "## Runs", "",
-           "Every figure comes from bench/source.sp on transistors, with the OTA extracted from its layout and the other "
-           "four blocks from their schematics, at trim code 16 with no mismatch, from", "",
+           f"Every figure comes from bench/source.sp on transistors, on the {netlist()}, at trim code 16 with no "
+           "mismatch, from", "",
            f"    {command}", "",
            f"at C = {', '.join(corners)}. VIN is held at VREF through rsource, and csource is an ideal capacitor from VIN "
            "to VSS that stands for the off-chip sensor. The offset is the drift of VOUT a cycle over the four cycles after "
@@ -326,8 +339,8 @@ def impedance_markdown(points, settled, settled_runs, room, resistances, capacit
     for corner in corners:
         name, limit, worst, left = room[corner]
         out.append(f"| {corner} | {name} | {limit:g} | {worst:g} | {left:.1f} |")
-    out += ["", "The worst figures are those of `signoff sim signoff/runhush.toml trim --corner tt,ss,ff --samples 8 -j 3` "
-            "(extracted OTA). ff is given the ss figure, the larger of the two under the same limit.", "",
+    out += ["", "The worst figures are read from the values.csv of the sign-off run of signoff/runhush.toml, over its eight "
+            "mismatch samples. ss and ff share one row, so both are given the larger of their worst figures.", "",
             "## Shifts", "",
             "Shift in uV a cycle at the input. A point marked (out) moves the trimmed offset past its limit.", ""]
     for corner in corners:
@@ -396,7 +409,7 @@ def impedance(args):
         runs = read_log(logs / f"settled_{rsource_text}_{csource_text}.log", "source")
         settled.append(settled_points(runs, corners, spice_number(rsource_text), spice_number(csource_text), settle, bases))
 
-    room = trim_room(args.limits)
+    room = trim_room(args.limits, args.values)
     command = impedance_command(args.rsource, args.csource)
     Path(args.csv).write_text(impedance_csv(points, command, corners))
     Path(args.md).write_text(impedance_markdown(points, settled, settled_runs, room, resistances, capacitances, corners, command))
@@ -448,6 +461,7 @@ def main(argv=None):
     source.add_argument("--settled", default="", help="rsource:csource:cycles points, separated by spaces")
     source.add_argument("--logs", required=True, help="folder of the signoff sim logs")
     source.add_argument("--limits", default=str(LIMITS))
+    source.add_argument("--values", default=str(VALUES), help="values.csv of the sign-off run that gives the trimmed offsets")
     source.add_argument("--csv", required=True)
     source.add_argument("--md", required=True)
     gain = commands.add_parser("gain-range", help="OTA gain over the output range")

@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from runhush import source
+
+TRIM_VALUES = Path(__file__).resolve().parent / "cases" / "source_trim_values.csv"
 
 CASES = source.ROOT / "tests/cases"
 ROOM = {"tt": ("offset_trimmed_typical", 250.0, 198.3, 51.7),
@@ -169,7 +173,7 @@ def test_every_corner_must_hold():
 
 
 def test_room_comes_from_the_limits_file():
-    room = source.trim_room()
+    room = source.trim_room(values_path=TRIM_VALUES)
     assert room["tt"][1] == 250 and room["ss"][1] == 1000 and room["ff"][1] == 1000
     assert room["tt"][3] == pytest.approx(51.7)
     assert room["ss"][3] == pytest.approx(481.4)
@@ -179,12 +183,21 @@ def test_a_limits_file_without_the_row_is_refused(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "offset_trimmed_typical"\nfigure = "trim.residual_uv"\nmax = 250\n')
     with pytest.raises(source.RecordError, match="offset_trimmed_corners"):
-        source.trim_room(limits)
+        source.trim_room(limits, TRIM_VALUES)
 
 
 def test_a_missing_limits_file_is_refused(tmp_path):
     with pytest.raises(source.RecordError):
-        source.trim_room(tmp_path / "none.toml")
+        source.trim_room(tmp_path / "none.toml", TRIM_VALUES)
+
+
+def test_a_missing_or_incomplete_values_file_is_refused(tmp_path):
+    with pytest.raises(source.RecordError, match="can't be read"):
+        source.trim_room(values_path=tmp_path / "values.csv")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\noffset_trimmed_typical,tt sample 1,10,uV,schematic\n")
+    with pytest.raises(source.RecordError, match="no figure of offset_trimmed_corners"):
+        source.trim_room(values_path=values)
 
 
 def write_logs(folder, corners, offsets):
@@ -195,7 +208,7 @@ def write_logs(folder, corners, offsets):
 
 def run_impedance(folder, settled=""):
     return source.main(["impedance", "--corners", "tt ss ff", "--rsource", "100,1k", "--csource", "0,10p",
-                        "--settled", settled, "--logs", str(folder), "--csv", str(folder / "out.csv"),
+                        "--settled", settled, "--logs", str(folder), "--values", str(TRIM_VALUES), "--csv", str(folder / "out.csv"),
                         "--md", str(folder / "out.md")])
 
 
