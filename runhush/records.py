@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from runhush import datasheet
+
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RUN = Path("build/signoff/runhush/spec/model/tt/command.log")
 WORK = ROOT / "build/records/model"
@@ -523,8 +525,9 @@ def comparison(folder):
 
     lines += ["Each run is the model bench at tt with the whole macro on transistors: the block runs that give the "
               "model's parameters at that corner, the macro from reset for the given cycles, and the model in Icarus with "
-              "those parameters. The transistors' figures come from the netlist that the configuration simulates, "
-              "with each drawn leaf from its extracted layout.", "",
+              "those parameters. The transistors' figures come from the "
+              f"{datasheet.describe(datasheet.extracted_cells(datasheet.load_configuration(ROOT / 'bench/records.toml')))}, "
+              "each drawn block from Magic's extraction with its parallel fingers merged.", "",
               "| Run | Cycles | VIN - VREF (mV) | Code | VOUT transistors (V) | VOUT model (V) | Error (% FS) | Log |",
               "|---|---|---|---|---|---|---|---|"]
     for name, (path, values) in found.items():
