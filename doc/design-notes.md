@@ -100,6 +100,26 @@ Each failure met while building Runhush, with its cause and the fix.
 
 The offset per cycle moved by 3.6 uV, inside the 5 to 9 uV that the four-cycle offset moves between reltol 1e-4 and 1e-5 (Trim, numerical error), and the gain, noise and supply moved by 0.1 % or less. The noise fell by 0.08 %. The cause was not traced further. The kit's threshold carries a width term, (0.008 x 7/w + 0.992), that differs between a finger and a merged device, which is one candidate. The trim figures can't be compared sample by sample, because a merged device takes one mismatch draw where its fingers took one each, so the same seed is another die. The draw of the summed width has the same sigma as its fingers together, since the mismatch term scales as 1/sqrt(l w). Over the eight samples the trimmed offset was 8.9 to 198.3 uV before and 12.7 to 127.9 uV after, and the untrimmed offset 8.9 to 1380.1 uV before and 73.8 to 1215.4 uV after, with every code from 13 to 17.
 
+## Drawn integrator, trim DAC and bias
+
+**Trim inputs shorted to their own buffers.** The trim DAC's schematic named the second inverter of each bit t4 to t0. SPICE and netgen ignore case, so t4 was the port T4, and each trim input was tied to its own second inverter's output, a latch on the pin. The simulated span did not show it, because the latch agreed with the driven level. LVS of the drawn DAC found it. The switch gates are now sl0 to sl4 and sr0 to sr4.
+
+**Switch fingers in another model bin.** The integrator's transmission gates were first drawn as fingers of 2 and 4 um, which fall in other width bins of the kit's models than the schematic's 6 to 20 um devices. At ss, -40 C and 1.62 V the extracted NMOS switches then had up to 17 % more on-resistance near VREF. Each finger is now drawn at the schematic's width (S2's PMOS as two of 10 um, in the same bin). S5 is two fingers of 5 um beside its 5 um dummy, which costs about 6 % of its on-resistance.
+
+**INN shorted to VSS.** When the switch column grew, its lower end passed the wire that ties the dummy ring of the capacitor array to VSS, and that wire crossed the INN trunk. LVS found the short. The switch regions now sit above that wire.
+
+**Plate-to-plate wiring of the MIM units.** Magic puts about 45 fF between the plates of each 22.2 um unit beside the model's own capacitance (181 fF from INN to OUT and 179 fF from b to a over four units), so Cs and Cf each simulate about 4.5 % larger than drawn while their ratio holds. With the four leaves drawn the gain error at tt is 0.192 % against 0.109 % with the OTA alone (`signoff sim signoff/runhush.toml integrate --corner tt`).
+
+**Centroid of the DAC's centre row.** The centre row of the DAC array had fewer track levels on one side, which put its sources 0.95 um off the line that the two halves mirror about, so bit 0 and bit 3 were off centre by that much. Unused track levels were added on the short side, which leaves 0.15 um.
+
+**Coupling between TRIML and TRIMR.** On neighbouring track levels the DAC's two outputs had 144 fF between them. A VDD level between them brought that to 22 fF.
+
+**Bias contacts off the grid.** The IDAC mirror drawn as four fingers of 12.125 um put its contacts off the 0.005 um grid, because the row helpers centre their contacts in the finger. It is five fingers of 9.7 um, the same 48.5 um in the same bin.
+
+**rpm of a narrow resistor.** The resistor helper draws rpm 0.2 um around the poly, only 1.09 um wide around a 0.69 um resistor, against the 1.27 um minimum (KLayout's rpm.1a; Magic's rules do not flag it). The bias draws one rpm over both of its segments.
+
+**Resistor heads in the bias.** The 30 kOhm resistor is two straight segments of 32.25 um joined in metal. The kit's model adds a head resistance and an end length to every resistor instance, about 525 Ohm a segment, so the extracted core runs 2.1 % below the schematic: IOTA is 9.905 against 10.12 uA at tt, 27 C, 1.8 V (startup bench, extraction and schematic). A schematic with the resistor split the same way gives 9.949 uA, so 1.7 % of the difference is the extra head. The rows that depend on IOTA are met, and the trim span at tt is 6.31 mV.
+
 ## VIN source
 
 **Sensor capacitance moves the offset.** The plan expected a sensor's own capacitance, or a low source resistance, to leave the trimmed offset alone. At tt, 100 Ohm with 10 pF to 1 nF on VIN moves the offset by +42 to +45 uV a cycle against the trim's 100 Ohm with no capacitor, and 1 kOhm with none by -98 uV (`make source-records`, extracted OTA). The trimmed offset at tt has 51.7 uV of room under its 250 uV row, so the datasheet gives the source for which it holds: up to 300 Ohm with no capacitor, or up to 100 Ohm with 10 pF to 1 nF. A source outside that region must be trimmed through its own impedance. At ss and ff every point stays inside the 481 uV of room.
