@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import gdstk
 
 LAYERS = {
@@ -348,3 +351,17 @@ def via_stack(canvas, x, y, top):
         canvas.square(via, x, y, 0.15 if via == "via1" else 0.2)
         canvas.rect(layers[index + 1], x - 0.4, y - 0.4, x + 0.4, y + 0.4)
     canvas.rect("met1", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+# supply ports on the top or bottom bar of a region's tap ring
+def ring_pins(canvas, top_region, top_net, bottom_region, bottom_net):
+    y = top_region.y_in1 + TAP / 2
+    canvas.pin("met1", top_net, top_region.left + 2, y - 0.2, top_region.left + 4, y + 0.2)
+    y = bottom_region.y_in0 - TAP / 2
+    canvas.pin("met1", bottom_net, bottom_region.left + 2, y - 0.2, bottom_region.left + 4, y + 0.2)
+
+
+def write(build, cell):
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/layout/{cell}.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build().write_gds(out)

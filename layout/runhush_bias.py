@@ -1,10 +1,7 @@
-import sys
-from pathlib import Path
-
 import gdstk
 
-from draw import (REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, Row, draw_resistor, draw_tracks, trunk, units,
-                  via_stack, with_dummies)
+from draw import (REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, Row, draw_resistor, draw_tracks,
+                  ring_pins, trunk, units, via_stack, with_dummies, write)
 
 # device sizes in um: finger width, length, fingers
 UNIT = (10.0, 4.0, 4)           # xmn1 and each of the eight xmn2 units
@@ -105,15 +102,12 @@ def build():
     # the two wells share vdd through met1 between their rings
     for x in (start.left, centre - 4 * TRUNK_PITCH, centre + 4 * TRUNK_PITCH, start.right):
         canvas.rect("met1", x - 0.5, start.y_in1 + TAP / 2, x + 0.5, pmos.y_in0 - TAP / 2)
-    canvas.pin("met1", "VDD", pmos.left + 2, pmos.y_in1 + TAP / 2 - 0.2, pmos.left + 4, pmos.y_in1 + TAP / 2 + 0.2)
-    canvas.pin("met1", "VSS", nmos.left + 2, nmos.y_in0 - TAP / 2 - 0.2, nmos.left + 4, nmos.y_in0 - TAP / 2 + 0.2)
+    ring_pins(canvas, pmos, "VDD", nmos, "VSS")
     return library
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/runhush_bias.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(out)
+    write(build, "runhush_bias")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
-import sys
-from pathlib import Path
-
 import gdstk
 
-from draw import REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, Row, draw_mim, draw_tracks, spread, trunk, via_stack
+from draw import (REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, Row, draw_mim, draw_tracks, ring_pins,
+                  spread, trunk, via_stack, write)
 
 # capacitor array, rows from the top: Cs (S) and Cf (F) in common centroid inside a ring of dummies (D)
 UNIT = 22.2
@@ -232,15 +230,12 @@ def build():
     # ports
     for net, x, (_, high) in (("INN", x_inn, inn), ("VREF", x_vref, vref), ("VIN", x_vin, vin), ("OUT", x_out, out)):
         canvas.pin("met3", net, x - TRUNK / 2, high - 0.6, x + TRUNK / 2, high)
-    canvas.pin("met1", "VDD", pmos.left + 2, pmos.y_in1 + TAP / 2 - 0.2, pmos.left + 4, pmos.y_in1 + TAP / 2 + 0.2)
-    canvas.pin("met1", "VSS", nmos.left + 2, nmos.y_in0 - TAP / 2 - 0.2, nmos.left + 4, nmos.y_in0 - TAP / 2 + 0.2)
+    ring_pins(canvas, pmos, "VDD", nmos, "VSS")
     return library
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/runhush_integrator.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(out)
+    write(build, "runhush_integrator")
 
 
 if __name__ == "__main__":

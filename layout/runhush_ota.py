@@ -1,10 +1,8 @@
-import sys
-from pathlib import Path
-
 import gdstk
 
 from draw import (REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, Row, centroid_pattern, draw_mim,
-                  draw_resistor, draw_tracks, per_row, trunk, units, via_stack, with_dummies)
+                  draw_resistor, draw_tracks, per_row, ring_pins, trunk, units, via_stack, with_dummies,
+                  write)
 
 # device sizes in um: finger width, length, fingers, rows
 PAIR = (12.5, 2.0, 20, 2)       # each side, crossed
@@ -107,15 +105,12 @@ def build():
     high = min(first.y_in1, second.y_in1) - 1.0
     for y in (low, (low + high) / 2, high):
         canvas.rect("met1", first.right, y - 0.5, second.left, y + 0.5)
-    canvas.pin("met1", "VDD", second.left + 2, second.y_in1 + TAP / 2 - 0.2, second.left + 4, second.y_in1 + TAP / 2 + 0.2)
-    canvas.pin("met1", "VSS", nmos.left + 2, nmos.y_in0 - TAP / 2 - 0.2, nmos.left + 4, nmos.y_in0 - TAP / 2 + 0.2)
+    ring_pins(canvas, second, "VDD", nmos, "VSS")
     return library
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/runhush_ota.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(out)
+    write(build, "runhush_ota")
 
 
 if __name__ == "__main__":

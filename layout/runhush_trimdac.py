@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import REGION_GAP, TAP, TRUNK, Canvas, Region, Row, draw_tracks, trunk
+from draw import REGION_GAP, TAP, TRUNK, Canvas, Region, Row, draw_tracks, ring_pins, trunk, write
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "netlist"))
 from trimdac import BITS, REFERENCE_UNITS, unit_count  # noqa: E402
@@ -136,15 +136,12 @@ def build():
     for offset in (2.0, pmos.outer()[0] / 2, pmos.outer()[0] - 2.0):
         xs = width - pmos.outer()[0] + offset
         canvas.rect("met1", xs - 0.5, pmos.y_in1 + TAP / 2, xs + 0.5, array.y_in0 - TAP / 2)
-    canvas.pin("met1", "VDD", array.left + 2, array.y_in1 + TAP / 2 - 0.2, array.left + 4, array.y_in1 + TAP / 2 + 0.2)
-    canvas.pin("met1", "VSS", nmos.left + 2, nmos.y_in0 - TAP / 2 - 0.2, nmos.left + 4, nmos.y_in0 - TAP / 2 + 0.2)
+    ring_pins(canvas, array, "VDD", nmos, "VSS")
     return library
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/runhush_trimdac.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(out)
+    write(build, "runhush_trimdac")
 
 
 if __name__ == "__main__":
