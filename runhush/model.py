@@ -62,7 +62,7 @@ def leak_sum(gains, gain, offset, start, step, cycles):
     total, level = 0.0, start
     for _ in range(cycles):
         total += (level - VREF) / records.ota_gain(parameters, level)
-        level = records.step(parameters, level, step, CODE)
+        level = records.next_vout(parameters, level, step, CODE)
     return total
 
 

@@ -152,7 +152,7 @@ def leak(parameters, vout):
     return parameters["GAIN"] / ota_gain(parameters, vout) * (vout - VREF)
 
 
-def step(parameters, vout, vin_diff, code):
+def next_vout(parameters, vout, vin_diff, code):
     """VOUT after one phase 2, within the output range."""
     level = vout + parameters["GAIN"] * vin_diff + error_step(parameters, code) - leak(parameters, vout)
     return min(max(level, parameters["VOUT_MIN"]), parameters["VOUT_MAX"])
@@ -385,7 +385,7 @@ def linearity(parameters, work):
         for direction, sign, limit in (("up", 1, high), ("down", -1, low)):
             expected, level = 0, start
             while True:
-                following = step(parameters, level, sign * RANGE_INPUT, BENCH_CODE)
+                following = next_vout(parameters, level, sign * RANGE_INPUT, BENCH_CODE)
                 if (following - level) * sign <= 0:
                     raise RecordError(f"the step at {level:.6f} V does not move VOUT {direction}")
                 if following >= high or following <= low:
