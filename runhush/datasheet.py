@@ -556,7 +556,7 @@ def collect(sources):
     data["source_title"] = record_title(sources.records / "source_impedance.md")
     data["gain_command"], data["gain_range"] = read_record(sources.records / "ota_gain_range.csv", GAIN_RANGE_HEADER,
                                                            ("gain_db",))
-    for name in ("model_linearity", "model_noise"):
+    for name in ("model_linearity", "model_noise", "model_comparison"):
         data[name] = (record_title(sources.records / f"{name}.md"), record_result(sources.records / f"{name}.md"))
     return data
 
@@ -603,7 +603,8 @@ def characteristics(data):
 def netlist_of(data, configuration, row, figures):
     if configuration != MACRO:
         report = data["leaves"][configuration]["report"]
-        return netlist_label(figures, row, {configuration}, report) if figures else f"extracted {BLOCKS[configuration]}"
+        label = netlist_label(figures, row, {configuration}, report) if figures else f"extracted {BLOCKS[configuration]}"
+        return f"{label}, other blocks schematic"
     if figures:
         label = netlist_label(figures, row, data["macro_extracted"], data["macro_report"])
     elif not data["macro_extracted"]:
@@ -800,7 +801,8 @@ def render(data, sources, pictures):
                       "OTA .noise 10 Hz to 10 kHz (uVrms)", "Macro total 10 Hz to 10 kHz, estimate (uVrms)"], body) + "\n")
     out.append(f"The noise of the real-number model is recorded in \"{data['model_noise'][0]}\"{verdict_of(data['model_noise'])}, "
                f"and its linearity over the input range in \"{data['model_linearity'][0]}\"{verdict_of(data['model_linearity'])}. "
-               "Both come from the model, not from transistors.\n")
+               "Both come from the model, not from transistors. The model against the transistors over 300 cycles and at "
+               f"codes 0 and 31 is recorded in \"{data['model_comparison'][0]}\"{verdict_of(data['model_comparison'])}.\n")
 
     out.append("## Application conditions\n")
     out.append(table(["Condition", "Range"], [

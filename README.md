@@ -13,15 +13,15 @@ Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor ch
  TRIM4..TRIM0 --> trimdac --> TRIML, TRIMR (first-stage nodes of the OTA)
 ```
 
-Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in netlist/, wired by netlist/runhush.spice. Every size carries its reason beside the device. The trim DAC's netlist is typed out by netlist/trimdac.py. The OTA is drawn, and every row of the macro is simulated on its extracted netlist with the other four blocks as schematics.
+Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in netlist/, wired by netlist/runhush.spice. Every size carries its reason beside the device. The trim DAC's netlist is typed out by netlist/trimdac.py. The OTA, the integrator, the trim DAC and the bias are drawn, each by a short gdstk script in layout/. Every row of the macro is simulated on their extracted netlists, with parallel fingers merged (Merged extraction below), and on the clock generator's schematic.
 
-| Block | Content |
-|---|---|
-| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, n-well on VDD), nfet_01v8_lvt mirror load of 120/6, 60 uA tail, 150 uA second stage at low current density for headroom at both ends of the output range, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor. It is the drawn block (layout/runhush_ota.py) |
-| runhush_integrator | four low-Vt transmission gates, an NMOS reset switch with its half-size dummy, Cs and Cf |
-| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop |
-| runhush_bias | beta multiplier with res_high_po (2.3 uA core), start-up that turns off, 10 uA IOTA and 2.97 uA IDAC |
-| runhush_trimdac | 31 steered unit sources (each two stacked pfet_01v8_lvt), typed out by netlist/trimdac.py |
+| Block | Content | Drawn |
+|---|---|---|
+| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, n-well on VDD), nfet_01v8_lvt mirror load of 120/6, 60 uA tail, 150 uA second stage at low current density for headroom at both ends of the output range, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor | layout/runhush_ota.py: pair in a crossed common-centroid pair of rows, mirror interdigitated |
+| runhush_integrator | four low-Vt transmission gates, an NMOS reset switch with its half-size dummy, Cs and Cf of four 22.2 um MIM units each | layout/runhush_integrator.py: Cs and Cf in a 2 x 4 common-centroid array inside a ring of 16 dummy units, switches beside it |
+| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop | not drawn yet |
+| runhush_bias | beta multiplier with res_high_po (2.3 uA core), start-up that turns off, 10 uA IOTA and 2.97 uA IDAC | layout/runhush_bias.py: xmn1 and the eight units of xmn2 in a 3 x 3 common-centroid array, PMOS mirror interdigitated, resistor in two straight segments |
+| runhush_trimdac | 31 steered unit sources (each two stacked pfet_01v8_lvt), typed out by netlist/trimdac.py | layout/runhush_trimdac.py: steered and reference units in one array with dummy rows, each bit's units about the centre |
 
 ## Pins
 
@@ -37,58 +37,76 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations (`make layout`, then `make signoff`), the run from which `make datasheet` wrote doc/datasheet.md, and `.ci/run` on a clean clone with an empty HOME gave the same figures. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The OTA is simulated from its extracted layout (Magic, capacitance only) and the other four blocks from their schematics, so every figure is of that mixed netlist, which the sign-off's own table calls schematic because four blocks are not drawn. Noise is from .noise on transistors.
+Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree (`make merged`, then `signoff run` of each file, as CI does), the run from which `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors. All five configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (gain error) | 0.5 % | 0.109 % | integrate, tt |
-| function | 0.5 % | 0.133 % | integrate, ss |
-| supply_current | 350 uA | 231 uA | integrate, tt |
-| noise_1k | 60 nV/rtHz | 33.8 nV/rtHz | noise, ff, 85 C, 1.62 V |
-| noise_1k_stretch | 40 nV/rtHz | 33.8 nV/rtHz | noise, ff, 85 C, 1.62 V |
-| noise_integrated | 8 uVrms | 3.08 uVrms | noise, ff, 85 C, 1.62 V |
-| dc_gain (macro and drawn OTA) | 72 dB | 76.3 dB | ota, ss, -40 C, 1.62 V |
-| phase_margin | 60 deg | 76.5 deg | loop, ff, 85 C, 1.8 V |
-| phase_margin_reset | 45 deg | 67.3 deg | loop, ff, 85 C, 1.62 V |
-| settling | 400 ns | 305 ns | settle, ff, 85 C |
+| function_typical (gain error) | 0.5 % | 0.192 % | integrate, tt |
+| function | 0.5 % | 0.207 % | integrate, ff |
+| supply_current | 350 uA | 227 uA | integrate, tt |
+| noise_1k | 60 nV/rtHz | 36.0 nV/rtHz (code 0) | noise, ff, 85 C, 1.62 V |
+| noise_1k_stretch | 40 nV/rtHz | 36.0 nV/rtHz | noise, ff, 85 C, 1.62 V |
+| noise_integrated | 8 uVrms | 3.23 uVrms (code 0) | noise, ff, 85 C, 1.62 V |
+| dc_gain | 72 dB | 76.2 dB | ota, ss, -40 C, 1.62 V |
+| phase_margin | 60 deg | 74.8 deg | loop, ff, 85 C, 1.8 V |
+| phase_margin_reset | 45 deg | 65.0 deg | loop, ff, 85 C, 1.62 V |
+| settling | 400 ns | 299 ns | settle, ss, 85 C |
 | startup | 20 us | 0 us | startup, every point (IOTA is up before VDD reaches 1.62 V) |
-| trim_span | 6 mV | 6.33 mV | dac, tt |
-| offset_trimmed_typical | 250 uV | 198 uV | trim, tt, eight samples |
-| offset_trimmed_corners | 1000 uV | 519 uV | trim, ss, eight samples (ff 423 uV) |
-| offset_untrimmed (reported) | none | 1380 uV, largest of eight | trim, tt, eight samples |
-| first_step (own row) | 2 mV | 0.378 mV | rstsync, ss |
-| swing_step_high (own row) | 0.5 % | 0.177 % | swing, ff, 85 C, 1.62 V |
-| swing_step_low (own row) | 0.5 % | 0.128 % | swing, ff, 85 C, 1.98 V |
-| swing_hold_high (own row) | 250 uV | 135 uV | swing, ss, -40 C, 1.62 V |
-| swing_hold_low (own row) | 250 uV | 86 uV | swing, ss, -40 C, 1.98 V |
-| model_agreement | 1 % of FS | 0.197 % (model 2.4 mV above the transistors after 64 cycles) | model, ss |
+| trim_span | 6 mV | 6.31 mV | dac, tt |
+| offset_trimmed_typical | 250 uV | 166 uV | trim, tt, eight samples |
+| offset_trimmed_corners | 1000 uV | 644 uV | trim, ss, eight samples |
+| offset_untrimmed (reported) | none | 2205 uV, largest of eight | trim, tt, eight samples |
+| model_agreement | 1 % of FS | 0.051 % | model, ss |
+| first_step (own row) | 2 mV | 0.232 mV | rstsync, ff |
+| swing_step_high (own row) | 0.5 % | 0.226 % | swing, ff, 85 C, 1.62 V |
+| swing_step_low (own row) | 0.5 % | 0.177 % | swing, ff, 85 C, 1.98 V |
+| swing_hold_high (own row) | 250 uV | 130 uV | swing, ss, -40 C, 1.62 V |
+| swing_hold_low (own row) | 250 uV | 80 uV | swing, ff, 85 C, 1.98 V |
 
-The trim codes of the eight samples are 14, 16, 14, 15, 16, 16, 15 and 13, the same at tt, ss and ff.
+The noise bench runs trim codes 0, 16 and 31 and gives the worst. At ff, 85 C, 1.62 V the three codes give 36.0, 33.8 and 35.9 nV/rtHz at 1 kHz. The trim codes of the eight samples are 14, 14, 18, 15, 14, 15, 11 and 15, the same at tt, ss and ff. They are other dies than in earlier runs, because each merged device takes one mismatch draw where its fingers took one each.
 
-The ota bench also prints the gain with VOUT held at each end of the output range. No row judges these figures, and they stay below the 72 dB of dc_gain at 85 C after one revision of the second stage (Design notes, OTA revision before drawing).
+The ota bench also prints the gain with VOUT held at each end of the output range. No row judges these figures, and they stay below the 72 dB of dc_gain at 85 C (signoff/pending, ota_gain_ends).
 
 | Figure | Worst | Where | At -40 C, worst |
 |---|---|---|---|
-| gain_low_db (VOUT = 0.2 V) | 66.9 dB | ff, 85 C, 1.98 V | 72.6 dB |
-| gain_high_db (VOUT = 1.4 V) | 66.9 dB | ff, 85 C, 1.62 V | 71.7 dB |
-| pair_vsd_mv (pair source-drain voltage) | 589 mV | ff, 85 C, 1.62 V | 704 mV |
+| gain_low_db (VOUT = 0.2 V) | 67.1 dB | ff, 85 C, 1.98 V | 72.6 dB |
+| gain_high_db (VOUT = 1.4 V) | 67.0 dB | ff, 85 C, 1.62 V | 71.7 dB |
+| pair_vsd_mv (pair source-drain voltage) | 589 mV | ff, 85 C, 1.62 V | |
 
-The drawn core (signoff/runhush_ota.toml, kind analog) has no DRC error in KLayout's deck or Magic's full rules and matches its schematic in LVS. Its area is 40,042 um^2 (runhush_ota.area_um2) and its extracted wiring capacitance 4,121 fF (runhush_ota.wiring_fF), most of it the n-well junction between VDD and VSS (about 2.6 pF). A picture of it is doc/runhush_ota_layout.png, written by layout/plot.py.
+Each drawn block has a configuration of kind analog that lists it alone. Each has no DRC error in KLayout's deck or Magic's full rules, matches its schematic in LVS, and meets its row on Magic's extraction of that block alone, with the other blocks as schematics:
 
-The four planted faults are caught in the same run:
+| Block | Area | Wiring capacitance | Row on its own extraction | Picture |
+|---|---|---|---|---|
+| runhush_ota | 40,042 um^2 | 4,121 fF | dc_gain 76.3 dB (ss, -40 C, 1.62 V) | doc/runhush_ota_layout.png |
+| runhush_integrator | 20,475 um^2 | 697 fF | phase_margin 75.9 deg (ff, 85 C, 1.8 V) | doc/runhush_integrator_layout.png |
+| runhush_trimdac | 54,045 um^2 | 7,317 fF | trim_span 6.33 mV (tt) | doc/runhush_trimdac_layout.png |
+| runhush_bias | 11,142 um^2 | 535 fF | startup 0 us (every point) | doc/runhush_bias_layout.png |
+
+The areas are runhush_*.area_um2 and the wiring capacitances runhush_*.wiring_fF of the sign-off. Most of the wiring capacitance is n-well junction between VDD and VSS (about 2.6 pF in the OTA and 4.8 pF in the DAC). The pictures are written by layout/plot.py.
+
+The five planted faults are caught in the same run:
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| the trim DAC generator giving bit k 2*k units (tests/faults/dac_unit_count.patch) | circuit | trim_span, 4.09 mV at tt |
-| Cf with three of its four MIM units, so g rises to 1.33 (tests/faults/cf_unit_missing.patch) | circuit, a figure of the model | first_step, 133.8 mV at ss |
-| a pair row with its drains crossed (tests/faults/cross_pair_drains.patch) | layout | LVS of runhush_ota |
-| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.41 % at ss and 1.67 % at tt |
+| the trim DAC generator giving bit k 2*k units, in the netlist and the drawn array alike (tests/faults/dac_unit_count.patch) | circuit | trim_span, 4.07 mV at tt |
+| Cf with three of its four MIM units, in the netlist and the drawn array alike, so g rises to 1.33 (tests/faults/cf_unit_missing.patch) | circuit, a figure of the model | first_step, 133.3 mV at ss |
+| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.71 % at ss, 1.92 % at tt, 1.29 % at ff |
+| a pair row of the OTA with its drains crossed (tests/faults/cross_pair_drains.patch) | layout | LVS of runhush_ota |
+| a Cs unit's top plate joined to INN in the integrator's array (tests/faults/cs_top_to_inn.patch) | layout | LVS of runhush_integrator |
 
-The macro has no synthesised logic, so there is no logic fault.
+The macro has no synthesised logic, so there is no logic fault. The two circuit faults change the schematic and the layout script together and rebuild the merged extraction (`make merged`), because the macro simulates the drawn blocks from their layouts.
 
-The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electrical characteristics with their runs, the curves, the sampled kT/C estimate beside the OTA's noise, and the VIN source for which the trimmed offset holds (up to 300 Ohm with no capacitor, or up to 100 Ohm with 10 pF to 1 nF, from `make source-records`). The model's records are doc/records/model_linearity.md and model_noise.md.
+The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electrical characteristics with their runs, the macro's sampled noise terms beside the OTA's noise, the curves, the layouts, and the VIN source for which the trimmed offset holds (from `make source-records`). The records are in doc/records: the model's linearity and noise, the model against the transistors over 300 cycles and at codes 0 and 31, the VIN source impedance and the OTA's gain over the output range.
 
-`make signoff` writes the same table to build/signoff/runhush/spec/table.md.
+`make signoff` writes the macro's table to build/signoff/runhush/spec/table.md.
+
+## Noise of the macro
+
+The OTA's .noise density is the headline, but the macro's own input noise is larger, because the integrator sums a sample every cycle. `make size` and the datasheet give the terms, each an estimate from .noise and kT/C. At tt, 27 C on the schematic (`make size`), 2kT/Cs is 45.5 uVrms a sample, whose white equivalent sqrt(2 sigma^2 / fs) at the input is 64.4 nV/rtHz. The OTA's floor of 13.9 nV/rtHz over the phase-2 loop's noise bandwidth of 11.7 MHz is 47.6 uVrms a sample, or 67.3 nV/rtHz. With the OTA's flicker noise the macro's total is about 98 nV/rtHz at 1 kHz and 9.7 uVrms from 10 Hz to 10 kHz, beside the OTA's 33.2 nV/rtHz and 2.96 uVrms. The first-order aliasing expression of "Noise Analysis and Low-Noise Design of MOS Analog Integrated Circuits" (Section 4) gives the sample-and-hold view of the kT/C term, 22.8 nV/rtHz. The datasheet gives the same terms at each corner from the sign-off's loop and noise runs.
+
+## Merged extraction
+
+Magic writes each drawn finger as its own device. `make merged` extracts each drawn leaf (`signoff extract`) and runs runhush/merge.py, which sums parallel fingers of 7 um or more with the same terminals, flavour, width and length in pieces of at most 1000 um, so that each stays in the kit's widest model bin, keeps every capacitor and every narrower finger, leaves out dummies with every terminal on one net, and never uses m. signoff/runhush.toml hands the result to the sign-off as each drawn cell's extracted netlist, and the sign-off checks it against the schematic. The OTA goes from 276 devices to 10 and the DAC from 369 to its 208. On the tree with only the OTA drawn, at tt, the integrate bench took 37 s in place of 95 s and the 64-cycle transient 81 s in place of 181 s, and every figure moved by less than its numerical error (design notes, Merged extraction).
 
 ## Use
 
@@ -104,26 +122,28 @@ and the tests pass with
 
 | Command | Does |
 |---|---|
-| `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their low-Vt flavours into gm/ID, fT, gm/gds and Vgs tables in build/size, then the OTA's sizes, its per-device noise table beside ngspice .noise, the mirror pole beside the crossovers, and the sampled kT/C estimate |
+| `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their low-Vt flavours into gm/ID, fT, gm/gds and Vgs tables in build/size, then the OTA's sizes, its per-device noise table beside ngspice .noise, the mirror pole beside the crossovers, and the macro's sampled noise terms and total from the loop and noise benches at tt |
 | `make sim CORNER=ss TEMP=-40` | the benches at one corner (tt, ss or ff) through `signoff sim`, with an optional TEMP and VDD |
 | `make trim SEED=7` | the production trim at tt on one mismatch sample, printing the code and the residual offset |
-| `make test` | the tests of the sizing and trim code |
+| `make test` | the tests of the project's Python (sizing, trim, model, merge, records, datasheet) |
+| `make merged` | draws the four leaves into build/layout, extracts each (`signoff extract`) and merges its parallel fingers into build/merged |
 | `make signoff` | `signoff run` on signoff/runhush.toml |
-| `make layout` | draws the OTA core with gdstk into build/layout/runhush_ota.gds, then `signoff run signoff/runhush_ota.toml` checks it in KLayout and Magic (DRC), Magic and netgen (LVS) and re-simulates the ota bench on the extracted netlist |
+| `make layout` | draws the OTA, the integrator, the trim DAC and the bias with gdstk into build/layout, then `signoff run signoff/CELL.toml` checks each in KLayout and Magic (DRC), Magic and netgen (LVS) and simulates its row on its extraction |
 | `make crossings` | the blocks' shortest benches once at the crossings outside the locked corners, through bench/crossings.toml (outside CI, see doc/crossings.md) |
 | `make model` | compiles the real-number model (model/runhush.sv) and its self-checking testbench (model/runhush_tb.sv) in Icarus and runs it, failing on any failed check |
 | `make model-records` | the model's linearity over the input and output range and its output with noise over 4096 cycles, from the parameters of the last model bench run at tt (MODEL_RUN sets another), into doc/records/model_linearity.md and model_noise.md |
 | `make source-records` | the offset against the VIN source resistance and capacitance at tt, ss and ff (bench/source.sp through bench/records.toml), into doc/records/source_impedance.csv and .md |
+| `make model-comparison` | the model bench at tt over 300 cycles ending near 1.2 V and over 32 cycles at codes 0 and 31 (bench/records.toml), into doc/records/model_comparison.md |
 | `make ota-range` | the OTA's open-loop gain over the output range at tt, ss and ff (bench/ota_range.sp), into doc/records/ota_gain_range.csv |
-| `make datasheet` | doc/datasheet.md and its curves in doc/, from the last `signoff run` of both configurations (build/signoff, SIGNOFF_RUN sets another) and the records |
+| `make datasheet` | doc/datasheet.md and its curves in doc/, from the last `signoff run` of every configuration (build/signoff, SIGNOFF_RUN sets another) and the records |
 
 The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync and swing. The trim bench is the command `python3 -m runhush.trim --bench`, and the model bench the command `python3 -m runhush.model --bench`.
 
 ## Model
 
-model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST and TRIM4..TRIM0 as logic). At each phase 2 it adds g (VIN - VREF) + e(code) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. e(code) = e(16) + (code - 16) times the trim step. RST sets VOUT to VREF plus the reset step at once, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST or trim bit makes VOUT NaN. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
+model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST and TRIM4..TRIM0 as logic). At each phase 2 it adds g (VIN - VREF) + e(code) - (g/A)(VOUT - VREF) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. The last term is the charge that the OTA's finite gain A leaves on the summing node. A(VOUT) runs straight in ln A between its values at 0.2 V, VREF and 1.4 V. e(code) = e(16) + (code - 16) times the trim step. RST sets VOUT to VREF plus the reset step at once, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST or trim bit makes VOUT NaN. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
 
-The model bench runs, at its corner, the integrate deck for g, e(16) and the reset step, the dac deck for the trim step, the noise deck for the density, and the whole macro for 64 cycles from reset at VIN - VREF = 9.375 mV (VOUT ends near 1.2 V). It then runs the model in Icarus with those figures and prints error_pct_fs = 100 |VOUT model - VOUT transistors| / 1.2 V with every parameter that it used.
+The model bench runs, at its corner, the ota deck for A at the three points, the integrate deck for g, e(16) and the reset step (fitted with the leak on the model's own path), four-cycle runs at codes 0 and 31 for the integrator's own trim step, the dac deck for the follower's step (printed beside it), the noise deck for the density, and the whole macro for 64 cycles from reset at VIN - VREF = 9.375 mV (VOUT ends near 1.2 V). It then runs the model in Icarus with those figures and prints error_pct_fs = 100 |VOUT model - VOUT transistors| / 1.2 V with every parameter that it used. With `--cycles`, `--vin-mv` and `--code` it runs other comparisons. In doc/records/model_comparison.md (`make model-comparison`) the model ends 0.106 % of full scale from the transistors after 300 cycles at tt, and 0.521 % at codes 0 and 31 after 32 cycles.
 
 ## Production trim
 
@@ -131,9 +151,9 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 ## CI
 
-`.ci/run` runs `make setup test`, checks that signoff, ngspice, Magic, netgen, KLayout and Icarus are installed, runs `make model`, draws the OTA core, runs `signoff run` whole on every configuration in signoff/ (runhush.toml of kind models and runhush_ota.toml of kind analog), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR in any of them.
+`.ci/run` runs `make setup test`, checks that signoff, ngspice, Magic, netgen, KLayout and Icarus are installed, runs `make model`, draws and extracts the four drawn leaves (`make merged`), runs `signoff run` whole on every configuration in signoff/ (runhush.toml of kind models, and runhush_ota, runhush_integrator, runhush_trimdac and runhush_bias of kind analog), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR in any of them.
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME), with the OTA extracted | 1773 s in the last of three runs (2068 and 1963 s before it), of which the macro's spec check took 1262 s, its three faults 468 s (the model fault reruns the model bench at three corners in series) and the drawn OTA's whole run about 30 s. Two of the three runs were over the 30-minute aim, which is listed in signoff/pending |
-| trim at tt, ss and ff over eight samples (`signoff sim signoff/runhush.toml trim --corner tt,ss,ff --samples 8 -j 3`, extracted OTA) | 1040 s on 3 cores, 49.5 CPU-minutes |
+| CI_ROW
+| `signoff run` of each configuration on this tree, 8 cores, one after another | runhush 574 s (its spec check 407 s, its three faults 166 s), runhush_bias 13 s, runhush_integrator 25 s, runhush_ota 14 s, runhush_trimdac 10 s; 636 s in all |
