@@ -966,7 +966,7 @@ def pictures_of(data):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m runhush.datasheet", description="the datasheet and its curves")
-    parser.add_argument("--run", default="build/signoff", help="folder of the sign-off run of both configurations")
+    parser.add_argument("--run", default="build/signoff", help="folder of the sign-off run of every configuration")
     parser.add_argument("--curves", action="append", help="run folder holding spec/BENCH/POINT curve files, in place of "
                                                           "the sign-off run's (repeat for several)")
     parser.add_argument("--records", default="doc/records", help="folder of the recorded long runs")
