@@ -70,7 +70,7 @@ Each failure met while building Runhush, with its cause and the fix.
 
 **Model above the transistors.** After 64 cycles at VIN - VREF = 9.375 mV the model ended 2.2 to 2.4 mV above the transistors at every corner (error_pct_fs 0.184, 0.197 and 0.189 % at tt, ss and ff, extracted OTA). An earlier version of this note put the 36 uV a cycle down to a charge term that grows with the square of the input. That was wrong. The cause is the OTA's finite gain A, which leaves about (g/A)(VOUT - VREF) on the summing node at each phase 2, so the step shrinks as VOUT moves away from VREF. The gain and offset fitted to the 12-cycle integrate runs absorbed the leak of those runs, so the model matched runs of about that length only. The model now subtracts the leak with A(VOUT) from the corner's ota bench at 0.2 V, VREF and 1.4 V, and g and e are refitted on the model's own path. At tt the error fell from 0.184 to 0.039 % (`signoff sim signoff/runhush.toml model --corner tt`, merged extraction of the OTA, the other blocks as schematics), and the refitted g rose from 0.99891 to 0.99978.
 
-**Trim step from the follower.** The model took its trim step from the dac bench's follower span, which misses the parasitic of node b, since an offset at INN moves node b as well as Cs. The model bench now measures the integrator's own offset at codes 0 and 31 in four-cycle runs, corrected for the leak on their path, and takes the step from them. In the same tt run the integrator's step was 412.6 uV against the follower's 408.0 uV, 1.1 % larger, where the design review had worked out about 4 % from 32-cycle runs at codes 0 and 31.
+**Trim step from the follower.** The model took its trim step from the dac bench's follower span, which misses the parasitic of node b, since an offset at INN moves node b as well as Cs. The model bench now measures the integrator's own offset at codes 0 and 31 in four-cycle runs, corrected for the leak on their path, and takes the step from them. In the same tt run the integrator's step was 412.6 uV against the follower's 408.0 uV, 1.1 % larger, where the design review had worked out about 4 % from 32-cycle runs at codes 0 and 31. With the four leaves drawn (`make model-comparison`, tt) the model ends 0.106 % of full scale from the transistors after 300 cycles at code 16, and 0.521 % after 32 cycles at codes 0 and 31. At those codes the transistors step about 0.18 mV a cycle further from zero than the model, as if the integrator's offset there were 3 % larger with 9.375 mV at the input than the four-cycle runs at VIN = VREF give. The cause was not traced, and the comparison stays within the 1 % of model_agreement.
 
 **Model bench time.** Run one after another, the model bench's four simulations took 8.5 minutes a corner, and the model fault, which signoff runs with one job, reruns them at the three corners in series (1536 s of faults in a `signoff run` on this tree). The four runs are independent, so the bench now runs up to three at once, and the 64-cycle transient alone sets its time (about 4.5 minutes, with 28,000 accepted time points). The faults then took 606 s. Neither a larger maximum step (10 to 50 ns) nor KLU shortened that transient by more than 10 %. The whole sign-off still takes about 33 minutes against the 30-minute aim, listed in signoff/pending.
 
