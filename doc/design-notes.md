@@ -122,7 +122,7 @@ The offset per cycle moved by 3.6 uV, inside the 5 to 9 uV that the four-cycle o
 
 ## VIN source
 
-**Sensor capacitance moves the offset.** The plan expected a sensor's own capacitance, or a low source resistance, to leave the trimmed offset alone. At tt, 100 Ohm with 10 pF to 1 nF on VIN moves the offset by +42 to +45 uV a cycle against the trim's 100 Ohm with no capacitor, and 1 kOhm with none by -98 uV (`make source-records`, extracted OTA). The trimmed offset at tt has 51.7 uV of room under its 250 uV row, so the datasheet gives the source for which it holds: up to 300 Ohm with no capacitor, or up to 100 Ohm with 10 pF to 1 nF. A source outside that region must be trimmed through its own impedance. At ss and ff every point stays inside the 481 uV of room.
+**Sensor capacitance moves the offset.** The plan expected a sensor's own capacitance, or a low source resistance, to leave the trimmed offset alone. At tt, 100 Ohm with 10 pF to 1 nF on VIN moves the offset by +42 to +45 uV a cycle against the trim's 100 Ohm with no capacitor, and 1 kOhm with none by -98 uV (`make source-records`, extracted OTA). The trimmed offset at tt has 51.7 uV of room under its 250 uV row, so the datasheet gives the source for which it holds: up to 300 Ohm with no capacitor, or up to 100 Ohm with 10 pF to 1 nF. A source outside that region must be trimmed through its own impedance. At ss and ff every point stays inside the 481 uV of room. With the integrator, the trim DAC and the bias drawn as well, 10 pF to 1 nF behind 100 Ohm moves the offset at tt by +31 to +33 uV and 1 kOhm by -67 uV, and the trimmed offset at tt leaves 83.9 uV of room, so the region of the record grew to 1 kOhm with no capacitor and 10 kOhm with 10 pF (`make source-records` after the sign-off run with four leaves drawn).
 
 **Slow sources and four cycles.** The macro draws 2 to 4 nA on average at VIN. Behind a large resistance and capacitance VIN drifts for many cycles after reset, so the four-cycle offset misses it. Three points were run again after about five time constants, and 100 kOhm with 100 pF moved from +33 to -130 uV, out of the region.
 

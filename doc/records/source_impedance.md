@@ -6,7 +6,7 @@ The top-plate switch of Cs opens at the end of every phase 1, and its channel ch
 
 ## Runs
 
-Every figure comes from bench/source.sp on transistors, with the OTA extracted from its layout and the other four blocks from their schematics, at trim code 16 with no mismatch, from
+Every figure comes from bench/source.sp on transistors, on the extracted OTA, integrator, trim DAC and bias, schematic clock generator, at trim code 16 with no mismatch, from
 
     signoff sim bench/records.toml source --corner C --at rsource=10,100,300,1k,3k,10k,30k,100k --at csource=0,10p,100p,1n --out build/records/source/C -j 3
 
@@ -18,11 +18,11 @@ The shift is the offset at (rsource, csource) less the offset at 100 Ohm with no
 
 | Corner | Row | Limit (uV) | Worst trimmed offset (uV) | Room (uV) |
 |---|---|---|---|---|
-| tt | offset_trimmed_typical | 250 | 198.3 | 51.7 |
-| ss | offset_trimmed_corners | 1000 | 518.6 | 481.4 |
-| ff | offset_trimmed_corners | 1000 | 518.6 | 481.4 |
+| tt | offset_trimmed_typical | 250 | 166.1 | 83.9 |
+| ss | offset_trimmed_corners | 1000 | 644.3 | 355.7 |
+| ff | offset_trimmed_corners | 1000 | 644.3 | 355.7 |
 
-The worst figures are those of `signoff sim signoff/runhush.toml trim --corner tt,ss,ff --samples 8 -j 3` (extracted OTA). ff is given the ss figure, the larger of the two under the same limit.
+The worst figures are read from the values.csv of the sign-off run of signoff/runhush.toml, over its eight mismatch samples. ss and ff share one row, so both are given the larger of their worst figures.
 
 ## Shifts
 
@@ -30,48 +30,48 @@ Shift in uV a cycle at the input. A point marked (out) moves the trimmed offset 
 
 ### tt
 
-Offset at 100 Ohm with no capacitor: 336.52 uV a cycle.
+Offset at 100 Ohm with no capacitor: 360.55 uV a cycle.
 
 | rsource | csource none | csource 10 pF | csource 100 pF | csource 1 nF |
 |---|---|---|---|---|
-| 10 Ohm | +26.7 | +7.8 | +4.8 | +4.5 |
-| 100 Ohm | +0.0 | +42.0 | +45.0 | +45.4 |
-| 300 Ohm | -38.6 | +55.2 (out) | +58.7 (out) | +59.4 (out) |
-| 1 kOhm | -98.1 (out) | +61.7 (out) | +65.8 (out) | +65.6 (out) |
-| 3 kOhm | -143.1 (out) | +64.0 (out) | +72.8 (out) | +65.7 (out) |
-| 10 kOhm | -167.4 (out) | +73.1 (out) | +68.8 (out) | +64.8 (out) |
-| 30 kOhm | -160.0 (out) | +127.3 (out) | +49.3 | +64.4 (out) |
-| 100 kOhm | +95.6 (out) | +72.8 (out) | +33.3 | +64.1 (out) |
+| 10 Ohm | +21.0 | -3.5 | -7.3 | -7.7 |
+| 100 Ohm | +0.0 | +30.8 | +32.9 | +33.2 |
+| 300 Ohm | -28.4 | +44.2 | +47.1 | +47.7 |
+| 1 kOhm | -66.6 | +50.9 | +54.3 | +53.9 |
+| 3 kOhm | -90.9 (out) | +53.1 | +60.0 | +54.1 |
+| 10 kOhm | -102.8 (out) | +60.8 | +54.7 | +53.3 |
+| 30 kOhm | -91.5 (out) | +100.5 (out) | +36.0 | +52.8 |
+| 100 kOhm | +113.8 (out) | +40.1 | +21.1 | +52.8 |
 
 ### ss
 
-Offset at 100 Ohm with no capacitor: 495.15 uV a cycle.
+Offset at 100 Ohm with no capacitor: 503.70 uV a cycle.
 
 | rsource | csource none | csource 10 pF | csource 100 pF | csource 1 nF |
 |---|---|---|---|---|
-| 10 Ohm | +6.9 | +1.0 | +0.5 | +1.1 |
-| 100 Ohm | +0.0 | +10.1 | +10.9 | +10.8 |
-| 300 Ohm | -10.2 | +13.7 | +13.5 | +14.2 |
-| 1 kOhm | -23.8 | +14.1 | +15.6 | +14.4 |
-| 3 kOhm | -34.8 | +15.2 | +17.6 | +12.2 |
-| 10 kOhm | -39.9 | +19.6 | +7.6 | +11.2 |
-| 30 kOhm | -34.2 | +36.4 | -14.0 | +10.4 |
-| 100 kOhm | +76.3 | -49.0 | -29.9 | +10.3 |
+| 10 Ohm | +4.3 | -3.3 | -4.2 | -4.0 |
+| 100 Ohm | +0.0 | +5.9 | +6.2 | +6.4 |
+| 300 Ohm | -6.3 | +9.4 | +9.6 | +9.9 |
+| 1 kOhm | -14.9 | +11.4 | +11.6 | +10.2 |
+| 3 kOhm | -20.9 | +11.6 | +12.4 | +8.9 |
+| 10 kOhm | -24.0 | +14.7 | +2.2 | +7.2 |
+| 30 kOhm | -18.2 | +22.3 | -18.6 | +7.0 |
+| 100 kOhm | +60.4 | -63.9 | -33.3 | +6.4 |
 
 ### ff
 
-Offset at 100 Ohm with no capacitor: 189.72 uV a cycle.
+Offset at 100 Ohm with no capacitor: 234.68 uV a cycle.
 
 | rsource | csource none | csource 10 pF | csource 100 pF | csource 1 nF |
 |---|---|---|---|---|
-| 10 Ohm | +54.8 | +16.2 | +10.1 | +9.2 |
-| 100 Ohm | +0.0 | +93.6 | +101.2 | +101.8 |
-| 300 Ohm | -72.6 | +124.3 | +132.8 | +134.1 |
-| 1 kOhm | -166.3 | +139.7 | +148.7 | +149.5 |
-| 3 kOhm | -222.9 | +144.8 | +159.3 | +153.2 |
-| 10 kOhm | -250.3 | +154.5 | +160.7 | +153.5 |
-| 30 kOhm | -246.7 | +218.5 | +146.4 | +153.0 |
-| 100 kOhm | +28.8 | +195.7 | +133.5 | +152.8 |
+| 10 Ohm | +44.1 | -2.9 | -11.3 | -12.2 |
+| 100 Ohm | +0.0 | +71.9 | +78.3 | +78.4 |
+| 300 Ohm | -54.0 | +102.4 | +109.5 | +110.7 |
+| 1 kOhm | -115.8 | +116.9 | +124.8 | +125.3 |
+| 3 kOhm | -149.9 | +121.9 | +134.1 | +128.8 |
+| 10 kOhm | -165.6 | +130.4 | +133.1 | +129.1 |
+| 30 kOhm | -159.5 | +177.3 | +119.4 | +129.1 |
+| 100 kOhm | +57.8 | +145.4 | +107.6 | +128.4 |
 
 ## Settled input
 
@@ -83,23 +83,24 @@ A source with a long time constant reaches its own level only after many cycles,
 
 | Corner | rsource | csource | Settle cycles | Shift after four cycles (uV) | Shift after settling (uV) | Mean VIN current after settling (nA) |
 |---|---|---|---|---|---|---|
-| tt | 30 kOhm | 100 pF | 15 | +49.3 | +17.2 | +3.00 |
-| ss | 30 kOhm | 100 pF | 15 | -14.0 | -64.4 | +3.65 |
-| ff | 30 kOhm | 100 pF | 15 | +146.4 | +130.7 | +2.01 |
-| tt | 10 kOhm | 1 nF | 50 | +64.8 (out) | +39.6 | +3.10 |
-| ss | 10 kOhm | 1 nF | 50 | +11.2 | -21.9 | +3.85 |
-| ff | 10 kOhm | 1 nF | 50 | +153.5 | +136.9 | +2.03 |
-| tt | 100 kOhm | 100 pF | 40 | +33.3 | -130.2 (out) | +2.40 |
-| ss | 100 kOhm | 100 pF | 40 | -29.9 | -238.0 | +2.85 |
-| ff | 100 kOhm | 100 pF | 40 | +133.5 | +29.2 | +1.65 |
+| tt | 30 kOhm | 100 pF | 15 | +36.0 | -0.7 | +3.06 |
+| ss | 30 kOhm | 100 pF | 15 | -18.6 | -70.0 | +3.59 |
+| ff | 30 kOhm | 100 pF | 15 | +119.4 | +98.6 | +2.10 |
+| tt | 10 kOhm | 1 nF | 50 | +53.3 | +26.6 | +3.18 |
+| ss | 10 kOhm | 1 nF | 50 | +7.2 | -26.8 | +3.80 |
+| ff | 10 kOhm | 1 nF | 50 | +129.1 | +111.8 | +2.16 |
+| tt | 100 kOhm | 100 pF | 40 | +21.1 | -148.9 (out) | +2.42 |
+| ss | 100 kOhm | 100 pF | 40 | -33.3 | -238.5 | +2.78 |
+| ff | 100 kOhm | 100 pF | 40 | +107.6 | -5.8 | +1.70 |
 
 ## Region
 
 The trimmed offset holds at every corner for these sources:
 
-- with no capacitor, a source resistance up to 300 Ohm
-- with 10 pF, a source resistance up to 100 Ohm
-- with 100 pF, a source resistance up to 100 Ohm
-- with 1 nF, a source resistance up to 100 Ohm
+- with no capacitor, a source resistance up to 1 kOhm
+- with 10 pF, a source resistance up to 10 kOhm
+- with 100 pF, a source resistance up to 30 kOhm
+- with 1 nF, a source resistance up to 100 kOhm
+- any source resistance up to 100 kOhm with a capacitance of 1 nF or more
 
 The region counts the settled runs, and ends at the first point out as the resistance rises, even where a larger resistance holds again.
