@@ -155,5 +155,5 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| CI_ROW
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), four leaves drawn | 713 s, every configuration SIGNOFF PASS and every figure equal to the local run's: runhush about 617 s (its spec check 434 s, its three faults 182 s), runhush_bias 14 s, runhush_integrator 26 s, runhush_ota 15 s, runhush_trimdac 11 s, and about 30 s of set-up, tests, model testbench and `make merged` before them. The aim of 25 minutes with four blocks drawn is met with 12 minutes to spare |
 | `signoff run` of each configuration on this tree, 8 cores, one after another | runhush 574 s (its spec check 407 s, its three faults 166 s), runhush_bias 13 s, runhush_integrator 25 s, runhush_ota 14 s, runhush_trimdac 10 s; 636 s in all |
