@@ -54,7 +54,7 @@ CROSSINGS := ss:-40:1.62 ss:-40:1.98 ff:85:1.62 ss:85:1.62 ff:-40:1.98 ss_rc_low
 	sf:-40:1.62 sf:-40:1.98 sf:85:1.62 sf:85:1.98 fs:-40:1.62 fs:-40:1.98 fs:85:1.62 fs:85:1.98
 CROSSING_BENCHES := ota loop noise rstsync startup dac swing
 
-crossings:
+crossings: merged
 	@mkdir -p build/crossings; failed=; \
 	for point in $(CROSSINGS); do \
 	  corner=$${point%%:*}; rest=$${point#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; name=$${corner}_$${temp}C_$${vdd}V; \

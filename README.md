@@ -124,7 +124,7 @@ and the tests pass with
 |---|---|
 | `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their low-Vt flavours into gm/ID, fT, gm/gds and Vgs tables in build/size, then the OTA's sizes, its per-device noise table beside ngspice .noise, the mirror pole beside the crossovers, and the macro's sampled noise terms and total from the loop and noise benches at tt |
 | `make sim CORNER=ss TEMP=-40` | the benches at one corner (tt, ss or ff) through `signoff sim`, with an optional TEMP and VDD |
-| `make trim SEED=7` | the production trim at tt on one mismatch sample, printing the code and the residual offset |
+| `make trim SEED=7` | the production trim at tt on one mismatch sample of the schematic blocks, printing the code and the residual offset |
 | `make test` | the tests of the project's Python (sizing, trim, model, merge, records, datasheet) |
 | `make merged` | draws the four leaves into build/layout, extracts each (`signoff extract`) and merges its parallel fingers into build/merged |
 | `make signoff` | `signoff run` on signoff/runhush.toml |
