@@ -1,6 +1,8 @@
 * runhush integrator settling after a 0.4 V input step
 .include ../netlist/runhush.spice
 .param vdd=1.8
+* tight tolerances: at -40 C the defaults let the error drift by about 0.3 mV over 1 us
+.option abstol=1e-14 vntol=1e-7
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -56,7 +58,17 @@ let t_settle_ns = t_settle_up_ns
 if t_settle_down_ns > t_settle_up_ns
   let t_settle_ns = t_settle_down_ns
 end
-print t_settle_ns t_settle_up_ns t_settle_down_ns
+
+* the bias tail, read 300 ns after each step's phase 2 starts
+let at_up = tup_clk + 300n
+let at_down = tdown_clk + 300n
+meas tran tail_up find errup at=$&at_up
+meas tran tail_down find errdown at=$&at_down
+let tail_300ns_mv = tail_up*1e3
+if tail_down > tail_up
+  let tail_300ns_mv = tail_down*1e3
+end
+print t_settle_ns t_settle_up_ns t_settle_down_ns tail_300ns_mv
 
 * curves for the datasheet
 wrdata settle.dat errup errdown clkn

@@ -27,6 +27,14 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 xdac t4 t3 t2 t1 t0 triml trimr idacdac vdd 0 runhush_trimdac
 
+* replica of the start-up's pull-up at the bias's own node voltages, buffered so that it loads nothing
+* inside the block: its ammeter reads the current that the pull-up leg still carries once the core runs
+egate leggate 0 xbias.nc 0 1
+ekick legkick 0 xbias.kick 0 1
+xleg4 legpu leggate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xleg3 legdrain leggate legpu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+vleg legdrain legkick 0
+
 * top-level wiring between the blocks, estimated until the macro is drawn
 cw_triml triml 0 10f
 cw_trimr trimr 0 10f
@@ -34,7 +42,7 @@ cw_out out 0 30f
 
 .control
 set num_threads=1
-save i(viota) i(vidac) i(vbias) v(supply) v(xbias.kick)
+save i(viota) i(vidac) i(vbias) i(vleg) v(supply) v(xbias.kick)
 tran 50n 200u 0 200n
 
 * final values over the last 10 us, 100 us after the ramp ends
@@ -44,8 +52,10 @@ meas tran idac_end avg i(vidac) from=190u to=200u
 meas tran ibias_end avg i(vbias) from=190u to=200u
 meas tran supply_end find v(supply) at=200u
 meas tran kick_end avg v(xbias.kick) from=190u to=200u
+meas tran leg_end avg i(vleg) from=190u to=200u
 let threshold = 0.9*iota_end
 meas tran t_reach when i(viota)=$&threshold rise=1
+meas tran supply_reach find v(supply) at=t_reach
 
 * t_start is taken from the source ramp crossing 1.62 V, because at vdd = 1.62 V the supplied node
 * stays a few mV below it. An IOTA already at 90 % of its final value by then reads 0, never a negative time.
@@ -63,5 +73,11 @@ echo "i_idac_ua = $&i_idac_ua"
 echo "i_bias_ua = $&i_bias_ua"
 let v_kick_mv = 1000*kick_end
 echo "v_kick_mv = $&v_kick_mv"
+
+* the margin: the supply at which IOTA reaches 90 %, and what the start-up still draws
+let v_start_v = supply_reach
+let i_leg_na = 1e9*leg_end
+echo "v_start_v = $&v_start_v"
+echo "i_leg_na = $&i_leg_na"
 .endc
 .end

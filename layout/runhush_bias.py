@@ -1,20 +1,36 @@
 import gdstk
 
-from draw import (REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, Row, draw_resistor, draw_tracks,
+from draw import (LAYERS, REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, Row, draw_resistor, draw_tracks,
                   ring_pins, trunk, units, via_stack, with_dummies, write)
 
 # device sizes in um: finger width, length, fingers
-UNIT = (10.0, 4.0, 4)           # xmn1 and each of the eight xmn2 units
+UNIT = (10.0, 4.0, 4)           # xmn1, xmnp and each of the eight xmn2 units
 IOTA_MIRROR = (10.0, 4.0, 16)
-IDAC_MIRROR = (9.7, 4.0, 5)     # a quarter of 48.5 is off the 0.01 grid that centres the contacts
+IDAC_MIRROR = (8.86, 4.0, 5)    # five fingers: a quarter of 44.3 is off the 0.01 grid that centres the contacts
 PMOS_MIRROR = (4.0, 8.0, 2)     # each side
-KICK = (1.0, 1.0, 1)
+PMOS_CASCODE = (4.0, 1.0, 2)    # in the mirror row
+CASCODE = (10.0, 1.0, 4)        # xcn2 and xco1, in the row of xmnp
+IDAC_CASCODE = (2.0, 1.0, 6)    # in the release row
+NC_LINE = (8.0, 16.0, 2)        # xmp3
+NC_DIODE = (1.0, 8.0, 1)        # xmnc, in the kick row
+PC_DIODE = (1.0, 4.0, 1)        # xmpp
+KICK = (1.0, 1.0, 1)            # xms1 and xms5
 RELEASE = (2.0, 0.5, 1)
 PULL_UP = (0.42, 20.0, 1)       # each of the two in series
-RES = (0.69, 32.25)             # w, l of each of two segments in series
+RES = (0.69, 28.75)             # w, l of each of two segments in series
 RES_PITCH = 2.0
 
 ARRAY = ["BBB", "BAB", "BBB"]
+
+
+# devices of one row, each with its own dummies and gate length
+def group(*devices, rail):
+    islands, lengths = [], []
+    for strips, gates, length in devices:
+        part = with_dummies(strips, gates, rail)
+        islands += part
+        lengths += [length] * len(part)
+    return islands, lengths
 
 
 def build():
@@ -24,7 +40,7 @@ def build():
 
     # 3 x 3 common-centroid core pair, every unit on its own diffusion
     source = {"A": "VSS", "B": "rs"}
-    drain = {"A": "n1", "B": "p1"}
+    drain = {"A": "n1", "B": "c2"}
     dummy = (["VSS", "VSS"], ["VSS"])
     array_rows = []
     for pattern in ARRAY:
@@ -32,30 +48,49 @@ def build():
         for unit in pattern:
             islands.append(units(unit * (UNIT[2] // 2), source[unit], drain, {unit: "n1"}))
         islands.append(dummy)
-        array_rows.append(Row("n", UNIT, islands, ["rs", "p1", "n1", "VSS"], ["n1", "VSS"], lvt=False))
+        array_rows.append(Row("n", UNIT, islands, ["rs", "c2", "n1", "VSS"], ["n1", "VSS"], lvt=False))
 
-    # output mirrors on either side of the array
-    strips, gates = units("A" * (IOTA_MIRROR[2] // 2), "VSS", {"A": "IOTA"}, {"A": "n1"})
-    iota = Row("n", IOTA_MIRROR, with_dummies(strips, gates, "VSS"), ["VSS", "IOTA"], ["n1", "VSS"], lvt=False)
-    strips, gates = ["VSS", "IDAC"] * 3, ["n1"] * IDAC_MIRROR[2]
-    idac = Row("n", IDAC_MIRROR, with_dummies(strips, gates, "VSS"), ["VSS", "IDAC"], ["n1", "VSS"], lvt=False)
+    # output mirrors below and above the array
+    strips, gates = units("A" * (IOTA_MIRROR[2] // 2), "VSS", {"A": "o1"}, {"A": "n1"})
+    iota = Row("n", IOTA_MIRROR, with_dummies(strips, gates, "VSS"), ["VSS", "o1"], ["n1", "VSS"], lvt=False)
+    strips, gates = ["VSS", "o2"] * 3, ["n1"] * IDAC_MIRROR[2]
+    idac = Row("n", IDAC_MIRROR, with_dummies(strips, gates, "VSS"), ["VSS", "o2"], ["n1", "VSS"], lvt=False)
 
-    # start-up
-    kick = Row("n", KICK, with_dummies(["VSS", "p1"], ["kick"], "VSS"), ["VSS", "p1"], ["kick", "VSS"], lvt=False)
-    release = Row("n", RELEASE, with_dummies(["VSS", "kick"], ["n1"], "VSS"), ["VSS", "kick"], ["n1", "VSS"], lvt=False)
-    pull_up = Row("p", PULL_UP, with_dummies(["VDD", "pu", "kick"], ["n1", "n1"], "VDD"),
-                  ["VDD", "pu", "kick"], ["n1", "VDD"], lvt=False)
+    # xmnp as a fourth unit beside the cascodes of the core and of the iota mirror
+    strips, gates = units("A" * (UNIT[2] // 2), "VSS", {"A": "pc"}, {"A": "n1"})
+    fingers = CASCODE[2] // 2
+    islands, lengths = group((strips, gates, UNIT[1]),
+                             (*units("A" * fingers, "c2", {"A": "p1"}, {"A": "nc"}), CASCODE[1]),
+                             (*units("A" * fingers, "o1", {"A": "IOTA"}, {"A": "nc"}), CASCODE[1]), rail="VSS")
+    cascode = Row("n", CASCODE, islands, ["VSS", "pc", "c2", "p1", "o1", "IOTA"], ["n1", "nc", "VSS"],
+                  lvt=False, lengths=lengths)
 
-    # pmos mirror interdigitated as xmp1 xmp2 xmp2 xmp1
-    strips = ["n1", "VDD", "p1", "VDD", "n1"]
-    mirror = Row("p", PMOS_MIRROR, with_dummies(strips, ["p1"] * 4, "VDD"), ["VDD", "n1", "p1"], ["p1", "VDD"])
+    # start-up, with the nc diode and the idac cascode in its rows
+    islands, lengths = group((["p1", "VSS", "pc"], ["kick", "kick"], KICK[1]),
+                             (["VSS", "nc"], ["nc"], NC_DIODE[1]), rail="VSS")
+    kick = Row("n", KICK, islands, ["VSS", "p1", "pc", "nc"], ["kick", "nc", "VSS"], lvt=False, lengths=lengths)
+    islands, lengths = group((["VSS", "kick"], ["n1"], RELEASE[1]),
+                             (["o2", "IDAC"] * (IDAC_CASCODE[2] // 2) + ["o2"], ["nc"] * IDAC_CASCODE[2],
+                              IDAC_CASCODE[1]), rail="VSS")
+    release = Row("n", RELEASE, islands, ["VSS", "kick", "o2", "IDAC"], ["n1", "nc", "VSS"], lvt=False,
+                  lengths=lengths)
+    pull_up = Row("p", PULL_UP, with_dummies(["VDD", "pu", "kick"], ["nc", "nc"], "VDD"),
+                  ["VDD", "pu", "kick"], ["nc", "VDD"], lvt=False)
+
+    # pmos mirror interdigitated as xmp1 xmp2 xmp2 xmp1, then xcp1
+    islands, lengths = group((["cp1", "VDD", "p1", "VDD", "cp1"], ["p1"] * 4, PMOS_MIRROR[1]),
+                             (["n1", "cp1", "n1"], ["pc"] * PMOS_CASCODE[2], PMOS_CASCODE[1]), rail="VDD")
+    mirror = Row("p", PMOS_MIRROR, islands, ["VDD", "cp1", "p1", "n1"], ["p1", "pc", "VDD"], lengths=lengths)
+    strips, gates = units("A" * (NC_LINE[2] // 2), "VDD", {"A": "nc"}, {"A": "p1"})
+    nc_line = Row("p", NC_LINE, with_dummies(strips, gates, "VDD"), ["VDD", "nc"], ["p1", "VDD"])
+    pc_diode = Row("p", PC_DIODE, with_dummies(["VDD", "pc"], ["pc"], "VDD"), ["VDD", "pc"], ["pc", "VDD"])
 
     def stack(rows):
         return [(row, index % 2 == 1) for index, row in enumerate(rows)]
 
-    nmos = Region("n", stack([idac] + array_rows + [iota, kick, release]), "VSS")
+    nmos = Region("n", stack([idac] + array_rows + [iota, cascode, kick, release]), "VSS")
     start = Region("p", stack([pull_up]), "VDD")
-    pmos = Region("p", stack([mirror]), "VDD")
+    pmos = Region("p", stack([pc_diode, mirror, nc_line]), "VDD")
     regions = [nmos, start, pmos]
     width = max(region.inner_width for region in regions)
     for region in regions:
@@ -81,22 +116,29 @@ def build():
     canvas.rect("met1", heads[1][0] - 0.4, y_vss, heads[1][0] + 0.4, nmos.y_in0 - TAP / 2)
 
     # trunks
-    x_n1, x_p1, x_kick = centre, centre + TRUNK_PITCH, centre - TRUNK_PITCH
     every = nmos.tracks + start.tracks + pmos.tracks
 
     def of(net):
         return [track for track in every if track.net == net]
 
-    trunk(canvas, x_n1, of("n1"))
-    trunk(canvas, x_p1, of("p1"))
-    trunk(canvas, x_kick, of("kick"))
+    spans = {}
+    for net, slot in (("n1", 0), ("p1", 1), ("kick", -1), ("c2", 3), ("o1", 4), ("o2", -3), ("nc", -4),
+                      ("pc", 5)):
+        x = centre + slot * TRUNK_PITCH
+        spans[net] = (x, trunk(canvas, x, of(net)))
     trunk(canvas, x_rs, of("rs"), [y_rs])
     via_stack(canvas, heads[0][0], y_rs, "met3")
     ports = {}
-    ports["IOTA"] = (centre + 2 * TRUNK_PITCH, trunk(canvas, centre + 2 * TRUNK_PITCH, of("IOTA")))
-    ports["IDAC"] = (centre + 2 * TRUNK_PITCH, trunk(canvas, centre + 2 * TRUNK_PITCH, of("IDAC")))
+    for net in ("IOTA", "IDAC"):
+        x = centre + 2 * TRUNK_PITCH
+        ports[net] = (x, trunk(canvas, x, of(net)))
     for net, (x, (_, top)) in ports.items():
         canvas.pin("met3", net, x - TRUNK / 2, top - 0.6, x + TRUNK / 2, top)
+
+    # the startup bench probes nc and kick by name, so they get text without a pin and stay off the port list
+    for net in ("nc", "kick"):
+        x, (_, top) = spans[net]
+        cell.add(gdstk.Label(net, (x, top - 0.3), layer=LAYERS["met3"][0], texttype=5))
     draw_tracks(canvas, regions)
 
     # the two wells share vdd through met1 between their rings

@@ -21,7 +21,7 @@ BOTTOM_LINES = ["a", "OUT", "a", "OUT", "a"]    # met3, between columns
 # of its schematic device, except s5, whose fingers match its dummy's
 TG_N = (6.0, 0.15)      # s1, s3, s4
 S2_N = (10.0, 0.15)
-TG_P = (12.0, 0.35)     # s1, s3, s4
+TG_P = (12.0, 0.35)     # s1 in the vdd well, s3 and s4 in the vref well
 S2_P = (10.0, 0.35)     # two fingers
 RESET = (5.0, 0.15)     # s5 two fingers, its dummy one
 CLOCKS = ["P1", "P1B", "P1E", "P1EB", "P2", "P2B", "P2E", "P2EB", "RS", "RSB"]
@@ -157,22 +157,31 @@ def build():
     s2_n = Row("n", S2_N, islands([(["VREF", "a"], ["P2"])], "VSS"), ["VREF", "a", "VSS"], ["P2", "VSS"], pads=True)
     reset = Row("n", RESET, islands([(["OUT", "INN", "INN", "OUT"], ["RS", "RSB", "RS"])], "VSS"),
                 ["INN", "OUT", "VSS"], ["RS", "RSB", "VSS"], pads=True)
-    tg_p = Row("p", TG_P, islands([(["INN", "b", "VREF"], ["P2EB", "P1EB"]), (["a", "VIN"], ["P1B"])], "VDD"),
-               ["INN", "b", "VREF", "a", "VIN", "VDD"], ["P2EB", "P1EB", "P1B", "VDD"])
+    tg_p = Row("p", TG_P, islands([(["INN", "b", "VREF"], ["P2EB", "P1EB"])], "VREF"),
+               ["INN", "b", "VREF"], ["P2EB", "P1EB", "VREF"])
+    s1_p = Row("p", TG_P, islands([(["a", "VIN"], ["P1B"])], "VDD"), ["a", "VIN", "VDD"], ["P1B", "VDD"])
     s2_p = Row("p", S2_P, islands([(["VREF", "a", "VREF"], ["P2B", "P2B"])], "VDD"), ["VREF", "a", "VDD"], ["P2B", "VDD"])
 
-    # both regions beside the array, centred on the INN line and clear of the ring's vss wire below
+    # the p-halves of s3 and s4 sit in a well on VREF, so that supply ripple cannot reach INN
+    # through their drain-to-well capacitance
     nmos = Region("n", [(reset, True), (s2_n, True), (tg_n, False)], "VSS")
-    pmos = Region("p", [(tg_p, True), (s2_p, False)], "VDD")
+    pmos_vref = Region("p", [(tg_p, True)], "VREF")
+    pmos = Region("p", [(s1_p, True), (s2_p, False)], "VDD")
+    regions = [nmos, pmos_vref, pmos]
+
+    # regions stacked beside the array, the two that carry INN centred on the INN line and clear
+    # of the ring's vss wire below
     x_b = array_right + 3.0
     x_inn = x_b + TRUNK_PITCH
     x_region = x_inn + 1.7
-    height = nmos.outer()[1] + REGION_GAP + pmos.outer()[1]
+    height = nmos.outer()[1] + REGION_GAP + pmos_vref.outer()[1]
     y_vss = centre(rows - 1, cols - 1)[1]
     y_region = max(row_line(1) - height / 2, y_vss + STUB / 2 + 2.0)
-    nmos.draw(canvas, x_region, y_region)
-    pmos.draw(canvas, x_region, y_region + nmos.outer()[1] + REGION_GAP)
-    region_right = x_region + max(nmos.outer()[0], pmos.outer()[0])
+    y = y_region
+    for region in regions:
+        region.draw(canvas, x_region, y)
+        y += region.outer()[1] + REGION_GAP
+    region_right = x_region + max(region.outer()[0] for region in regions)
     x_a, x_vref, x_vin, x_out = (region_right + 2.0 + TRUNK_PITCH * i for i in range(4))
     x_pins = x_out + 2.0
 
@@ -183,14 +192,14 @@ def build():
     # INN: one met4 line from the array to its spine beside the switches
     canvas.rect("met4", min(top_reach[1]) - STUB / 2, row_line(1) - LINE / 2, x_inn + 0.5, row_line(1) + LINE / 2)
     via3_array(canvas, x_inn - 0.2, row_line(1) - 0.4, x_inn + 0.2, row_line(1) + 0.4)
-    inn = trunk(canvas, x_inn, nmos.track("INN") + pmos.track("INN"), [row_line(1)])
+    inn = trunk(canvas, x_inn, nmos.track("INN") + pmos_vref.track("INN"), [row_line(1)])
 
     # b: the lines above and below the inner rows meet at their trunk
     for index in (0, 2):
         y = row_line(index)
         canvas.rect("met4", min(top_reach[index]) - STUB / 2, y - LINE / 2, x_b + 0.5, y + LINE / 2)
         via3_array(canvas, x_b - 0.2, y - 0.4, x_b + 0.2, y + 0.4)
-    trunk(canvas, x_b, nmos.track("b") + pmos.track("b"), [row_line(0), row_line(2)])
+    trunk(canvas, x_b, nmos.track("b") + pmos_vref.track("b"), [row_line(0), row_line(2)])
 
     # bottom-plate lines and their buses
     for index, ys in bottom_reach.items():
@@ -206,17 +215,18 @@ def build():
 
     # trunks on the far side of the switches
     trunk(canvas, x_a, nmos.track("a") + pmos.track("a"), [y_a])
-    vref = trunk(canvas, x_vref, nmos.track("VREF") + pmos.track("VREF"))
+    vref = trunk(canvas, x_vref, nmos.track("VREF") + pmos_vref.track("VREF") + pmos.track("VREF"))
     vin = trunk(canvas, x_vin, nmos.track("VIN") + pmos.track("VIN"))
     out = trunk(canvas, x_out, nmos.track("OUT"), [y_out])
 
     # clock tracks out to their pins
     ends = []
     for net in CLOCKS:
-        for track in nmos.track(net) + pmos.track(net):
-            track.reach(x_pins)
-            ends.append((net, track.y))
-    draw_tracks(canvas, [nmos, pmos])
+        for region in regions:
+            for track in region.track(net):
+                track.reach(x_pins)
+                ends.append((net, track.y))
+    draw_tracks(canvas, regions)
     for net, y in ends:
         canvas.pin("met2", net, x_pins - 0.3, y - 0.2, x_pins + 0.3, y + 0.2)
 

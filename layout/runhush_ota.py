@@ -7,12 +7,29 @@ from draw import (REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, Row, cent
 # device sizes in um: finger width, length, fingers, rows
 PAIR = (12.5, 2.0, 20, 2)       # each side, crossed
 MIRROR = (15.0, 6.0, 8, 2)      # each side, crossed
-TAIL = (12.0, 2.0, 48, 2)
-BIAS = (12.0, 2.0, 8, 2)        # in the tail rows
+TAIL = (12.0, 2.0, 48, 2)       # xmt_0..5
+BIAS = (12.0, 2.0, 8, 2)        # xmb, crossed with xm7 in the tail rows
+LINE = (12.0, 2.0, 8, 2)        # xm7
+TAIL_CASCODE = (12.0, 1.0, 24, 1)
+BIAS_CASCODE = (12.0, 1.0, 4, 1)    # xmbc, in the cascode row
+LINE_CASCODE = (12.0, 1.0, 4, 1)    # xm7c, in the cascode row
+LINE_N = (7.5, 4.0, 28, 1)      # xm9
+DIODE_N = (7.5, 4.0, 4, 1)      # xm8, in the middle of xm9
 STAGE2_N = (20.0, 2.0, 10, 1)
 STAGE2_P = (20.0, 4.0, 130, 5)
+DIODE_P = (20.0, 2.0, 32, 4)    # xmd, in the middle of the outer xm6 rows
 CC = (46.5, 46.5)               # w, l
 RZ = (1.0, 6.0)                 # w, l
+RC = (1.0, 48.0)                # w, l
+
+
+# devices of one row on diffusions of their own, with one dummy between each two and at the ends
+def between_dummies(devices, rail):
+    dummy = ([rail, rail], [rail])
+    islands = [dummy]
+    for device in devices:
+        islands += [device, dummy]
+    return islands
 
 
 def build():
@@ -20,78 +37,134 @@ def build():
     cell = library.new_cell("runhush_ota")
     canvas = Canvas(cell)
 
-    # first-stage rows
+    # first-stage rows, the pair's dummies on its own well
     assert PAIR[3] == 2 and MIRROR[3] == 2
     drain = {"A": "TRIML", "B": "TRIMR"}
     pair_rows = []
     for swap in (False, True):
         strips, gates = units(centroid_pattern(2 * per_row(PAIR), swap), "tail", drain, {"A": "INN", "B": "INP"})
-        pair_rows.append(Row("p", PAIR, with_dummies(strips, gates, "VDD"),
-                             ["tail", "TRIML", "TRIMR", "VDD"], ["INN", "INP", "VDD"]))
+        pair_rows.append(Row("p", PAIR, with_dummies(strips, gates, "tail"),
+                             ["tail", "TRIML", "TRIMR"], ["INN", "INP", "tail"]))
     mirror_rows = []
     for swap in (False, True):
         strips, gates = units(centroid_pattern(2 * per_row(MIRROR), swap), "VSS", drain, {"A": "TRIML", "B": "TRIML"})
         mirror_rows.append(Row("n", MIRROR, with_dummies(strips, gates, "VSS"),
                                ["VSS", "TRIML", "TRIMR"], ["TRIML", "VSS"]))
-    assert TAIL[:2] == BIAS[:2] and TAIL[3] == BIAS[3]
-    tail_units, bias_units = per_row(TAIL), per_row(BIAS)
-    pattern = ["T"] * (tail_units // 2) + ["B"] * bias_units + ["T"] * (tail_units - tail_units // 2)
-    strips, gates = units(pattern, "VDD", {"T": "tail", "B": "IBIAS"}, {"T": "IBIAS", "B": "IBIAS"})
-    tail_row = Row("p", TAIL, with_dummies(strips, gates, "VDD"), ["VDD", "tail", "IBIAS"], ["IBIAS", "VDD"])
 
-    # second-stage rows
+    # tail line sources on bt, xmb and xm7 crossed between the halves of the tail
+    assert TAIL[:2] == BIAS[:2] == LINE[:2] and TAIL[3] == BIAS[3] == LINE[3] == 2
+    assert per_row(BIAS) == per_row(LINE)
+    side = ["T"] * (per_row(TAIL) // 2)
+    source_rows = []
+    for swap in (False, True):
+        pattern = side + centroid_pattern(2 * per_row(BIAS), swap) + side
+        strips, gates = units(pattern, "VDD", {"T": "tc", "A": "bd", "B": "n7"}, dict.fromkeys("TAB", "bt"))
+        source_rows.append(Row("p", TAIL, with_dummies(strips, gates, "VDD"), ["VDD", "tc", "bd", "n7"], ["bt", "VDD"]))
+
+    # cascodes of the tail line, with bd beside n7 and bt beside nb on one track level each,
+    # which holds while the bt, bd and n7 trunks stay over xmbc and xm7c
+    assert TAIL_CASCODE[:2] == BIAS_CASCODE[:2] == LINE_CASCODE[:2]
+    half = "A" * (per_row(TAIL_CASCODE) // 2)
+    devices = [units(half, "tc", {"A": "tail"}, {"A": "IBIAS"}),
+               units("A" * per_row(BIAS_CASCODE), "bd", {"A": "bt"}, {"A": "IBIAS"}),
+               units("A" * per_row(LINE_CASCODE), "n7", {"A": "nb"}, {"A": "IBIAS"}),
+               units(half, "tc", {"A": "tail"}, {"A": "IBIAS"})]
+    cascode_row = Row("p", TAIL_CASCODE, between_dummies(devices, "VDD"),
+                      ["VDD", "tc", "tail", ("bd", "n7"), ("bt", "nb")], ["IBIAS", "VDD"])
+
+    # second-stage rows, xm8 and xmd in the middle of the devices that mirror them
+    assert LINE_N[:2] == DIODE_N[:2]
+    pattern = "AAAAAAABABAAAAAA"
+    assert pattern.count("A") == per_row(LINE_N) and pattern.count("B") == per_row(DIODE_N)
+    strips, gates = units(pattern, "VSS", {"A": "pb", "B": "nb"}, {"A": "nb", "B": "nb"})
+    line_n = Row("n", LINE_N, with_dummies(strips, gates, "VSS"), ["VSS", "nb", "pb"], ["nb", "VSS"])
     strips, gates = units("A" * per_row(STAGE2_N), "VSS", {"A": "OUT"}, {"A": "TRIMR"})
     stage2_n = Row("n", STAGE2_N, with_dummies(strips, gates, "VSS"), ["VSS", "OUT"], ["TRIMR", "VSS"])
-    strips, gates = units("A" * per_row(STAGE2_P), "VDD", {"A": "OUT"}, {"A": "IBIAS"})
-    stage2_p = Row("p", STAGE2_P, with_dummies(strips, gates, "VDD"), ["VDD", "OUT"], ["IBIAS", "VDD"])
+    # xmd halves on diffusions of their own for their shorter gate, about one xm6 unit
+    assert STAGE2_P[0] == DIODE_P[0] and (STAGE2_P[3], DIODE_P[3]) == (5, 4)
+    side = "A" * (per_row(STAGE2_P) // 2)
+    half = "B" * (per_row(DIODE_P) // 2)
+    assert len(side + "A" + side) == per_row(STAGE2_P) and 2 * len(half) == per_row(DIODE_P)
+    stage = units(side, "VDD", {"A": "OUT"}, {"A": "pb"}), STAGE2_P[1]
+    diode = units(half, "VDD", {"B": "pb"}, {"B": "pb"}), DIODE_P[1]
+    middle = units("A", "VDD", {"A": "OUT"}, {"A": "pb"}), STAGE2_P[1]
+    devices = [stage, diode, middle, diode, stage]
+    lengths = [STAGE2_P[1]] + [length for _, length in devices for length in (length, STAGE2_P[1])]
+    stage2_outer = Row("p", STAGE2_P, between_dummies([device for device, _ in devices], "VDD"),
+                       ["VDD", "OUT", "pb"], ["pb", "VDD"], lengths=lengths)
+    strips, gates = units("A" * per_row(STAGE2_P), "VDD", {"A": "OUT"}, {"A": "pb"})
+    stage2_inner = Row("p", STAGE2_P, with_dummies(strips, gates, "VDD"), ["VDD", "OUT"], ["pb", "VDD"])
 
     def stack(rows):
         return [(row, index % 2 == 1) for index, row in enumerate(rows)]
 
-    nmos = Region("n", stack(mirror_rows + [stage2_n] * STAGE2_N[3]), "VSS")
-    first = Region("p", stack([tail_row] * TAIL[3] + pair_rows), "VDD")
-    second = Region("p", stack([stage2_p] * STAGE2_P[3]), "VDD")
+    nmos = Region("n", stack([line_n] + mirror_rows + [stage2_n]), "VSS")
+    pair = Region("p", stack(pair_rows), "tail")
+    sources = Region("p", stack([cascode_row] + source_rows), "VDD")
+    second = Region("p", stack([stage2_outer] * 2 + [stage2_inner] + [stage2_outer] * 2), "VDD")
 
-    # column of the first stage and the nmos
-    width = max(nmos.inner_width, first.inner_width)
-    nmos.inner_width = first.inner_width = width
-    nmos.draw(canvas, 0, 0)
-    first.draw(canvas, 0, nmos.outer()[1] + REGION_GAP)
+    # column of the nmos, the pair's well and the tail line's well
+    column = [nmos, pair, sources]
+    width = max(region.inner_width for region in column)
+    y = 0
+    for region in column:
+        region.inner_width = width
+        region.draw(canvas, 0, y)
+        y += region.outer()[1] + REGION_GAP
     column_right = width + 2 * TAP
+    middle = (pair.x_in0 + pair.x_in1) / 2
 
     # capacitor below the second stage, beside the channel
     channel = column_right + 0.3 + 1.7
-    x_triml, x_trimr, x_ibias, x_out = (channel + TRUNK_PITCH * i for i in range(4))
+    x_triml, x_trimr, x_ibias, x_nb, x_pb, x_out = (channel + TRUNK_PITCH * i for i in range(6))
     mim_x0, mim_y0 = x_out + 0.6, 0.5
     mim_y1 = mim_y0 + CC[1]
     draw_mim(canvas, mim_x0, mim_y0, *CC)
 
     # the resistor's met3 pad must stay 1.2 um from the bottom plate (capm.2b), and the trimr
     # stub to it must miss the tracks that run past the trimr trunk
-    crossing = [track.y for track in nmos.tracks + first.tracks if track.net in ("IBIAS", "OUT")]
+    crossing = [track.y for region in column for track in region.tracks if track.net in ("IBIAS", "nb", "pb", "OUT")]
     y_res = mim_y1 + 3.0
     while any(abs(y_res - y) < 0.9 for y in crossing):
         y_res += 0.1
     heads = draw_resistor(canvas, mim_x0 + 1.0, y_res, *RZ)
     second.draw(canvas, x_out + 1.7, y_res + RZ[0] / 2 + 3.0)
 
-    # local trunks of the first stage
-    middle = (first.x_in0 + first.x_in1) / 2
-    trunk(canvas, middle, first.track("tail"))
-    inn = trunk(canvas, middle - 3 * TRUNK_PITCH, first.track("INN"))
-    inp = trunk(canvas, middle + 3 * TRUNK_PITCH, first.track("INP"))
+    # bias resistor above the tail line, bt at its left head over xmbc
+    bt, n7, tc = (min(sources.track(net), key=lambda track: track.y) for net in ("bt", "n7", "tc"))
+    x_bt = (bt.x0 + bt.x1) / 2 - TRUNK_PITCH / 2
+    y_rc = sources.y_in1 + TAP + 3.0
+    rc_heads = draw_resistor(canvas, x_bt - 1.08, y_rc, *RC)
+
+    # local trunks of the pair and the tail line
+    trunk(canvas, middle, pair.track("tail") + sources.track("tail"))
+    inn = trunk(canvas, middle - 3 * TRUNK_PITCH, pair.track("INN"))
+    inp = trunk(canvas, middle + 3 * TRUNK_PITCH, pair.track("INP"))
     canvas.pin("met3", "INN", middle - 3 * TRUNK_PITCH - TRUNK / 2, inn[1] - 0.6, middle - 3 * TRUNK_PITCH + TRUNK / 2, inn[1])
     canvas.pin("met3", "INP", middle + 3 * TRUNK_PITCH - TRUNK / 2, inp[1] - 0.6, middle + 3 * TRUNK_PITCH + TRUNK / 2, inp[1])
+    trunk(canvas, x_bt, sources.track("bt"), [y_rc])
+    via_stack(canvas, rc_heads[0], y_rc, "met3")
+    trunk(canvas, x_bt + TRUNK_PITCH, sources.track("bd"))
+    trunk(canvas, (n7.x0 + n7.x1) / 2, sources.track("n7"))
+    for x in (tc.x0 + 6.0, tc.x1 - 6.0):
+        trunk(canvas, x, sources.track("tc"))
 
     # channel trunks and their ports
+    every = [track for region in column + [second] for track in region.tracks]
+
+    def of(net):
+        return [track for track in every if track.net == net]
+
     ports = {}
-    ports["TRIML"] = (x_triml, trunk(canvas, x_triml, nmos.track("TRIML") + first.track("TRIML")))
-    ports["TRIMR"] = (x_trimr, trunk(canvas, x_trimr, nmos.track("TRIMR") + first.track("TRIMR"), [y_res]))
-    ports["IBIAS"] = (x_ibias, trunk(canvas, x_ibias, first.track("IBIAS") + second.track("IBIAS")))
-    ports["OUT"] = (x_out, trunk(canvas, x_out, nmos.track("OUT") + second.track("OUT"), [mim_y0 + 1.0]))
+    ports["TRIML"] = (x_triml, trunk(canvas, x_triml, of("TRIML")))
+    ports["TRIMR"] = (x_trimr, trunk(canvas, x_trimr, of("TRIMR"), [y_res]))
+    ports["IBIAS"] = (x_ibias, trunk(canvas, x_ibias, of("IBIAS"), [y_rc]))
+    ports["OUT"] = (x_out, trunk(canvas, x_out, of("OUT"), [mim_y0 + 1.0]))
+    trunk(canvas, x_nb, of("nb"))
+    trunk(canvas, x_pb, of("pb"))
     for net, (x, (_, top)) in ports.items():
         canvas.pin("met3", net, x - TRUNK / 2, top - 0.6, x + TRUNK / 2, top)
-    draw_tracks(canvas, [nmos, first, second])
+    draw_tracks(canvas, column + [second])
 
     # nulling resistor: trimr at the left head, the top plate at the right
     canvas.square("via2", x_trimr, y_res, 0.2)
@@ -100,11 +173,16 @@ def build():
     via_stack(canvas, heads[1], y_res, "met4")
     canvas.rect("met4", heads[1] - 0.4, mim_y1 - 1.0, heads[1] + 0.4, y_res)
 
-    # supplies: both wells share the first ring's vdd through met1 across the channel
-    low = max(first.y_in0, second.y_in0) + 1.0
-    high = min(first.y_in1, second.y_in1) - 1.0
+    # bias resistor: ibias at the right head
+    canvas.square("via2", x_ibias, y_rc, 0.2)
+    canvas.rect("met2", rc_heads[1] - 0.4, y_rc - 0.2, x_ibias + 0.4, y_rc + 0.2)
+    canvas.square("via1", rc_heads[1], y_rc, 0.15)
+
+    # supplies: both vdd wells share the tail line's ring through met1 across the channel
+    low = max(sources.y_in0, second.y_in0) + 1.0
+    high = min(sources.y_in1, second.y_in1) - 1.0
     for y in (low, (low + high) / 2, high):
-        canvas.rect("met1", first.right, y - 0.5, second.left, y + 0.5)
+        canvas.rect("met1", sources.right, y - 0.5, second.left, y + 0.5)
     ring_pins(canvas, second, "VDD", nmos, "VSS")
     return library
 

@@ -5,6 +5,7 @@ module runhush #(
   parameter real OFFSET = 0.0,
   parameter real TRIM_STEP = 0.0,
   parameter real RESET_STEP = 0.0,
+  parameter real FOLLOWER_STEP = 0.0,
   parameter real VOUT_MIN = 0.2,
   parameter real VOUT_MAX = 1.4,
   parameter real OTA_GAIN_LOW = 1e12,
@@ -93,13 +94,20 @@ module runhush #(
     return level;
   endfunction
 
+  // the OTA is a follower in reset, and its output carries the trim DAC's offset at the code
+  function automatic real reset_level(input logic [4:0] value, input real reference);
+    integer index;
+    index = value;
+    return reference + RESET_STEP + (index - 16) * FOLLOWER_STEP;
+  endfunction
+
   // evaluate once before the first wait, so pins driven at time zero are seen whatever the order
   always begin
     if (unknown({CLK, RST, code})) begin
       VOUT = NAN;
     end else if (RST) begin
       released = 0;
-      VOUT = VREF + RESET_STEP;
+      VOUT = reset_level(code, VREF);
     end else if ((^clock_was) !== 1'bx && CLK !== clock_was) begin
       if (CLK && !released) begin
         released = 1;

@@ -6,6 +6,7 @@ module runhush_run;
   parameter real OFFSET = 0.0;
   parameter real TRIM_STEP = 0.0;
   parameter real RESET_STEP = 0.0;
+  parameter real FOLLOWER_STEP = 0.0;
   parameter real VOUT_MIN = 0.2;
   parameter real VOUT_MAX = 1.4;
   parameter real OTA_GAIN_LOW = 1e12;
@@ -28,7 +29,7 @@ module runhush_run;
   logic rst = 1'b1;
 
   runhush #(
-    .GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
+    .GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP), .FOLLOWER_STEP(FOLLOWER_STEP),
     .VOUT_MIN(VOUT_MIN), .VOUT_MAX(VOUT_MAX),
     .OTA_GAIN_LOW(OTA_GAIN_LOW), .OTA_GAIN_REF(OTA_GAIN_REF), .OTA_GAIN_HIGH(OTA_GAIN_HIGH), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
     .SAMPLE_RATE(SAMPLE_RATE), .NOISE(NOISE), .SEED(SEED)

@@ -8,6 +8,7 @@ module runhush_tb;
   localparam real OFFSET = 347.5e-6;
   localparam real TRIM_STEP = 408.4e-6;
   localparam real RESET_STEP = 0.4545e-3;
+  localparam real FOLLOWER_STEP = 406.4e-6;
   localparam real NOISE_DENSITY = 30.25e-9;
   localparam real KTC_RMS = 45.52e-6;
   localparam real SAMPLE_RATE = 1e6;
@@ -43,7 +44,8 @@ module runhush_tb;
     .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
   );
 
-  runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP)) typed (
+  runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
+            .FOLLOWER_STEP(FOLLOWER_STEP)) typed (
     .VIN(vin), .VREF(vref), .VOUT(typed_out), .CLK(clk), .RST(rst),
     .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
   );
@@ -219,10 +221,29 @@ module runhush_tb;
     slope_at(5'd16, 8, slope_16);
     slope_at(5'd20, 8, slope_20);
     slope_at(5'd3, 8, slope_3);
-    code = 5'd16;
     check_value("offset step at code 16", slope_16, OFFSET, EXACT);
     check_value("slope code 20 less code 16", slope_20 - slope_16, 4 * TRIM_STEP, EXACT);
     check_value("slope code 3 less code 16", slope_3 - slope_16, -13 * TRIM_STEP, EXACT);
+
+    // reset level at the code ends, then a change of code while in reset
+    code = 5'd0;
+    restart();
+    check_value("reset level at code 0", typed_out, VREF + RESET_STEP - 16 * FOLLOWER_STEP, EXACT);
+    check_value("reset level at code 0 unit", unit_out, VREF, EXACT);
+    steps(1);
+    check_value("first step at code 0", typed_out - (VREF + RESET_STEP - 16 * FOLLOWER_STEP),
+                OFFSET - 16 * TRIM_STEP, EXACT);
+    code = 5'd31;
+    restart();
+    check_value("reset level at code 31", typed_out, VREF + RESET_STEP + 15 * FOLLOWER_STEP, EXACT);
+    steps(1);
+    rst = 1'b1;
+    code = 5'd3;
+    #10;
+    check_value("reset level after code 31 to 3", typed_out, VREF + RESET_STEP - 13 * FOLLOWER_STEP, EXACT);
+    code = 5'd16;
+    #10;
+    check_value("reset level at code 16", typed_out, VREF + RESET_STEP, EXACT);
 
     // output limits
     vin = VREF + LIMIT_STEP;

@@ -1,21 +1,33 @@
 .subckt runhush_bias IOTA IDAC VDD VSS
 
-* pmos mirror
-xmp1 n1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long: small mirror error
+* pmos mirror, cascoded on the side whose drain would follow vdd
+xmp1 cp1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long: small mirror error
 xmp2 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt: headroom at ss, -40 C, 1.62 V
+xcp1 n1 pc cp1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds xmp1's drain near xmp2's, so the core current stays off vdd
 
 * nmos pair and resistor
 xmn1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide: moderate inversion at 2.3 uA
-xmn2 p1 n1 rs VSS sky130_fd_pr__nfet_01v8 w=320 l=4 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ eight times xmn1: n vt ln8 across the resistor
-xr1 rs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=64.5 $ 30 kOhm: core current 2.3 uA, ptat over r
+xmn2 c2 n1 rs VSS sky130_fd_pr__nfet_01v8 w=320 l=4 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ eight times xmn1: n vt ln8 across the resistor
+xcn2 p1 nc c2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode: p1 follows vdd, xmn2's drain does not
+xr1 rs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=57.5 $ 27 kOhm: core current 2.5 uA, ptat over r, 10 uA out of xmo1
 
-* output mirrors
-xmo1 IOTA n1 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xmn1: 10 uA
-xmo2 IDAC n1 VSS VSS sky130_fd_pr__nfet_01v8 w=48.5 l=4 ad=14.065 as=14.065 pd=97.58 ps=97.58 $ 2.97 uA: trim span 6.3 mV at 30 uA a pair side
+* cascode gate lines
+xmp3 nc p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xmp2, long: nc moves little with vdd
+xmnc nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long: nc near 0.96 V, so xmn2 and xmo1 keep 0.3 V
+xmnp pc n1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of xmn1 into the pmos cascode line
+xmpp pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow: pc near 1 V below vdd, so xmp1 keeps 0.4 V
+
+* output mirrors, cascoded: the ota's diode moves their drains with vdd
+xmo1 o1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xmn1: 10 uA
+xco1 IOTA nc o1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmo2 o2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=44.3 l=4 ad=12.847 as=12.847 pd=89.18 ps=89.18 $ 2.75 uA: trim span near 6.4 mV with the pair's well on its source
+xco2 IDAC nc o2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * start-up
+* the pull-up's gates sit on nc, not n1: their channel capacitance to vdd would move n1 with every supply change
 xms1 p1 kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down while n1 is low
+xms5 pc kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and the pmos cascode's gate, which waits for n1
 xms2 kick n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases kick once the core runs
-xms3 kick n1 pu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, tens of nA when running
-xms4 pu n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3 kick nc pu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, off once nc rises
+xms4 pu nc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends runhush_bias

@@ -10,11 +10,11 @@ xs2p VREF P2B a VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.
 
 * s3 top plate to reference
 xs3n b P1E VREF VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small: channel charge lands on cs
-xs3p b P1EB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ n and p channel charge near equal at vref
+xs3p b P1EB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ n and p channel charge near equal at vref
 
 * s4 top plate to summing node
 xs4n b P2E INN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small: channel charge lands on cf
-xs4p b P2EB INN VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ n and p channel charge near equal at vref
+xs4p b P2EB INN VREF sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ n and p channel charge near equal at vref
 
 * s5 reset
 xs5n INN RS OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nmos alone: both ends at vref in reset, 200 Ohm keeps the reset loop stable

@@ -100,9 +100,9 @@ def trim_step(low, high):
     return (offset_high - offset_low) / (code_high - code_low)
 
 
-def follower_step(gain, span):
-    """Change of e per code from the follower's span (V31 - V0)/2, which covers 31 codes each way."""
-    return gain * 2 * span / (CODES - 1)
+def follower_step(span):
+    """The follower's change per code at the OTA's input, from the dac bench's span (V31 - V0)/2."""
+    return 2 * span / (CODES - 1)
 
 
 def ota_gains(figures_db):
@@ -176,8 +176,8 @@ def simulate(text, folder, name):
 
 # the model in Icarus
 
-def model_parameters(gain, offset, step, reset_step, gains):
-    return {"GAIN": gain, "OFFSET": offset, "TRIM_STEP": step, "RESET_STEP": reset_step,
+def model_parameters(gain, offset, step, reset_step, follower, gains):
+    return {"GAIN": gain, "OFFSET": offset, "TRIM_STEP": step, "RESET_STEP": reset_step, "FOLLOWER_STEP": follower,
             "VOUT_MIN": VOUT_MIN, "VOUT_MAX": VOUT_MAX, **gains, "NOISE": 0}
 
 
@@ -214,12 +214,12 @@ def compare(header, cells, vdd, temperature, folder, cycles=CYCLES, vin_diff=VIN
         start = figures(logs[f"code{value:02d}"], ["vstart"], f"the run at code {value}")["vstart"]
         ends.append((value, code_offset(drift, trim.CYCLES, start, gain, gains)))
     step = trim_step(*ends)
-    follower = follower_step(gain, figures(logs["dac"], ["span_mv"], "the dac run")["span_mv"] * 1e-3)
+    follower = follower_step(figures(logs["dac"], ["span_mv"], "the dac run")["span_mv"] * 1e-3)
     density = figures(logs["noise"], ["vn_1k_nv"], "the noise run")["vn_1k_nv"] * 1e-9
     ktc_rms, _ = sampled_ktc(CS, temperature + 273.15)
     vout_transistors = figures(logs["macro"], ["vout"], "the macro run")["vout"]
 
-    parameters = model_parameters(gain, offset, step, reset_step, gains)
+    parameters = model_parameters(gain, offset, step, reset_step, follower, gains)
     vout_model = run_model(parameters, folder, cycles, vin_diff, code)
     return {
         "gain": gain,

@@ -54,6 +54,7 @@ PARAMETERS = {
     "offset_step_uv": ("OFFSET", 1e-6),
     "trim_step_uv": ("TRIM_STEP", 1e-6),
     "reset_step_mv": ("RESET_STEP", 1e-3),
+    "follower_step_uv": ("FOLLOWER_STEP", 1e-6),
     "noise_density_nv": ("NOISE_DENSITY", 1e-9),
     "ktc_uv": ("KTC_RMS", 1e-6),
     "vout_min_v": ("VOUT_MIN", 1.0),
@@ -136,6 +137,11 @@ def read_run(path):
 
 def error_step(parameters, code):
     return parameters["OFFSET"] + (code - BENCH_CODE) * parameters["TRIM_STEP"]
+
+
+def reset_level(parameters, code):
+    """VOUT in reset, where the OTA is a follower and carries its offset at the code."""
+    return VREF + parameters["RESET_STEP"] + (code - BENCH_CODE) * parameters["FOLLOWER_STEP"]
 
 
 def ota_gain(parameters, vout):
@@ -330,7 +336,7 @@ def result_lines(rule, failures):
 def linearity(parameters, work):
     lines, failures = [], []
     gain, low, high = parameters["GAIN"], parameters["VOUT_MIN"], parameters["VOUT_MAX"]
-    start = VREF + parameters["RESET_STEP"]
+    start = reset_level(parameters, BENCH_CODE)
     offset = error_step(parameters, BENCH_CODE) - leak(parameters, start)
 
     lines += ["The model's step is linear in the input, and its only dependence on VOUT is the leak of the "

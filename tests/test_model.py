@@ -32,9 +32,9 @@ def test_integrator_terms_match_the_integrate_bench():
     assert -offset / gain * 1e6 == pytest.approx(-347.89, abs=0.05)
 
 
-def test_follower_step_from_span():
-    assert model.follower_step(1.0, 6.3345e-3) == pytest.approx(2 * 6.3345e-3 / 31)
-    assert model.follower_step(1.0, -6.3345e-3) < 0
+def test_follower_step_from_span_without_the_gain():
+    assert model.follower_step(6.3345e-3) == pytest.approx(2 * 6.3345e-3 / 31)
+    assert model.follower_step(-6.3345e-3) < 0
 
 
 def test_trim_step_from_two_codes_in_either_order():
@@ -133,17 +133,21 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
 def test_model_run_known_answer(tmp_path):
     # 64 cycles of 9.375 mV from VREF + 0.5 mV with no offset and an ideal OTA end 0.6 V higher
     ideal = {"OTA_GAIN_LOW": 1e12, "OTA_GAIN_REF": 1e12, "OTA_GAIN_HIGH": 1e12}
-    parameters = model.model_parameters(1.0, 0.0, 4e-4, 5e-4, ideal)
+    parameters = model.model_parameters(1.0, 0.0, 4e-4, 5e-4, 3.9e-4, ideal)
     vout = model.run_model(parameters, tmp_path, 64, 9.375e-3, 16)
     assert vout == pytest.approx(model.VREF + 5e-4 + 0.6, abs=1e-6)
 
-    parameters = model.model_parameters(0.999, 3.5e-4, 4e-4, 5e-4, ideal)
+    parameters = model.model_parameters(0.999, 3.5e-4, 4e-4, 5e-4, 3.9e-4, ideal)
     vout = model.run_model(parameters, tmp_path, 64, 9.375e-3, 16)
     assert vout == pytest.approx(model.VREF + 5e-4 + 64 * (0.999 * 9.375e-3 + 3.5e-4), abs=1e-6)
 
-    # a finite gain and another code
-    parameters = model.model_parameters(0.999, 3.5e-4, 4e-4, 5e-4, GAINS)
+    # a finite gain and the code ends, each from its own reset level
+    parameters = model.model_parameters(0.999, 3.5e-4, 4e-4, 5e-4, 3.9e-4, GAINS)
     vout = model.run_model(parameters, tmp_path, 16, -9.375e-3, 0)
-    expected = model_path(0.999, 3.5e-4 - 16 * 4e-4, model.VREF + 5e-4, -9.375e-3, 16, GAINS)
+    expected = model_path(0.999, 3.5e-4 - 16 * 4e-4, model.VREF + 5e-4 - 16 * 3.9e-4, -9.375e-3, 16, GAINS)
     assert vout == pytest.approx(expected, abs=1e-7)
     assert math.isfinite(vout)
+
+    vout = model.run_model(parameters, tmp_path, 16, 9.375e-3, 31)
+    expected = model_path(0.999, 3.5e-4 + 15 * 4e-4, model.VREF + 5e-4 + 15 * 3.9e-4, 9.375e-3, 16, GAINS)
+    assert vout == pytest.approx(expected, abs=1e-7)

@@ -25,6 +25,7 @@ def test_typed_run_gives_every_parameter_in_si_units():
     assert parameters["OFFSET"] == pytest.approx(347.5e-6, rel=1e-12)
     assert parameters["TRIM_STEP"] == pytest.approx(408.4e-6, rel=1e-12)
     assert parameters["RESET_STEP"] == pytest.approx(0.4545e-3, rel=1e-12)
+    assert parameters["FOLLOWER_STEP"] == pytest.approx(408.85e-6, rel=1e-12)
     assert parameters["NOISE_DENSITY"] == pytest.approx(30.25e-9, rel=1e-12)
     assert parameters["KTC_RMS"] == pytest.approx(45.52e-6, rel=1e-12)
     assert parameters["VOUT_MIN"] == 0.2
@@ -202,11 +203,27 @@ def test_garbled_trace_fails(text, message):
         records.parse_trace(text, 2)
 
 
+def test_reset_level_moves_with_the_code_by_the_follower_step():
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    assert records.reset_level(parameters, 16) == pytest.approx(0.6 + 0.4545e-3, abs=1e-12)
+    assert records.reset_level(parameters, 0) == pytest.approx(0.6 + 0.4545e-3 - 16 * 408.85e-6, abs=1e-12)
+    assert records.reset_level(parameters, 31) == pytest.approx(0.6 + 0.4545e-3 + 15 * 408.85e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("code, vin_diff", [(0, 9.375e-3), (31, -9.375e-3)])
+def test_model_run_starts_at_the_reset_level_of_its_code(tmp_path, code, vin_diff):
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    trace = records.run_model(parameters, tmp_path, f"code{code}", VIN_DIFF=vin_diff, CODE=code, CYCLES=2)
+    start = records.reset_level(parameters, code)
+    first = records.next_vout(parameters, start, vin_diff, code)
+    assert trace == pytest.approx([start, first, records.next_vout(parameters, first, vin_diff, code)], abs=1e-9)
+
+
 def test_model_run_known_answer(tmp_path):
-    # from reset: VREF + RESET_STEP, then two steps of GAIN (VIN - VREF) + e(18) less the leak
+    # from reset: VREF + RESET_STEP + 2 FOLLOWER_STEP, then two steps of GAIN (VIN - VREF) + e(18) less the leak
     parameters = records.model_parameters(records.parse_run(typed_text()))
     trace = records.run_model(parameters, tmp_path, "known", VIN_DIFF=-3.5e-4, CODE=18, CYCLES=2)
-    start = 0.6 + 0.4545e-3
+    start = 0.6 + 0.4545e-3 + 2 * 408.85e-6
     step = 0.998909 * -3.5e-4 + 347.5e-6 + 2 * 408.4e-6
     gain_at = lambda vout: 8000 * 0.25 ** ((vout - 0.6) / 0.8)
     first = start + step - 0.998909 / gain_at(start) * (start - 0.6)
