@@ -7,8 +7,9 @@ is kept with its failing case, its severity, the fix and the run or test that co
 The first cut on transistors was then reviewed on the schematic, with runs at one corner
 each and at the crossings outside the locked corners, which added the cases RC1 to RC7.
 The review of the macro as signed off with its OTA drawn, and of the plan for the chopped
-mode and the drawn macro, added RX1 to RX6 and CM1 to CM5. A row marked not built yet
-names the work that will cover it.
+mode and the drawn macro, added RX1 to RX6 and CM1 to CM5. The review of the macro with
+four leaves drawn, and of the plan for the power-down mode and the hard macro's views, added
+RY1 to RY4, CM6, CM7, PD1 and PD2. A row marked not built yet names the work that will cover it.
 Severity is *blocking* where a row of the specification would fail, *margin* where a row
 loses margin or CI time, and *minor* otherwise.
 
@@ -195,9 +196,10 @@ loses margin or CI time, and *minor* otherwise.
        with a time constant near 240 ns, so VOUT's error is 0.11 mV at 300 ns at ss and
        0.14 mV at tt and the tail sets the settling time (305 ns at ff, 85 C).
      - margin
-     - Not built yet. The second stage and the tail get bias lines that the output can't
-       kick, with the chopped mode's revision of the OTA.
-     - Not built yet. The settle bench will print the error 300 ns after the step as a figure.
+     - The second stage has its own line (xm7, xm7c, xm8, xm9 and the diode xmd) and the tail
+       its own cascoded diode (xmb, xmbc, xrc), so the output kicks neither bias.
+     - settling_tail (settle bench, error 300 ns after each step, at every corner and
+       temperature) and settling.
    * - RX2
      - The model added g (VIN - VREF) + e each phase 2 and nothing that depends on VOUT, so
        it matched only runs about as long as the 12-cycle fit. A 300-cycle run to 1.2 V
@@ -230,9 +232,10 @@ loses margin or CI time, and *minor* otherwise.
      - 50 mV of 100 kHz ripple on VDD moves VOUT by about a fifth of it, through the input
        pair's gate-to-well capacitance with the well on VDD.
      - margin
-     - Not built yet. The pair's n-well moves to its common source with the chopped mode's
-       revision of the OTA, with a ripple bench and a row of the project's own.
-     - Not built yet (ripple bench and row).
+     - The pair's n-well is on its common source, in a well of its own apart from the VDD well
+       of the tail and its bias.
+     - supply_ripple (ripple bench on the extracted OTA at every corner), its fault
+       pair_well_on_vdd, and LVS of runhush_ota.
    * - RX6
      - The model took its trim step from the follower's span, but an offset at INN also moves
        node b, so the integrator's step is about 4 % larger and the model missed by 0.6 to
@@ -275,3 +278,62 @@ loses margin or CI time, and *minor* otherwise.
      - The simulated netlist merges parallel fingers of 7 um or more in pieces of at most
        1000 um (runhush/merge.py), and the leaf configurations carry one short row each.
      - The CI time in the README, measured on a clean clone.
+   * - RY1
+     - In reset the OTA is a follower, so VOUT rests at VREF + Vos(code), but the model took its
+       reset level at code 16 and started 16 follower steps away from the transistors at
+       codes 0 and 31 (0.521 % of full scale).
+     - margin
+     - The model's reset level adds (code - 16) times the follower's step from the dac bench,
+       and the per-cycle term keeps the integrator's own step.
+     - The model's testbench (reset level at codes 0 and 31), ``tests/test_model.py``, and the
+       recorded comparison at codes 0 and 31 (doc/records/model_comparison.md).
+   * - RY2
+     - The startup row read 0 us at every point, because IOTA reaches 90 % before the ramp
+       crosses 1.62 V, so no figure showed the start-up's margin.
+     - minor
+     - The startup bench prints the supply at which IOTA reaches 90 % (v_start_v) and the
+       current left in a replica of the start-up's pull-up leg (i_leg_na).
+     - The startup bench's figures at every point of the sign-off run.
+   * - RY3
+     - The report code imports itself in a circle, so a change to the datasheet's readers can
+       break the model bench that the sign-off runs.
+     - minor
+     - Not built yet. The shared readers and formatters move into one module that imports none
+       of the others, with the hard macro's documents.
+     - Not built yet (the import graph, with no circle).
+   * - RY4
+     - With the pair's well on its source the ripple row was still missed (1.77 mV at 333 kHz
+       at tt), through the bias's supply rejection, the switches' supply-dependent charge and
+       a path in the OTA.
+     - blocking
+     - Cascoded tail with its own diode, second stage on its own line, cascoded bias core and
+       mirrors, the PMOS halves of S3 and S4 in a well on VREF, and RSB's high level from a
+       clamp, each with its figure in doc/design-notes.md.
+     - supply_ripple at every corner on the extracted leaves.
+   * - CM6
+     - The plan held the chopper state in state A only while RST was high, so it toggled on
+       the release edge and the first phase 2 ran in state B.
+     - blocking
+     - Not built yet. The state toggles on the rising edge of P1E and is held in state A by RS,
+       with the chopped mode.
+     - Not built yet (the chopped benches' probe of the state in the first phase 2).
+   * - CM7
+     - The plan's Blocks and Layout tables kept the pair and the tail in one n-well on VDD,
+       against the well on the pair's common source.
+     - blocking
+     - The pair's well is on its common source in the schematic and the layout, with the tail,
+       its cascode and its bias in a VDD well.
+     - LVS of runhush_ota, and supply_ripple on the extracted OTA.
+   * - PD1
+     - In power-down the start-up's pull-up would conduct into the switch that holds its kick
+       node low, about 0.3 uA at ff.
+     - margin
+     - Not built yet. A PMOS opened by EN low in series with the pull-up, with the power-down
+       mode.
+     - Not built yet (idd_off at every corner).
+   * - PD2
+     - In power-down a VOUT net held high by another circuit steers the tail's leakage into
+       TRIMR, and xm5 then sinks current from the VOUT net.
+     - minor
+     - Not built yet. An NMOS holds TRIMR at VSS in power-down, with the power-down mode.
+     - Not built yet (vout_off_leak on the power-down bench).

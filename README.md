@@ -17,10 +17,10 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 | Block | Content | Drawn |
 |---|---|---|
-| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, n-well on VDD), nfet_01v8_lvt mirror load of 120/6, 60 uA tail, 150 uA second stage at low current density for headroom at both ends of the output range, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor | layout/runhush_ota.py: pair in a crossed common-centroid pair of rows, mirror interdigitated |
-| runhush_integrator | four low-Vt transmission gates, an NMOS reset switch with its half-size dummy, Cs and Cf of four 22.2 um MIM units each | layout/runhush_integrator.py: Cs and Cf in a 2 x 4 common-centroid array inside a ring of 16 dummy units, switches beside it |
-| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop | not drawn yet |
-| runhush_bias | beta multiplier with res_high_po (2.3 uA core), start-up that turns off, 10 uA IOTA and 2.97 uA IDAC | layout/runhush_bias.py: xmn1 and the eight units of xmn2 in a 3 x 3 common-centroid array, PMOS mirror interdigitated, resistor in two straight segments |
+| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, in an n-well of its own on its common source), nfet_01v8_lvt mirror load of 120/6, cascoded 60 uA tail on its own cascoded diode, 150 uA second stage at low current density for headroom at both ends of the output range, its PMOS load biased from a line of its own that the output can't kick, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor | layout/runhush_ota.py: pair in a crossed common-centroid pair of rows in the well on its source, mirror interdigitated, tail and its bias in a VDD well, the second stage's diode at the centre of its load |
+| runhush_integrator | four low-Vt transmission gates (the PMOS halves of S3 and S4 in a well on VREF), an NMOS reset switch with its half-size dummy, Cs and Cf of four 22.2 um MIM units each | layout/runhush_integrator.py: Cs and Cf in a 2 x 4 common-centroid array inside a ring of 16 dummy units, switches beside it |
+| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop, RSB's high level clamped near 1 V | not drawn yet |
+| runhush_bias | cascoded beta multiplier with res_high_po (2.5 uA core), start-up that turns off, cascoded outputs of 10 uA IOTA and 2.75 uA IDAC | layout/runhush_bias.py: xmn1 and the eight units of xmn2 in a 3 x 3 common-centroid array, PMOS mirror interdigitated with its cascode, resistor in two straight segments |
 | runhush_trimdac | 31 steered unit sources (each two stacked pfet_01v8_lvt), typed out by netlist/trimdac.py | layout/runhush_trimdac.py: steered and reference units in one array with dummy rows, each bit's units about the centre |
 
 ## Pins
@@ -37,66 +37,71 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree (`make merged`, then `signoff run` of each file, as CI does), the run from which `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors. All five configurations ended SIGNOFF PASS.
+Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree (`make merged`, then `signoff run` of each file, as CI does), the run from which `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors. The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple is missed and the fault that guards it can't be judged while it is (signoff/pending).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (gain error) | 0.5 % | 0.192 % | integrate, tt |
-| function | 0.5 % | 0.207 % | integrate, ff |
-| supply_current | 350 uA | 227 uA | integrate, tt |
-| noise_1k | 60 nV/rtHz | 36.0 nV/rtHz (code 0) | noise, ff, 85 C, 1.62 V |
-| noise_1k_stretch | 40 nV/rtHz | 36.0 nV/rtHz | noise, ff, 85 C, 1.62 V |
-| noise_integrated | 8 uVrms | 3.23 uVrms (code 0) | noise, ff, 85 C, 1.62 V |
-| dc_gain | 72 dB | 76.2 dB | ota, ss, -40 C, 1.62 V |
-| phase_margin | 60 deg | 74.8 deg | loop, ff, 85 C, 1.8 V |
-| phase_margin_reset | 45 deg | 65.0 deg | loop, ff, 85 C, 1.62 V |
-| settling | 400 ns | 299 ns | settle, ss, 85 C |
+| function_typical (gain error) | 0.5 % | 0.197 % | integrate, tt |
+| function | 0.5 % | 0.213 % | integrate, ff |
+| supply_current | 350 uA | 328 uA | integrate, tt |
+| noise_1k | 60 nV/rtHz | 37.2 nV/rtHz (code 0) | noise, ff, 85 C, 1.98 V |
+| noise_1k_stretch | 40 nV/rtHz | 37.2 nV/rtHz | noise, ff, 85 C, 1.98 V |
+| noise_integrated | 8 uVrms | 3.37 uVrms (code 0) | noise, ff, 85 C, 1.98 V |
+| dc_gain | 72 dB | 76.3 dB | ota, ss, -40 C, 1.62 V |
+| phase_margin | 60 deg | 75.3 deg | loop, ff, 85 C, 1.8 V |
+| phase_margin_reset | 45 deg | 65.9 deg | loop, ff, 85 C, 1.62 V |
+| settling | 400 ns | 246 ns | settle, ss, -40 C |
 | startup | 20 us | 0 us | startup, every point (IOTA is up before VDD reaches 1.62 V) |
-| trim_span | 6 mV | 6.31 mV | dac, tt |
-| offset_trimmed_typical | 250 uV | 166 uV | trim, tt, eight samples |
-| offset_trimmed_corners | 1000 uV | 644 uV | trim, ss, eight samples |
-| offset_untrimmed (reported) | none | 2205 uV, largest of eight | trim, tt, eight samples |
-| model_agreement | 1 % of FS | 0.051 % | model, ss |
-| first_step (own row) | 2 mV | 0.232 mV | rstsync, ff |
-| swing_step_high (own row) | 0.5 % | 0.226 % | swing, ff, 85 C, 1.62 V |
-| swing_step_low (own row) | 0.5 % | 0.177 % | swing, ff, 85 C, 1.98 V |
-| swing_hold_high (own row) | 250 uV | 130 uV | swing, ss, -40 C, 1.62 V |
-| swing_hold_low (own row) | 250 uV | 80 uV | swing, ff, 85 C, 1.98 V |
+| trim_span | 6 mV | 6.36 mV | dac, tt |
+| offset_trimmed_typical | 250 uV | 205 uV | trim, tt, eight samples |
+| offset_trimmed_corners | 1000 uV | 442 uV | trim, ff, eight samples |
+| offset_untrimmed (reported) | none | 1581 uV, largest of eight | trim, tt, eight samples |
+| model_agreement | 1 % of FS | 0.056 % | model, ss |
+| settling_tail (own row) | 0.05 mV | 0.048 mV | settle, ss, 85 C |
+| first_step (own row) | 2 mV | 1.04 mV | rstsync, ff |
+| swing_step_high (own row) | 0.5 % | 0.249 % | swing, ff, 85 C, 1.62 V |
+| swing_step_low (own row) | 0.5 % | 0.181 % | swing, ff, 85 C, 1.62 V |
+| swing_hold_high (own row) | 250 uV | 145 uV | swing, ff, 85 C, 1.62 V |
+| swing_hold_low (own row) | 250 uV | 87 uV | swing, ff, 85 C, 1.98 V |
+| supply_ripple (own row) | 250 uV | 314 uV, missed | ripple, ss |
 
-The noise bench runs trim codes 0, 16 and 31 and gives the worst. At ff, 85 C, 1.62 V the three codes give 36.0, 33.8 and 35.9 nV/rtHz at 1 kHz. The trim codes of the eight samples are 14, 14, 18, 15, 14, 15, 11 and 15, the same at tt, ss and ff. They are other dies than in earlier runs, because each merged device takes one mismatch draw where its fingers took one each.
+The noise bench runs trim codes 0, 16 and 31 and gives the worst. At ff, 85 C, 1.98 V the three codes give 37.2, 34.8 and 37.1 nV/rtHz at 1 kHz. The trim codes of the eight samples are 14, 16, 16, 14, 14, 14, 16 and 20, the same at tt, ss and ff.
+
+The ripple bench integrates VIN = VREF with 50 mV of ripple on VDD at 10 kHz, 100 kHz, 333 kHz and 500 kHz and gives the largest departure of a step from the ripple-free mean. In the same run it gave 26, 78, 281 and 171 uV at tt, 16, 79, 314 and 128 uV at ss and 16, 72, 309 and 226 uV at ff. With the pair's well on VDD, as before the revision, 333 kHz gave 15.7 mV at tt. The steps of the revision and the paths that are left are in doc/design-notes.md (Supply rejection and the settling tail). The startup bench prints the start-up's margin beside its row: IOTA reached 90 % of its final value at a supply of 1.27 to 1.47 V over the 27 points, and the replica of the start-up's pull-up leg carried 0.005 to 7.6 nA once the core ran (7.6 nA at ff, 85 C, 1.98 V).
 
 The ota bench also prints the gain with VOUT held at each end of the output range. No row judges these figures, and they stay below the 72 dB of dc_gain at 85 C (signoff/pending, ota_gain_ends).
 
 | Figure | Worst | Where | At -40 C, worst |
 |---|---|---|---|
-| gain_low_db (VOUT = 0.2 V) | 67.1 dB | ff, 85 C, 1.98 V | 72.6 dB |
-| gain_high_db (VOUT = 1.4 V) | 67.0 dB | ff, 85 C, 1.62 V | 71.7 dB |
-| pair_vsd_mv (pair source-drain voltage) | 589 mV | ff, 85 C, 1.62 V | |
+| gain_low_db (VOUT = 0.2 V) | 64.9 dB | ff, 85 C, 1.98 V | 72.2 dB |
+| gain_high_db (VOUT = 1.4 V) | 65.2 dB | ff, 85 C, 1.62 V | 71.3 dB |
+| pair_vsd_mv (pair source-drain voltage) | 461 mV | ff, 85 C, 1.98 V | |
 
 Each drawn block has a configuration of kind analog that lists it alone. Each has no DRC error in KLayout's deck or Magic's full rules, matches its schematic in LVS, and meets its row on Magic's extraction of that block alone, with the other blocks as schematics:
 
 | Block | Area | Wiring capacitance | Row on its own extraction | Picture |
 |---|---|---|---|---|
-| runhush_ota | 40,042 um^2 | 4,121 fF | dc_gain 76.3 dB (ss, -40 C, 1.62 V) | doc/runhush_ota_layout.png |
-| runhush_integrator | 20,475 um^2 | 697 fF | phase_margin 75.9 deg (ff, 85 C, 1.8 V) | doc/runhush_integrator_layout.png |
-| runhush_trimdac | 54,045 um^2 | 7,317 fF | trim_span 6.33 mV (tt) | doc/runhush_trimdac_layout.png |
-| runhush_bias | 11,142 um^2 | 535 fF | startup 0 us (every point) | doc/runhush_bias_layout.png |
+| runhush_ota | 66,760 um^2 | 6,528 fF | dc_gain 76.3 dB (ss, -40 C, 1.62 V) | doc/runhush_ota_layout.png |
+| runhush_integrator | 23,601 um^2 | 701 fF | phase_margin 77.1 deg (ff, 85 C, 1.8 V) | doc/runhush_integrator_layout.png |
+| runhush_trimdac | 54,045 um^2 | 7,317 fF | trim_span 6.40 mV (tt) | doc/runhush_trimdac_layout.png |
+| runhush_bias | 15,140 um^2 | 899 fF | startup 0 us (every point) | doc/runhush_bias_layout.png |
 
-The areas are runhush_*.area_um2 and the wiring capacitances runhush_*.wiring_fF of the sign-off. Most of the wiring capacitance is n-well junction between VDD and VSS (about 2.6 pF in the OTA and 4.8 pF in the DAC). The pictures are written by layout/plot.py.
+The areas are runhush_*.area_um2 and the wiring capacitances runhush_*.wiring_fF of the sign-off. Most of the wiring capacitance is n-well junction between VDD and VSS. The pictures are written by layout/plot.py.
 
-The five planted faults are caught in the same run:
+The planted faults of the same run:
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| the trim DAC generator giving bit k 2*k units, in the netlist and the drawn array alike (tests/faults/dac_unit_count.patch) | circuit | trim_span, 4.07 mV at tt |
-| Cf with three of its four MIM units, in the netlist and the drawn array alike, so g rises to 1.33 (tests/faults/cf_unit_missing.patch) | circuit, a figure of the model | first_step, 133.3 mV at ss |
-| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.71 % at ss, 1.92 % at tt, 1.29 % at ff |
+| the trim DAC generator giving bit k 2*k units, in the netlist and the drawn array alike (tests/faults/dac_unit_count.patch) | circuit | trim_span, 4.10 mV at tt |
+| Cf with three of its four MIM units, in the netlist and the drawn array alike, so g rises to 1.33 (tests/faults/cf_unit_missing.patch) | circuit, a figure of the model | first_step, 134.5 mV at ff |
+| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.67 % at ss, 2.21 % worst of the others |
+| the input pair's well back on VDD, in the netlist and the drawn OTA alike (tests/faults/pair_well_on_vdd.patch) | circuit | not judged: supply_ripple fails without it (signoff/pending) |
 | a pair row of the OTA with its drains crossed (tests/faults/cross_pair_drains.patch) | layout | LVS of runhush_ota |
 | a Cs unit's top plate joined to INN in the integrator's array (tests/faults/cs_top_to_inn.patch) | layout | LVS of runhush_integrator |
 
-The macro has no synthesised logic, so there is no logic fault. The two circuit faults change the schematic and the layout script together and rebuild the merged extraction (`make merged`), because the macro simulates the drawn blocks from their layouts.
+The macro has no synthesised logic, so there is no logic fault. The circuit faults change the schematic and the layout script together and rebuild the merged extraction (`make merged`), because the macro simulates the drawn blocks from their layouts.
 
-The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electrical characteristics with their runs, the macro's sampled noise terms beside the OTA's noise, the curves, the layouts, and the VIN source for which the trimmed offset holds (from `make source-records`). The records are in doc/records: the model's linearity and noise, the model against the transistors over 300 cycles and at codes 0 and 31, the VIN source impedance and the OTA's gain over the output range.
+The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electrical characteristics with their runs, the macro's sampled noise terms beside the OTA's noise, the curves, the layouts, and the VIN source for which the trimmed offset holds (from `make source-records` after the sign-off run). The records are in doc/records: the model's linearity and noise, the model against the transistors over 300 cycles and at codes 0 and 31, the VIN source impedance and the OTA's gain over the output range.
 
 `make signoff` writes the macro's table to build/signoff/runhush/spec/table.md.
 
@@ -137,13 +142,13 @@ and the tests pass with
 | `make ota-range` | the OTA's open-loop gain over the output range at tt, ss and ff (bench/ota_range.sp), into doc/records/ota_gain_range.csv |
 | `make datasheet` | doc/datasheet.md and its curves in doc/, from the last `signoff run` of every configuration (build/signoff, SIGNOFF_RUN sets another) and the records |
 
-The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync and swing. The trim bench is the command `python3 -m runhush.trim --bench`, and the model bench the command `python3 -m runhush.model --bench`.
+The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync, swing and ripple. The trim bench is the command `python3 -m runhush.trim --bench`, and the model bench the command `python3 -m runhush.model --bench`.
 
 ## Model
 
-model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST and TRIM4..TRIM0 as logic). At each phase 2 it adds g (VIN - VREF) + e(code) - (g/A)(VOUT - VREF) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. The last term is the charge that the OTA's finite gain A leaves on the summing node. A(VOUT) runs straight in ln A between its values at 0.2 V, VREF and 1.4 V. e(code) = e(16) + (code - 16) times the trim step. RST sets VOUT to VREF plus the reset step at once, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST or trim bit makes VOUT NaN. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
+model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST and TRIM4..TRIM0 as logic). At each phase 2 it adds g (VIN - VREF) + e(code) - (g/A)(VOUT - VREF) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. The last term is the charge that the OTA's finite gain A leaves on the summing node. A(VOUT) runs straight in ln A between its values at 0.2 V, VREF and 1.4 V. e(code) = e(16) + (code - 16) times the integrator's trim step. In reset the OTA is a follower, so RST sets VOUT at once to VREF plus the reset step plus (code - 16) times the follower's step, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST or trim bit makes VOUT NaN. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
 
-The model bench runs, at its corner, the ota deck for A at the three points, the integrate deck for g, e(16) and the reset step (fitted with the leak on the model's own path), four-cycle runs at codes 0 and 31 for the integrator's own trim step, the dac deck for the follower's step (printed beside it), the noise deck for the density, and the whole macro for 64 cycles from reset at VIN - VREF = 9.375 mV (VOUT ends near 1.2 V). It then runs the model in Icarus with those figures and prints error_pct_fs = 100 |VOUT model - VOUT transistors| / 1.2 V with every parameter that it used. With `--cycles`, `--vin-mv` and `--code` it runs other comparisons. In doc/records/model_comparison.md (`make model-comparison`) the model ends 0.106 % of full scale from the transistors after 300 cycles at tt, and 0.521 % at codes 0 and 31 after 32 cycles.
+The model bench runs, at its corner, the ota deck for A at the three points, the integrate deck for g, e(16) and the reset step (fitted with the leak on the model's own path), four-cycle runs at codes 0 and 31 for the integrator's own trim step, the dac deck for the follower's step (printed beside it), the noise deck for the density, and the whole macro for 64 cycles from reset at VIN - VREF = 9.375 mV (VOUT ends near 1.2 V). It then runs the model in Icarus with those figures and prints error_pct_fs = 100 |VOUT model - VOUT transistors| / 1.2 V with every parameter that it used. With `--cycles`, `--vin-mv` and `--code` it runs other comparisons. In doc/records/model_comparison.md (`make model-comparison`, the four leaves drawn and the OTA revised for supply rejection) the model ends 0.162 % of full scale from the transistors after 300 cycles at tt, and 0.004 % and 0.011 % at codes 0 and 31 after 32 cycles, where it missed by 0.521 % before its reset level carried the code's offset.
 
 ## Production trim
 

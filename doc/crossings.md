@@ -2,7 +2,7 @@
 
 The locked corners pair each process with one end of the ranges: ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.98 V and 85 C with low ones, and tt at 1.8 V and 27 C. The ota, loop, noise, startup and swing rows also sweep supply and temperature inside each of them, but the rstsync row runs at each corner's own point and the dac row at tt alone, and no locked corner has skewed transistors or passives that move against the transistors. The crossings below are the combinations that the specification's ranges (1.62 to 1.98 V, -40 to 85 C) allow beyond those. Each block's shortest bench was run once at every crossing, outside CI.
 
-Every figure on this page comes from one run of `make crossings JOBS=3` on the revised OTA and reset switch, with the OTA extracted from its layout by Magic (capacitance only) and the other blocks on the schematic. The 15 crossings took 25 minutes on 8 cores shared with a trim run. An earlier run with the OTA on the schematic gave the same verdicts. The OTA's own figures moved by less than 1 % of their rows' limits between the two runs, and the swing figures by up to 14 % (hold_drift_low_uv at ss, -40 C, 1.98 V read 51 uV on the schematic and 86 uV with the extracted OTA).
+Every figure up to the section Misses comes from one run of `make crossings JOBS=3` on the revised OTA and reset switch, with the OTA extracted from its layout by Magic (capacitance only) and the other blocks on the schematic. The 15 crossings took 25 minutes on 8 cores shared with a trim run. An earlier run with the OTA on the schematic gave the same verdicts. The OTA's own figures moved by less than 1 % of their rows' limits between the two runs, and the swing figures by up to 14 % (hold_drift_low_uv at ss, -40 C, 1.98 V read 51 uV on the schematic and 86 uV with the extracted OTA).
 
 ## Crossings
 
@@ -97,6 +97,30 @@ The OTA is covered by ota, loop and noise, the integrator and clock generator by
 trim_span is missed at every crossing at -40 C, with spans from 5.05 mV (ss, 1.98 V) to 5.67 mV (ss_rc_low, 1.62 V) against 6 mV. The row holds at tt alone, because production trims at the typical corner and 27 C. The span follows the temperature, since the unit current is a copy of the bias and the pair works near weak inversion (Runhush architecture, Offset and trim). At tt and 1.8 V it is 5.26, 6.33 and 7.09 mV at -40, 27 and 85 C, so 17 % smaller at -40 C and 12 % larger at 85 C than at 27 C, a little less than the thermal voltage alone would give. The offset that the typical code leaves at the cold corner is held by offset_trimmed_corners, which the trim run of eight samples met at 518.62 uV at ss (extracted OTA). Holding 6 mV at the coldest crossing would need about 7.5 mV at tt, which puts the half step near 243 uV and leaves almost nothing of the 250 uV of offset_trimmed_typical, so no change is proposed.
 
 Every other row is met at every crossing. The start-up node kick rises with the supply (up to 143.7 mV at fs, -40 C, 1.98 V, against about 1 mV at 1.62 V) but stays far below the threshold of the injector that it drives. A copy of the startup deck at that crossing (the bias on the schematic, as in the sign-off), with the injector's drain current saved, gave 3.6 fA over the last 10 us against 2.03 uA in the core's diode.
+
+## After the OTA's revision for supply rejection
+
+The OTA was revised after the run above (pair's well on its source, cascoded tail, second stage on its own line, cascoded bias, S3 and S4 in a VREF well, RSB clamped). The settle, ripple and ota benches were run once more at every crossing, with the four leaves extracted and merged and the clock generator on its schematic, by `make crossings CROSSING_BENCHES="settle ripple ota" JOBS=6`, outside CI. The other tables above were not run again.
+
+| Crossing | t_settle_ns (max 400) | tail_300ns_mv (max 0.05) | departure_uv (max 250) | gain_db (min 72) | gain_low_db | gain_high_db | pair_vsd_mv | Rows |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 245.7 | 0.047 | 313.6 | 76.3 | 72.5 | 72.0 | 737 | missed: supply_ripple |
+| ss, -40 C, 1.98 V | 236.9 | 0.034 | 235.3 | 76.4 | 72.4 | 76.7 | 735 | met |
+| ff, 85 C, 1.62 V | 179.1 | 0.028 | 350.7 | 76.4 | 65.2 | 65.2 | 463 | missed: supply_ripple |
+| ss, 85 C, 1.62 V | 190.3 | 0.048 | 285.2 | 77.2 | 67.9 | 68.5 | 579 | missed: supply_ripple |
+| ff, -40 C, 1.98 V | 176.5 | 0.006 | 275.1 | 76.9 | 72.2 | 77.3 | 616 | missed: supply_ripple |
+| ss_rc_low, -40 C, 1.62 V | 175.0 | 0.013 | 442.8 | 76.9 | 72.2 | 71.8 | 739 | missed: supply_ripple |
+| ff_rc_high, 85 C, 1.98 V | 197.2 | 0.061 | 253.8 | 76.5 | 67.2 | 76.9 | 457 | missed: settling_tail, supply_ripple |
+| sf, -40 C, 1.62 V | 218.3 | 0.010 | 474.0 | 76.4 | 72.3 | 72.0 | 838 | missed: supply_ripple |
+| sf, -40 C, 1.98 V | 211.6 | 0.006 | 238.7 | 76.5 | 72.2 | 76.8 | 836 | met |
+| sf, 85 C, 1.62 V | 209.2 | 0.028 | 311.6 | 77.3 | 67.3 | 68.3 | 681 | missed: supply_ripple |
+| sf, 85 C, 1.98 V | 205.8 | 0.026 | 245.9 | 77.4 | 67.0 | 77.8 | 678 | met |
+| fs, -40 C, 1.62 V | 224.2 | 0.017 | 312.1 | 76.4 | 72.3 | 71.1 | 512 | missed: supply_ripple |
+| fs, -40 C, 1.98 V | 217.3 | 0.012 | 296.3 | 76.5 | 72.2 | 76.9 | 510 | missed: supply_ripple |
+| fs, 85 C, 1.62 V | 217.5 | 0.034 | 340.5 | 74.4 | 64.1 | 63.8 | 357 | missed: supply_ripple |
+| fs, 85 C, 1.98 V | 213.1 | 0.031 | 313.4 | 74.4 | 63.8 | 75.0 | 354 | missed: supply_ripple |
+
+The ripple row, already missed at the locked corners (signoff/pending), is missed at 12 of the 15 crossings, worst at sf, -40 C, 1.62 V with 474 uV, and 333 kHz gives the largest departure at every crossing. settling_tail is missed at ff_rc_high, 85 C, 1.98 V with 0.061 mV and met at every other crossing. The cause at that crossing was not traced. dc_gain, settling and the rest of the ota bench's rows are met at every crossing. The gain at the ends of the output range falls to 63.8 dB at fs, 85 C, 1.62 V, where no row judges it (signoff/pending, ota_gain_ends).
 
 ## Commands
 

@@ -78,6 +78,8 @@ Each failure met while building Runhush, with its cause and the fix.
 
 **Model fault.** tests/faults/model_offset_dropped.patch drops the model's offset term. With the parameters of the three model runs above, the patched model misses the transistors by 1.67 % of full scale at tt, 2.41 % at ss and 0.96 % at ff, so model_agreement fails at tt and ss.
 
+**Reset level at the code ends.** In reset the OTA is a follower, so VOUT rests at VREF + Vos(code). The model took its reset level at code 16, so at codes 0 and 31 it started 16 follower steps from the transistors and kept that difference to the end (0.521 % of full scale after 32 cycles). Its reset level now adds (code - 16) times the follower's step from the dac bench, 410.4 uV at tt. After the OTA's revision the comparison gave 0.004 % at code 0 and 0.011 % at code 31, and 0.162 % after 300 cycles at code 16 (`make model-comparison`, four leaves drawn). The integrator's own step was 417.7 uV, 1.8 % above the follower's.
+
 ## Merged extraction
 
 **Extracted fingers as separate devices.** Magic writes each drawn finger as its own device, so the drawn OTA's 42 schematic devices became 278 and every transient of the macro slowed with it. runhush/merge.py (`make merged`) reads Magic's netlist of each drawn leaf and sums parallel fingers of 7 um or more with the same terminals, flavour, width and length, in pieces of at most 1000 um so that each stays in the kit's widest model bin (7 to 1010 um). Narrower fingers stay as drawn, every capacitor is kept, dummies with every terminal on one net are left out, and no device gets m. The sign-off takes the result as each cell's extracted netlist, checks it against the schematic and simulates it. The OTA came to 10 devices, xm6 to three of 880, 860 and 860 um. Before and after, measured on the tree with only the OTA drawn, at tt with `signoff sim signoff/runhush.toml BENCH --corner tt -j 1` (trim with `--samples 8 -j 2`), with the other blocks as schematics and two runs at a time on the machine:
@@ -127,3 +129,27 @@ The offset per cycle moved by 3.6 uV, inside the 5 to 9 uV that the four-cycle o
 **Slow sources and four cycles.** The macro draws 2 to 4 nA on average at VIN. Behind a large resistance and capacitance VIN drifts for many cycles after reset, so the four-cycle offset misses it. Three points were run again after about five time constants, and 100 kOhm with 100 pF moved from +33 to -130 uV, out of the region.
 
 **Solver tolerance of the source runs.** At the sign-off's reltol of 1e-4 the four-cycle offset of the source deck read up to 33 uV away from its value at 1e-5, while 1e-6 moved it by 0.2 uV or less. The source deck therefore runs at 1e-5. On this deck the trim's 100 Ohm point read 11 uV lower at 1e-4 than at 1e-5 (325.5 against 336.5 uV), more than the 5 to 9 uV measured on tt sample 1 (Trim, numerical error of the four-cycle offset), and still within the 47 uV that the DAC's half step leaves.
+
+**Source dependence after the OTA's revision.** `make source-records` after the sign-off run with the revised OTA gave shifts about twice as large at tt and ff as before (1 kOhm with no capacitor -128 uV against -67 uV at tt, 10 pF to 1 nF behind 100 Ohm +44 to +49 uV against +31 to +33 uV), while the trimmed offset at tt has only 45 uV of room left (205 uV worst of eight samples). The region of the record shrank to 100 Ohm with no capacitor or with 10 pF, and 10 Ohm with 100 pF or 1 nF. The cause of the larger shifts was not traced. The offset at 100 Ohm also moved, from 361 to 428 uV a cycle at tt and from 235 to 411 uV at ff.
+
+## Supply rejection and the settling tail
+
+The figures of this section come from the ripple bench on the schematics of every block at tt unless another run is named. Each gives the largest departure of a step from its ripple-free mean at 10 kHz, 100 kHz, 333 kHz and 500 kHz (`signoff sim signoff/runhush.toml ripple --corner tt --schematic`), with 50 mV of ripple on VDD and VIN = VREF. The row holds the largest of the four to 250 uV.
+
+**Pair's well on VDD.** With the four leaves drawn (merged extraction) the departure was 564, 5252, 15734 and 1339 uV. The loop draws the charge of the pair's gate-to-well capacitance, about 1 pF a side, through Cf at every supply change.
+
+**First attempt, the pair's well on its common source.** The pair moved into a well of its own on `tail`, which left 40, 400, 1816 and 270 uV. Runs with single blocks on a clean supply split the rest: the bias and the clock generator clean gave 729 uV at 333 kHz, and with the integrator clean as well 523 uV. With only the OTA's tail line on a clean supply the departure fell to 24 uV. The tail node followed the supply through the tail's own output conductance and through IOTA, whose AC supply sensitivity was 14 %/V at 10 kHz and 58 %/V at 333 kHz (the output mirror's drain conductance, the uncascoded core and the start-up pull-up's gate capacitance on n1), and the tail node reaches INN through the pair's gate-to-well capacitance, now on `tail`.
+
+**Second attempt, cascodes on the supply paths.** The OTA's tail got a cascode (xtc) with its own cascoded diode (xmb, xmbc and the 16 kOhm xrc), which brought the tail's share at VOUT from about 2.6e-3 to 3e-5 V/V in an AC run. The bias got a cascoded core (xcp1, xcn2 on their own lines nc and pc) and cascoded output mirrors (xco1, xco2). The PMOS halves of S3 and S4 moved into a well on VREF, because their drain-to-well capacitance on INN and node b carried VDD as well. This gave 28, 78, 314 and 52 uV (482 uV at 333 kHz before the S3 and S4 wells moved). With the clock generator on a clean supply it gave 137 uV, so the clock generator held most of the rest. With only the P1E and P2E drivers clean it gave 272 uV, with only P1 and P2 306 uV, and with only RS and RSB 152 uV. The path is the dummy of S5 (xd5n), whose gate sits at RSB, that is at VDD, through the whole integration, with about 6.4 fF of channel on INN.
+
+**Third attempt, RSB's high level from a clamp.** RSB is now pulled up by a weak PMOS (0.42/4) against two diodes to VSS (an lvt and a standard NMOS, 1/1), so its high level sits near 1 V and moves far less than VDD. The dummy stays on at VREF. This gave 15, 57, 217 and 63 uV at tt, 15, 57, 255 and 22 uV at ss and 7, 55, 236 and 90 uV at ff, and the first step after reset missed by 0.89 mV against 2 (rstsync bench, tt). A third diode in the clamp lets RSB follow VDD more and gave 296 uV at tt, and an lvt pull-up gave 226 uV at tt and 264 uV at ss. On the merged extraction of the four drawn leaves the sign-off run gave 26, 78, 281 and 171 uV at tt, 16, 79, 314 and 128 uV at ss and 16, 72, 309 and 226 uV at ff, so the row stays missed after three attempts and is listed in signoff/pending with these figures. On the schematics the clock generator's other phases still held about 80 uV at 333 kHz (137 uV with the whole clock generator clean against 217 uV), and the extraction adds a share that was not traced.
+
+**Settling tail.** xm6 took its gate from IBIAS, the 10 uA diode, whose 0.3 mS against about 60 pF of gate made a time constant near 240 ns, and the output step kicked that node through xm6's gate-drain capacitance. The second stage now has its own line (xm7 and xm7c into the NMOS mirror xm8 and xm9, and the diode xmd on pb), and the tail has its own cascoded diode. On the schematics the error 300 ns after the step fell from 0.11 to 0.15 mV to 0.012 to 0.032 mV (settle bench at tt, ss and ff over -40, 27 and 85 C), with xm9 at 37 uA and xmd 640/4.
+
+**Settling tail on the extraction.** The first sign-off run with the redrawn OTA missed the row at 8 of its 9 points, up to 0.155 mV at ss and -40 C. Probing pb in the settle bench showed a kick of 1.8 mV on the extraction against 0.29 mV on the schematic. Magic puts 240 fF between OUT and pb beside the model's own gate-drain capacitance (where along xm6's rows it lies was not traced), and pb recovers with a time constant near 75 ns at ss and -40 C. Raising xm9 to 55 uA (xmd 960/4) gave 0.088 mV and to 75 uA (xmd 1280/4) 0.057 mV, because the larger diode added its own gate to pb. xmd at l=2 (640/2) with xm9 at 75 uA gave 0.042 mV, but the supply current rose to 343.5 uA at tt, since the shorter diode mirrors into xm6 about 12 % above its W/L ratio. The design keeps xmd at 640/2 with xm9 at 70 uA, which gave 0.047 mV at ss and -40 C and 327.8 uA (`signoff sim signoff/runhush.toml settle --corner ss --at temp=-40` and `integrate --corner tt`, merged extraction of the four drawn leaves). At that corner the loop's own settling (about 245 ns to 0.2 mV) is now a share of the error at 300 ns as large as pb's.
+
+**Numerical drift of the settle bench at -40 C.** At ngspice's default abstol and vntol the settle bench's error drifted by about 0.3 mV over 1 us at -40 C, which read as a settling time of 1904 ns. With `abstol=1e-14 vntol=1e-7` (or Gear integration) the drift is gone, so the deck sets those tolerances.
+
+**Trim span after the well move.** The pair's well on its source and the new tail raised the span at tt from 6.33 to 7.01 mV, which would leave a half step of 219 uV against the 250 uV row. The IDAC mirror went from 48.5 to 44.3 um (five fingers of 8.86 um), and the span at tt is 6.36 mV in the sign-off run with the four leaves drawn, with a largest trimmed offset of 205 uV over the eight samples.
+
+**Bias on the extraction.** The revised bias, drawn with its cascodes and lines, gives IOTA 9.68 uA and IDAC 2.67 uA at tt, 27 C, 1.8 V on its extraction against 9.98 and 2.76 uA on the schematic (startup bench, runhush_bias.toml). Magic extracts the 0.69 um resistor as the kit's fixed-width res_high_po_0p69 where the schematic has the generic res_high_po, whose model differs, beside the head resistance of each segment. The start-up's margin on the extraction is a supply of 1.27 to 1.47 V for 90 % of IOTA, against 1.26 V at tt on the schematic.

@@ -6,15 +6,15 @@ Each run is the model bench at tt with the whole macro on transistors: the block
 
 | Run | Cycles | VIN - VREF (mV) | Code | VOUT transistors (V) | VOUT model (V) | Error (% FS) | Log |
 |---|---|---|---|---|---|---|---|
-| model_long | 300 | +1.650 | 16 | 1.190995 | 1.189721 | 0.106 | build/records/model_comparison/spec/model_long/tt/command.log |
-| model_code0 | 32 | +9.375 | 0 | 0.693701 | 0.699954 | 0.521 | build/records/model_comparison/spec/model_code0/tt/command.log |
-| model_code31 | 32 | -9.375 | 31 | 0.516809 | 0.510559 | 0.521 | build/records/model_comparison/spec/model_code31/tt/command.log |
+| model_long | 300 | +1.650 | 16 | 1.211917 | 1.209979 | 0.162 | build/records/model_comparison/spec/model_long/tt/command.log |
+| model_code0 | 32 | +9.375 | 0 | 0.693887 | 0.693840 | 0.004 | build/records/model_comparison/spec/model_code0/tt/command.log |
+| model_code31 | 32 | -9.375 | 31 | 0.522063 | 0.521930 | 0.011 | build/records/model_comparison/spec/model_code31/tt/command.log |
 
 | Run | gain | e(16) (uV a cycle) | Trim step, integrator (uV) | Trim step, follower (uV) | A at 0.2 V | A at VREF | A at 1.4 V |
 |---|---|---|---|---|---|---|---|
-| model_long | 0.998951 | 357.99 | 412.85 | 406.38 | 3473 | 7293 | 6837 |
-| model_code0 | 0.998951 | 357.99 | 412.85 | 406.38 | 3473 | 7293 | 6837 |
-| model_code31 | 0.998951 | 357.99 | 412.85 | 406.38 | 3473 | 7293 | 6837 |
+| model_long | 0.998944 | 426.16 | 417.71 | 410.42 | 3198 | 7058 | 6587 |
+| model_code0 | 0.998944 | 426.16 | 417.71 | 410.42 | 3198 | 7058 | 6587 |
+| model_code31 | 0.998944 | 426.16 | 417.71 | 410.42 | 3198 | 7058 | 6587 |
 
 ## Result
 

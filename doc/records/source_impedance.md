@@ -18,9 +18,9 @@ The shift is the offset at (rsource, csource) less the offset at 100 Ohm with no
 
 | Corner | Row | Limit (uV) | Worst trimmed offset (uV) | Room (uV) |
 |---|---|---|---|---|
-| tt | offset_trimmed_typical | 250 | 166.1 | 83.9 |
-| ss | offset_trimmed_corners | 1000 | 644.3 | 355.7 |
-| ff | offset_trimmed_corners | 1000 | 644.3 | 355.7 |
+| tt | offset_trimmed_typical | 250 | 204.57 | 45.4 |
+| ss | offset_trimmed_corners | 1000 | 442.35 | 557.6 |
+| ff | offset_trimmed_corners | 1000 | 442.35 | 557.6 |
 
 The worst figures are read from the values.csv of the sign-off run of signoff/runhush.toml, over its eight mismatch samples. ss and ff share one row, so both are given the larger of their worst figures.
 
@@ -30,48 +30,48 @@ Shift in uV a cycle at the input. A point marked (out) moves the trimmed offset 
 
 ### tt
 
-Offset at 100 Ohm with no capacitor: 360.55 uV a cycle.
+Offset at 100 Ohm with no capacitor: 427.68 uV a cycle.
 
 | rsource | csource none | csource 10 pF | csource 100 pF | csource 1 nF |
 |---|---|---|---|---|
-| 10 Ohm | +21.0 | -3.5 | -7.3 | -7.7 |
-| 100 Ohm | +0.0 | +30.8 | +32.9 | +33.2 |
-| 300 Ohm | -28.4 | +44.2 | +47.1 | +47.7 |
-| 1 kOhm | -66.6 | +50.9 | +54.3 | +53.9 |
-| 3 kOhm | -90.9 (out) | +53.1 | +60.0 | +54.1 |
-| 10 kOhm | -102.8 (out) | +60.8 | +54.7 | +53.3 |
-| 30 kOhm | -91.5 (out) | +100.5 (out) | +36.0 | +52.8 |
-| 100 kOhm | +113.8 (out) | +40.1 | +21.1 | +52.8 |
+| 10 Ohm | +32.7 | -2.3 | -9.6 | -10.3 |
+| 100 Ohm | +0.0 | +43.8 | +48.3 (out) | +48.5 (out) |
+| 300 Ohm | -50.3 (out) | +66.4 (out) | +73.0 (out) | +73.4 (out) |
+| 1 kOhm | -128.4 (out) | +79.0 (out) | +86.0 (out) | +85.2 (out) |
+| 3 kOhm | -183.5 (out) | +83.3 (out) | +90.0 (out) | +87.4 (out) |
+| 10 kOhm | -212.1 (out) | +86.5 (out) | +79.4 (out) | +87.2 (out) |
+| 30 kOhm | -218.5 (out) | +86.6 (out) | +58.5 (out) | +87.1 (out) |
+| 100 kOhm | -173.8 (out) | -9.5 | +42.9 | +87.1 (out) |
 
 ### ss
 
-Offset at 100 Ohm with no capacitor: 503.70 uV a cycle.
+Offset at 100 Ohm with no capacitor: 497.93 uV a cycle.
 
 | rsource | csource none | csource 10 pF | csource 100 pF | csource 1 nF |
 |---|---|---|---|---|
-| 10 Ohm | +4.3 | -3.3 | -4.2 | -4.0 |
-| 100 Ohm | +0.0 | +5.9 | +6.2 | +6.4 |
-| 300 Ohm | -6.3 | +9.4 | +9.6 | +9.9 |
-| 1 kOhm | -14.9 | +11.4 | +11.6 | +10.2 |
-| 3 kOhm | -20.9 | +11.6 | +12.4 | +8.9 |
-| 10 kOhm | -24.0 | +14.7 | +2.2 | +7.2 |
-| 30 kOhm | -18.2 | +22.3 | -18.6 | +7.0 |
-| 100 kOhm | +60.4 | -63.9 | -33.3 | +6.4 |
+| 10 Ohm | +8.5 | -2.6 | -4.7 | -4.6 |
+| 100 Ohm | +0.0 | +8.8 | +9.5 | +9.8 |
+| 300 Ohm | -12.9 | +13.7 | +15.3 | +15.4 |
+| 1 kOhm | -39.7 | +16.6 | +18.7 | +17.5 |
+| 3 kOhm | -68.2 | +17.7 | +19.2 | +16.6 |
+| 10 kOhm | -88.0 | +20.2 | +6.8 | +15.1 |
+| 30 kOhm | -93.9 | +16.1 | -14.8 | +14.7 |
+| 100 kOhm | -59.7 | -83.6 | -31.0 | +14.2 |
 
 ### ff
 
-Offset at 100 Ohm with no capacitor: 234.68 uV a cycle.
+Offset at 100 Ohm with no capacitor: 411.27 uV a cycle.
 
 | rsource | csource none | csource 10 pF | csource 100 pF | csource 1 nF |
 |---|---|---|---|---|
-| 10 Ohm | +44.1 | -2.9 | -11.3 | -12.2 |
-| 100 Ohm | +0.0 | +71.9 | +78.3 | +78.4 |
-| 300 Ohm | -54.0 | +102.4 | +109.5 | +110.7 |
-| 1 kOhm | -115.8 | +116.9 | +124.8 | +125.3 |
-| 3 kOhm | -149.9 | +121.9 | +134.1 | +128.8 |
-| 10 kOhm | -165.6 | +130.4 | +133.1 | +129.1 |
-| 30 kOhm | -159.5 | +177.3 | +119.4 | +129.1 |
-| 100 kOhm | +57.8 | +145.4 | +107.6 | +128.4 |
+| 10 Ohm | +49.1 | -3.2 | -13.2 | -14.3 |
+| 100 Ohm | +0.0 | +79.8 | +87.5 | +88.4 |
+| 300 Ohm | -63.8 | +116.9 | +126.8 | +127.3 |
+| 1 kOhm | -143.8 | +136.4 | +146.3 | +146.3 |
+| 3 kOhm | -189.3 | +142.9 | +150.8 | +150.7 |
+| 10 kOhm | -210.7 | +144.0 | +141.6 | +151.5 |
+| 30 kOhm | -220.2 | +127.4 | +125.4 | +151.9 |
+| 100 kOhm | -257.4 | +39.0 | +112.9 | +150.9 |
 
 ## Settled input
 
@@ -83,24 +83,23 @@ A source with a long time constant reaches its own level only after many cycles,
 
 | Corner | rsource | csource | Settle cycles | Shift after four cycles (uV) | Shift after settling (uV) | Mean VIN current after settling (nA) |
 |---|---|---|---|---|---|---|
-| tt | 30 kOhm | 100 pF | 15 | +36.0 | -0.7 | +3.06 |
-| ss | 30 kOhm | 100 pF | 15 | -18.6 | -70.0 | +3.59 |
-| ff | 30 kOhm | 100 pF | 15 | +119.4 | +98.6 | +2.10 |
-| tt | 10 kOhm | 1 nF | 50 | +53.3 | +26.6 | +3.18 |
-| ss | 10 kOhm | 1 nF | 50 | +7.2 | -26.8 | +3.80 |
-| ff | 10 kOhm | 1 nF | 50 | +129.1 | +111.8 | +2.16 |
-| tt | 100 kOhm | 100 pF | 40 | +21.1 | -148.9 (out) | +2.42 |
-| ss | 100 kOhm | 100 pF | 40 | -33.3 | -238.5 | +2.78 |
-| ff | 100 kOhm | 100 pF | 40 | +107.6 | -5.8 | +1.70 |
+| tt | 30 kOhm | 100 pF | 15 | +58.5 (out) | +1.1 | +3.85 |
+| ss | 30 kOhm | 100 pF | 15 | -14.8 | -74.8 | +3.99 |
+| ff | 30 kOhm | 100 pF | 15 | +125.4 | +73.1 | +3.20 |
+| tt | 10 kOhm | 1 nF | 50 | +87.2 (out) | +51.6 (out) | +4.07 |
+| ss | 10 kOhm | 1 nF | 50 | +15.1 | -21.9 | +4.25 |
+| ff | 10 kOhm | 1 nF | 50 | +151.5 | +120.1 | +3.38 |
+| tt | 100 kOhm | 100 pF | 40 | +42.9 | -185.7 (out) | +3.04 |
+| ss | 100 kOhm | 100 pF | 40 | -31.0 | -262.0 | +3.09 |
+| ff | 100 kOhm | 100 pF | 40 | +112.9 | -87.9 | +2.58 |
 
 ## Region
 
 The trimmed offset holds at every corner for these sources:
 
-- with no capacitor, a source resistance up to 1 kOhm
-- with 10 pF, a source resistance up to 10 kOhm
-- with 100 pF, a source resistance up to 30 kOhm
-- with 1 nF, a source resistance up to 100 kOhm
-- any source resistance up to 100 kOhm with a capacitance of 1 nF or more
+- with no capacitor, a source resistance up to 100 Ohm
+- with 10 pF, a source resistance up to 100 Ohm
+- with 100 pF, a source resistance up to 10 Ohm
+- with 1 nF, a source resistance up to 10 Ohm
 
 The region counts the settled runs, and ends at the first point out as the resistance rises, even where a larger resistance holds again.
