@@ -595,6 +595,8 @@ def characteristics(data):
         if any(figure.unit != row.unit for figure in figures):
             raise DatasheetError(f"row {row.name}: values.csv gives a unit other than {row.unit}")
         found = worst(row, figures)
+        if status == "not measured":
+            status = "missed (signoff/pending)"
         lines.append([name, row.about, limit_text(row), f"{figure_text(found.value)} {row.unit}",
                       place(found.where, data["corners"]), netlist_of(data, configuration, row, figures), status])
     return lines, unmeasured

@@ -37,7 +37,7 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree (`make merged`, then `signoff run` of each file, as CI does), the run from which `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors. The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple is missed and the fault that guards it can't be judged while it is (signoff/pending).
+Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree, the clean-clone CI run of the CI section (`make merged`, then `signoff run` of each file), from whose build/signoff `make datasheet` wrote doc/datasheet.md. A local run of the same tree gave the same values.csv for every configuration. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors. The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple is missed and the fault that guards it can't be judged while it is (signoff/pending).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -160,5 +160,4 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), four leaves drawn | 713 s, every configuration SIGNOFF PASS and every figure equal to the local run's: runhush about 617 s (its spec check 434 s, its three faults 182 s), runhush_bias 14 s, runhush_integrator 26 s, runhush_ota 15 s, runhush_trimdac 11 s, and about 30 s of set-up, tests, model testbench and `make merged` before them. The aim of 25 minutes with four blocks drawn is met with 12 minutes to spare |
-| `signoff run` of each configuration on this tree, 8 cores, one after another | runhush 574 s (its spec check 407 s, its three faults 166 s), runhush_bias 13 s, runhush_integrator 25 s, runhush_ota 14 s, runhush_trimdac 10 s; 636 s in all |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), after the OTA's revision for supply rejection | 1061 s, runhush SIGNOFF OPEN (supply_ripple and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. Each configuration's time is the sum of its checks' times as the run printed them: runhush 902 s (its spec check 640 s, its four faults 262 s), runhush_bias 22 s, runhush_integrator 40 s, runhush_ota 53 s, runhush_trimdac 55 s. The leaves run DRC, LVS and extraction side by side, so these sums add up to a little more than the whole run, set-up, tests, the model testbench and `make merged` included. The specification's 30 minutes on 8 cores are met with about 12 minutes to spare |

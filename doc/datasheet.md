@@ -38,7 +38,7 @@ RST high closes S5 across Cf, so VOUT = VREF, and holds phase 1 at once, so Cs k
 
 ### Offset trim
 
-TRIM4..TRIM0 steer the 31 units of the trim DAC into one side or the other of the OTA's first stage. Each code moves e(code) by about 407 uV a cycle at the input, and no code is neutral. The production trim (runhush/trim.py, `make trim`) finds the code at 1.8 V and 27 C:
+TRIM4..TRIM0 steer the 31 units of the trim DAC into one side or the other of the OTA's first stage. Each code moves e(code) by about 410 uV a cycle at the input, and no code is neutral. The production trim (runhush/trim.py, `make trim`) finds the code at 1.8 V and 27 C:
 
 1. The macro is reset and integrates VIN = VREF for four cycles. The drift of VOUT per cycle is the offset at that code.
 2. The DAC's sign is read from the offsets at codes 16 and 15.
@@ -49,36 +49,38 @@ The trim stops with an error on a missing or non-finite measurement, on an offse
 
 ## Electrical characteristics
 
-The figures come from the sign-off run in build/signoff. Each is the worst over the sign-off's corners, its temperature and supply sweeps inside each corner, and its mismatch samples. The macro's configuration (signoff/runhush.toml) ended SIGNOFF PASS, the drawn OTA's (signoff/runhush_ota.toml) SIGNOFF PASS, the drawn integrator's (signoff/runhush_integrator.toml) SIGNOFF PASS, the drawn trim DAC's (signoff/runhush_trimdac.toml) SIGNOFF PASS, the drawn bias's (signoff/runhush_bias.toml) SIGNOFF PASS, with signoff 1.6c.
+The figures come from the sign-off run in build/signoff. Each is the worst over the sign-off's corners, its temperature and supply sweeps inside each corner, and its mismatch samples. The macro's configuration (signoff/runhush.toml) ended SIGNOFF OPEN (spec:supply_ripple, faults:pair_well_on_vdd open), the drawn OTA's (signoff/runhush_ota.toml) SIGNOFF PASS, the drawn integrator's (signoff/runhush_integrator.toml) SIGNOFF PASS, the drawn trim DAC's (signoff/runhush_trimdac.toml) SIGNOFF PASS, the drawn bias's (signoff/runhush_bias.toml) SIGNOFF PASS, with signoff 1.6c.
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff. Every row of the macro is simulated on the extracted OTA, integrator, trim DAC and bias, schematic clock generator. Each drawn block comes from Magic's extraction (capacitance only) with its parallel fingers of 7 um or more merged in pieces of at most 1000 um (runhush/merge.py), which the sign-off's own table calls schematic. Each drawn block also has a row of its own judged on Magic's extraction of that block alone. A stretch row gates nothing, a reported row has no limit, and an own row is the project's beside the specification's.
 
 | Row | Description | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | Integrator gain error, whole macro on transistors, typical | max 0.5 % | 0.1922 % | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| function | Integrator gain error, whole macro on transistors | max 0.5 % | 0.207 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| noise_1k | OTA input noise at 1 kHz (.noise) | max 60 nV/rtHz | 36 nV/rtHz | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| noise_1k_stretch (stretch) | OTA input noise at 1 kHz, stretch (.noise) | max 40 nV/rtHz | 36 nV/rtHz | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| noise_integrated | OTA input noise, 10 Hz to 10 kHz (.noise) | max 8 uVrms | 3.233 uVrms | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_trimmed_typical | Offset after trim at typical and 27 C, eight mismatch samples | max 250 uV | 166.1 uV | tt, 27 C, 1.8 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_trimmed_corners | Offset at the other corners with the code found at typical, eight mismatch samples | max 1000 uV | 644.3 uV | ss, -40 C, 1.62 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_untrimmed (reported) | Offset before trim (reported), eight mismatch samples | none | 2205 uV | tt, 27 C, 1.8 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
-| trim_span | Trim span at the input, each direction | min 6 mV | 6.306 mV | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| settling | Integrator settling to 0.05 %, transistors | max 400 ns | 298.5 ns | ss, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| dc_gain | OTA DC gain, transistors | min 72 dB | 76.23 dB | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| phase_margin | Phase margin of the integration-phase feedback loop | min 60 deg | 74.75 deg | ff, 85 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| phase_margin_reset | Phase margin of the reset-phase (unity-gain) feedback loop | min 45 deg | 65.04 deg | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| supply_current | Supply current while integrating, typical | max 350 uA | 226.6 uA | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| function_typical | Integrator gain error, whole macro on transistors, typical | max 0.5 % | 0.1967 % | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| function | Integrator gain error, whole macro on transistors | max 0.5 % | 0.2133 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| noise_1k | OTA input noise at 1 kHz (.noise) | max 60 nV/rtHz | 37.23 nV/rtHz | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| noise_1k_stretch (stretch) | OTA input noise at 1 kHz, stretch (.noise) | max 40 nV/rtHz | 37.23 nV/rtHz | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| noise_integrated | OTA input noise, 10 Hz to 10 kHz (.noise) | max 8 uVrms | 3.368 uVrms | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| offset_trimmed_typical | Offset after trim at typical and 27 C, eight mismatch samples | max 250 uV | 204.6 uV | tt, 27 C, 1.8 V, sample 6 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| offset_trimmed_corners | Offset at the other corners with the code found at typical, eight mismatch samples | max 1000 uV | 442.4 uV | ff, 85 C, 1.98 V, sample 8 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| offset_untrimmed (reported) | Offset before trim (reported), eight mismatch samples | none | 1581 uV | tt, 27 C, 1.8 V, sample 8 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
+| trim_span | Trim span at the input, each direction | min 6 mV | 6.362 mV | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| settling | Integrator settling to 0.05 %, transistors | max 400 ns | 245.7 ns | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| dc_gain | OTA DC gain, transistors | min 72 dB | 76.26 dB | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| phase_margin | Phase margin of the integration-phase feedback loop | min 60 deg | 75.26 deg | ff, 85 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| phase_margin_reset | Phase margin of the reset-phase (unity-gain) feedback loop | min 45 deg | 65.89 deg | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| supply_current | Supply current while integrating, typical | max 350 uA | 327.8 uA | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | startup | Bias start-up after VDD passes 1.62 V on a 100 us ramp | max 20 us | 0 us | tt, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| model_agreement | Model against transistors after 64 cycles, share of full scale | max 1 % | 0.05135 % | ss, -40 C, 1.62 V | model against extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| first_step (own row) | First step after RST falls 30 ns before a CLK rise, error against 0.4 V (0.5 % of the step) | max 2 mV | 0.2323 mV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_step_high (own row) | Gain error of the last 0.1 V step into VOUT = 1.4 V from reset, whole macro on transistors | max 0.5 % | 0.2258 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_step_low (own row) | Gain error of the last 0.1 V step into VOUT = 0.2 V from reset, whole macro on transistors | max 0.5 % | 0.1771 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_hold_high (own row) | Drift per cycle with VOUT held at 1.4 V and VIN = VREF, less the drift at VREF | max 250 uV | 129.7 uV | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_hold_low (own row) | Drift per cycle with VOUT held at 0.2 V and VIN = VREF, less the drift at VREF | max 250 uV | 80.28 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| dc_gain (OTA alone) | OTA DC gain, drawn core extracted | min 72 dB | 76.28 dB | ss, -40 C, 1.62 V | extracted OTA, other blocks schematic | met |
-| phase_margin (integrator alone) | Phase margin of the integration-phase feedback loop, drawn integrator extracted | min 60 deg | 75.9 deg | ff, 85 C, 1.8 V | extracted integrator, other blocks schematic | met |
-| trim_span (trim DAC alone) | Trim span at the input, each direction, drawn trim DAC extracted | min 6 mV | 6.334 mV | tt, 27 C, 1.8 V | extracted trim DAC, other blocks schematic | met |
+| model_agreement | Model against transistors after 64 cycles, share of full scale | max 1 % | 0.0558 % | ss, -40 C, 1.62 V | model against extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| settling_tail (own row) | Error 300 ns after each 0.4 V step, whole macro on transistors | max 0.05 mV | 0.04793 mV | ss, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| first_step (own row) | First step after RST falls 30 ns before a CLK rise, error against 0.4 V (0.5 % of the step) | max 2 mV | 1.043 mV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_step_high (own row) | Gain error of the last 0.1 V step into VOUT = 1.4 V from reset, whole macro on transistors | max 0.5 % | 0.2493 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_step_low (own row) | Gain error of the last 0.1 V step into VOUT = 0.2 V from reset, whole macro on transistors | max 0.5 % | 0.1811 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_hold_high (own row) | Drift per cycle with VOUT held at 1.4 V and VIN = VREF, less the drift at VREF | max 250 uV | 145.3 uV | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_hold_low (own row) | Drift per cycle with VOUT held at 0.2 V and VIN = VREF, less the drift at VREF | max 250 uV | 87.35 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| supply_ripple (own row) | Largest departure of a step from its ripple-free mean, VIN = VREF, 50 mV of 10 kHz to 500 kHz ripple on VDD | max 250 uV | 313.6 uV | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
+| dc_gain (OTA alone) | OTA DC gain, drawn core extracted | min 72 dB | 76.32 dB | ss, -40 C, 1.62 V | extracted OTA, other blocks schematic | met |
+| phase_margin (integrator alone) | Phase margin of the integration-phase feedback loop, drawn integrator extracted | min 60 deg | 77.06 deg | ff, 85 C, 1.8 V | extracted integrator, other blocks schematic | met |
+| trim_span (trim DAC alone) | Trim span at the input, each direction, drawn trim DAC extracted | min 6 mV | 6.403 mV | tt, 27 C, 1.8 V | extracted trim DAC, other blocks schematic | met |
 | startup (bias alone) | Bias start-up after VDD passes 1.62 V on a 100 us ramp, drawn bias extracted | max 20 us | 0 us | tt, -40 C, 1.62 V | extracted bias, other blocks schematic | met |
 
 ### Trim codes and offsets
@@ -87,14 +89,14 @@ The offsets are per cycle at the input, as magnitudes. The untrimmed offset is a
 
 | Sample | Code | Untrimmed tt (uV) | Untrimmed ss (uV) | Untrimmed ff (uV) | Trimmed tt (uV) | Trimmed ss (uV) | Trimmed ff (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | 14 | 844 | 988 | 681 | 4 | 268 | 281 |
-| 2 | 14 | 821 | 938 | 716 | 14 | 224 | 241 |
-| 3 | 18 | 986 | 845 | 1125 | 153 | 130 | 171 |
-| 4 | 15 | 314 | 465 | 186 | 98 | 111 | 295 |
-| 5 | 14 | 824 | 964 | 690 | 18 | 237 | 276 |
-| 6 | 15 | 418 | 534 | 324 | 29 | 210 | 132 |
-| 7 | 11 | 2205 | 2377 | 2116 | 166 | 644 | 251 |
-| 8 | 15 | 359 | 509 | 245 | 63 | 151 | 233 |
+| 1 | 14 | 997 | 1095 | 962 | 144 | 417 | 72 |
+| 2 | 16 | 204 | 272 | 177 | 204 | 272 | 177 |
+| 3 | 16 | 28 | 56 | 51 | 28 | 56 | 51 |
+| 4 | 14 | 753 | 811 | 739 | 70 | 169 | 258 |
+| 5 | 14 | 1014 | 1099 | 976 | 166 | 437 | 52 |
+| 6 | 14 | 658 | 745 | 632 | 205 | 59 | 406 |
+| 7 | 16 | 72 | 131 | 106 | 72 | 131 | 106 |
+| 8 | 20 | 1581 | 1516 | 1567 | 74 | 219 | 442 |
 
 ## Noise
 
@@ -102,17 +104,17 @@ The headline is the OTA's own input noise from .noise on the extracted OTA, inte
 
 | Temperature (C) | kT/C estimate, rms a sample (uV) | kT/C sample-and-hold view at 1 kHz (nV/rtHz) | OTA .noise at 1 kHz, worst (nV/rtHz) | Where |
 |---|---|---|---|---|
-| -40 | 40.1 | 20.1 | 30.5 | ss, -40 C, 1.62 V |
-| 27 | 45.5 | 22.8 | 33.7 | ss, 27 C, 1.62 V |
-| 85 | 49.7 | 24.9 | 36.0 | ff, 85 C, 1.62 V |
+| -40 | 40.1 | 20.1 | 31.0 | ff, -40 C, 1.62 V |
+| 27 | 45.5 | 22.8 | 34.9 | ff, 27 C, 1.62 V |
+| 85 | 49.7 | 24.9 | 37.2 | ff, 85 C, 1.98 V |
 
 The integrator reads VOUT once a cycle and sums every sample, so a sampled term of rms sigma counts at the input as a white density of sqrt(2 sigma^2 / fs) at fs = 1 MHz. The OTA's broadband noise is sampled at the end of each phase 2, with its white floor (the .noise density at 1 MHz) over the noise bandwidth of the phase-2 loop (the integral of |L/(1+L)|^2 over the loop bench's curve). The macro's total adds both sampled terms to the OTA's .noise less its floor, at 1 kHz and over 10 Hz to 10 kHz. Each figure is an estimate from the sign-off's loop and noise runs at the corner's own supply and temperature (spectrum at code 16).
 
 | Where | kT/C rms a sample (uV) | kT/C white equivalent (nV/rtHz) | OTA floor (nV/rtHz) | Phase-2 noise bandwidth (MHz) | OTA sampled rms (uV) | OTA sampled white equivalent (nV/rtHz) | OTA .noise at 1 kHz, headline (nV/rtHz) | Macro total at 1 kHz, estimate (nV/rtHz) | OTA .noise 10 Hz to 10 kHz (uVrms) | Macro total 10 Hz to 10 kHz, estimate (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 45.5 | 64.4 | 14.0 | 10.78 | 45.9 | 64.9 | 33.2 | 96.3 | 2.96 | 9.50 |
-| ss, -40 C, 1.62 V | 40.1 | 56.7 | 13.2 | 8.17 | 37.6 | 53.2 | 30.5 | 82.5 | 2.70 | 8.12 |
-| ff, 85 C, 1.98 V | 49.7 | 70.3 | 14.3 | 13.80 | 53.1 | 75.2 | 35.4 | 107.9 | 3.17 | 10.67 |
+| tt, 27 C, 1.8 V | 45.5 | 64.4 | 15.3 | 10.19 | 48.8 | 69.0 | 34.3 | 99.2 | 3.08 | 9.80 |
+| ss, -40 C, 1.62 V | 40.1 | 56.7 | 13.6 | 8.45 | 39.6 | 56.0 | 30.6 | 84.3 | 2.72 | 8.31 |
+| ff, 85 C, 1.98 V | 49.7 | 70.3 | 16.1 | 12.46 | 57.0 | 80.6 | 37.2 | 112.1 | 3.37 | 11.09 |
 
 The noise of the real-number model is recorded in "Model noise" (result: Pass), and its linearity over the input range in "Model linearity" (result: Pass). Both come from the model, not from transistors. The model against the transistors over 300 cycles and at codes 0 and 31 is recorded in "Model against transistors" (result: Pass).
 
@@ -134,24 +136,23 @@ The largest shift of the trimmed offset over tt, ss, ff against the source of th
 
 | Source resistance | no capacitor | 10 pF | 100 pF | 1 nF |
 |---|---|---|---|---|
-| 10 Ohm | 44 | 4 | 11 | 12 |
-| 100 Ohm | 0 | 72 | 78 | 78 |
-| 300 Ohm | 54 | 102 | 110 | 111 |
-| 1 kOhm | 116 | 117 | 125 | 125 |
-| 3 kOhm | 150 | 122 | 134 | 129 |
-| 10 kOhm | 166 | 130 | 133 | 129 |
-| 30 kOhm | 160 | 177 | 119 | 129 |
-| 100 kOhm | 114 | 145 | 108 | 128 |
+| 10 Ohm | 49 | 3 | 13 | 14 |
+| 100 Ohm | 0 | 80 | 88 | 88 |
+| 300 Ohm | 64 | 117 | 127 | 127 |
+| 1 kOhm | 144 | 136 | 146 | 146 |
+| 3 kOhm | 189 | 143 | 151 | 151 |
+| 10 kOhm | 212 | 144 | 142 | 152 |
+| 30 kOhm | 220 | 127 | 125 | 152 |
+| 100 kOhm | 257 | 84 | 113 | 151 |
 
 The record "VIN source impedance" gives the region as follows.
 
 > The trimmed offset holds at every corner for these sources:
 >
-> - with no capacitor, a source resistance up to 1 kOhm
-> - with 10 pF, a source resistance up to 10 kOhm
-> - with 100 pF, a source resistance up to 30 kOhm
-> - with 1 nF, a source resistance up to 100 kOhm
-> - any source resistance up to 100 kOhm with a capacitance of 1 nF or more
+> - with no capacitor, a source resistance up to 100 Ohm
+> - with 10 pF, a source resistance up to 100 Ohm
+> - with 100 pF, a source resistance up to 10 Ohm
+> - with 1 nF, a source resistance up to 10 Ohm
 >
 > The region counts the settled runs, and ends at the first point out as the resistance rises, even where a larger resistance holds again.
 
@@ -161,11 +162,12 @@ Every sign-off run plants the following faults, each in a copy of the project, a
 
 | Fault | Configuration | Plants | Must fail | Result |
 |---|---|---|---|---|
-| dac_unit_count | runhush | The trim DAC's generator gives bit k 2*k unit sources in place of 2**k. The DAC then has 20 steered units in place of 31 and bit 0 has none, so its span at the input falls to about two thirds and the dac bench must catch it on trim_span. The layout script takes the same counts, so the drawn array follows the fault too. | spec:trim_span | caught by spec:trim_span: 4.0665 mV (at least 6) at tt |
-| cf_unit_missing | runhush | Cf is drawn with three of its four MIM units, so Cs/Cf is 4/3. The integrator's gain g, a figure of the model, rises from 1.00 to about 1.33, and the first step after reset must miss its 0.4 V by far more than the first_step row allows. | spec:first_step | caught by spec:first_step: 133.3297 mV (at most 2) at ss; 3 values from 132.87 to 133.33, 3 outside |
-| model_offset_dropped | runhush | The model's offset term is dropped, so e(code) keeps only the trim DAC's change from code 16 and the model takes no offset from the integrate run. At code 16 the model then misses the switches' charge and the OTA's offset, 64 cycles of which came to 23 mV at tt, 32 mV at ss and 15 mV at ff in the sign-off run with four leaves drawn, against the 12 mV (1 % of full scale) that model_agreement allows, so the row must fail. | spec:model_agreement | caught by spec:model_agreement: 2.70589 % (at most 1) at ss; 3 values from 1.2885 to 2.7059, 3 outside |
-| cross_pair_drains | runhush_ota | The crossed pair row swaps its drain map as well as its finger pattern, so in that row the INN fingers drain to TRIMR and the INP fingers to TRIML. LVS must fail on runhush_ota. | lvs | caught by lvs:runhush_ota: pfet_01v8_lvt: 7 in the layout, 5 in the schematic (parallel ones as one); in the layout, port INP also has 1 pfet_01v8_lvt gate; in the layout, port INN also has 1 pfet_01v8_lvt gate; in the layout, port TRIML also has 1 pfet_01v8_lvt source/drain; in the layout, port TRIMR also has 1 pfet_01v8_lvt source/drain; in the layout, port VDD also has 2 pfet_01v8_lvt body; and more |
-| cs_top_to_inn | runhush_integrator | The Cs unit at the right end of the upper inner row of the array has its top plate wired to INN in place of b, so the layout holds a MIM unit from INN to a and Cs has three units on b. LVS must fail on runhush_integrator. | lvs | caught by lvs:runhush_integrator: cap_mim_m3_1: 3 in the layout, 2 in the schematic (parallel ones as one); in the layout, port INN also has 1 cap_mim_m3_1 top plate; unmatched nets of the layout: net@(167.475,30.3) (2 cap_mim_m3_1 bottom plate, 2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt source/drain); unmatched nets of the schematic: a (1 cap_mim_m3_1 bottom plate, 2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt source/drain) |
+| dac_unit_count | runhush | The trim DAC's generator gives bit k 2*k unit sources in place of 2**k. The DAC then has 20 steered units in place of 31 and bit 0 has none, so its span at the input falls to about two thirds and the dac bench must catch it on trim_span. The layout script takes the same counts, so the drawn array follows the fault too. | spec:trim_span | caught by spec:trim_span: 4.1025 mV (at least 6) at tt |
+| cf_unit_missing | runhush | Cf is drawn with three of its four MIM units, so Cs/Cf is 4/3. The integrator's gain g, a figure of the model, rises from 1.00 to about 1.33, and the first step after reset must miss its 0.4 V by far more than the first_step row allows. | spec:first_step | caught by spec:first_step: 134.5438 mV (at most 2) at ff; 3 values from 133.62 to 134.54, 3 outside |
+| model_offset_dropped | runhush | The model's offset term is dropped, so e(code) keeps only the trim DAC's change from code 16 and the model takes no offset from the integrate run. At code 16 the model then misses the switches' charge and the OTA's offset, 64 cycles of which came to 23 mV at tt, 32 mV at ss and 15 mV at ff in the sign-off run with four leaves drawn, against the 12 mV (1 % of full scale) that model_agreement allows, so the row must fail. | spec:model_agreement | caught by spec:model_agreement: 2.674396 % (at most 1) at ss; 3 values from 2.2129 to 2.6744, 3 outside |
+| pair_well_on_vdd | runhush | The input pair's n-well goes back on VDD, in the schematic (every xm1_* and xm2_* bulk on VDD in place of tail) and in the layout (the pair's ring, taps and dummies on VDD, the ring joined to the tail line's). Schematic and layout agree, so LVS must still match. | spec:supply_ripple | not caught: spec:supply_ripple fails without the fault too, so it can catch nothing: list runhush:faults:pair_well_on_vdd as pending until it passes |
+| cross_pair_drains | runhush_ota | The crossed pair row swaps its drain map as well as its finger pattern, so in that row the INN fingers drain to TRIMR and the INP fingers to TRIML. LVS must fail on runhush_ota. | lvs | caught by lvs:runhush_ota: pfet_01v8_lvt: 12 in the layout, 10 in the schematic (parallel ones as one); in the layout, port INP also has 1 pfet_01v8_lvt gate; in the layout, port INN also has 1 pfet_01v8_lvt gate; in the layout, port TRIML also has 1 pfet_01v8_lvt source/drain; in the layout, port TRIMR also has 1 pfet_01v8_lvt source/drain; unmatched nets of the layout: well@(-0.3,85.8) (4 pfet_01v8_lvt body, 5 pfet_01v8_lvt source/drain); and more |
+| cs_top_to_inn | runhush_integrator | The Cs unit at the right end of the upper inner row of the array has its top plate wired to INN in place of b, so the layout holds a MIM unit from INN to a and Cs has three units on b. LVS must fail on runhush_integrator. | lvs | caught by lvs:runhush_integrator: cap_mim_m3_1: 3 in the layout, 2 in the schematic (parallel ones as one); in the layout, port INN also has 1 cap_mim_m3_1 top plate; unmatched nets of the layout: net@(165.575,92.45) (2 cap_mim_m3_1 bottom plate, 2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt source/drain); unmatched nets of the schematic: a (1 cap_mim_m3_1 bottom plate, 2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt source/drain) |
 
 The macro has no synthesised logic, so it has no logic fault and no logic flow.
 
@@ -175,10 +177,10 @@ Each drawn block is a short gdstk script in layout/ with the matching it needs. 
 
 | Block | Area (um^2) | Wiring capacitance (fF) | DRC | LVS |
 |---|---|---|---|---|
-| OTA | 40,042 | 4,121 | pass | pass |
-| integrator | 20,475 | 697 | pass | pass |
+| OTA | 66,760 | 6,528 | pass | pass |
+| integrator | 23,601 | 701 | pass | pass |
 | trim DAC | 54,045 | 7,317 | pass | pass |
-| bias | 11,142 | 535 | pass | pass |
+| bias | 15,140 | 899 | pass | pass |
 
 ## Curves
 
@@ -214,7 +216,7 @@ The bars come from the trim runs in build/signoff/runhush/spec/trim, on the extr
 
 ### OTA gain over the output range
 
-The curve comes from the record of the OTA's gain over the output range (generated by make ota-range from signoff sim bench/records.toml ota_range --corner C --at temp=-40,27,85 --at vdd=1.62,1.8,1.98 --out build/records/ota_range/C -j 3, C = tt, ss, ff), on the extracted OTA, integrator, trim DAC and bias, schematic clock generator. The least gain is 67.0 dB at VOUT = 1.4 V (ff, 85 C, 1.62 V). No row judges it.
+The curve comes from the record of the OTA's gain over the output range (generated by make ota-range from signoff sim bench/records.toml ota_range --corner C --at temp=-40,27,85 --at vdd=1.62,1.8,1.98 --out build/records/ota_range/C -j 3, C = tt, ss, ff), on the extracted OTA, integrator, trim DAC and bias, schematic clock generator. The least gain is 64.9 dB at VOUT = 0.2 V (ff, 85 C, 1.98 V). No row judges it.
 
 ![OTA gain over the output range](ota_gain_range.png)
 
