@@ -107,7 +107,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electric
 
 ## Noise of the macro
 
-The OTA's .noise density is the headline, but the macro's own input noise is larger, because the integrator sums a sample every cycle. `make size` and the datasheet give the terms, each an estimate from .noise and kT/C. At tt, 27 C on the schematic (`make size`), 2kT/Cs is 45.5 uVrms a sample, whose white equivalent sqrt(2 sigma^2 / fs) at the input is 64.4 nV/rtHz. The OTA's floor of 13.9 nV/rtHz over the phase-2 loop's noise bandwidth of 11.7 MHz is 47.6 uVrms a sample, or 67.3 nV/rtHz. With the OTA's flicker noise the macro's total is about 98 nV/rtHz at 1 kHz and 9.7 uVrms from 10 Hz to 10 kHz, beside the OTA's 33.2 nV/rtHz and 2.96 uVrms. The first-order aliasing expression of "Noise Analysis and Low-Noise Design of MOS Analog Integrated Circuits" (Section 4) gives the sample-and-hold view of the kT/C term, 22.8 nV/rtHz. The datasheet gives the same terms at each corner from the sign-off's loop and noise runs.
+The OTA's .noise density is the headline, but the macro's own input noise is larger, because the integrator sums a sample every cycle. `make size` and the datasheet give the terms, each an estimate from .noise and kT/C. At tt, 27 C on the schematic (`make size`), 2kT/Cs is 45.5 uVrms a sample, whose white equivalent sqrt(2 sigma^2 / fs) at the input is 64.4 nV/rtHz. The OTA's floor of 15.1 nV/rtHz over the phase-2 loop's noise bandwidth of 11.0 MHz is 50.1 uVrms a sample, or 70.9 nV/rtHz. With the OTA's flicker noise the macro's total is about 101 nV/rtHz at 1 kHz and 9.9 uVrms from 10 Hz to 10 kHz, beside the OTA's 34.3 nV/rtHz and 3.08 uVrms. The first-order aliasing expression of "Noise Analysis and Low-Noise Design of MOS Analog Integrated Circuits" (Section 4) gives the sample-and-hold view of the kT/C term, 22.8 nV/rtHz. The datasheet gives the same terms at each corner from the sign-off's loop and noise runs.
 
 ## Merged extraction
 
