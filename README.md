@@ -111,7 +111,7 @@ The OTA's .noise density is the headline, but the macro's own input noise is lar
 
 ## Merged extraction
 
-Magic writes each drawn finger as its own device. `make merged` extracts each drawn leaf (`signoff extract`) and runs runhush/merge.py, which sums parallel fingers of 7 um or more with the same terminals, flavour, width and length in pieces of at most 1000 um, so that each stays in the kit's widest model bin, keeps every capacitor and every narrower finger, leaves out dummies with every terminal on one net, and never uses m. signoff/runhush.toml hands the result to the sign-off as each drawn cell's extracted netlist, and the sign-off checks it against the schematic. The OTA goes from 276 devices to 10 and the DAC from 369 to its 208. On the tree with only the OTA drawn, at tt, the integrate bench took 37 s in place of 95 s and the 64-cycle transient 81 s in place of 181 s, and every figure moved by less than its numerical error (design notes, Merged extraction).
+Magic writes each drawn finger as its own device. `make merged` extracts each drawn leaf (`signoff extract`) and runs runhush/merge.py, which sums parallel fingers of 7 um or more with the same terminals, flavour, width and length in pieces of at most 1000 um, so that each stays in the kit's widest model bin, keeps every capacitor and every narrower finger, leaves out dummies with every terminal on one net, and never uses m. signoff/runhush.toml hands the result to the sign-off as each drawn cell's extracted netlist, and the sign-off checks it against the schematic. The revised OTA goes from 403 devices to 17 and the DAC from 369 to its 208. On the tree with only the OTA drawn, at tt, the integrate bench took 37 s in place of 95 s and the 64-cycle transient 81 s in place of 181 s, and every figure moved by less than its numerical error (design notes, Merged extraction).
 
 ## Use
 
