@@ -142,7 +142,7 @@ The figures of this section come from the ripple bench on the schematics of ever
 
 **Second attempt, cascodes on the supply paths.** The OTA's tail got a cascode (xtc) with its own cascoded diode (xmb, xmbc and the 16 kOhm xrc), which brought the tail's share at VOUT from about 2.6e-3 to 3e-5 V/V in an AC run. The bias got a cascoded core (xcp1, xcn2 on their own lines nc and pc) and cascoded output mirrors (xco1, xco2). The PMOS halves of S3 and S4 moved into a well on VREF, because their drain-to-well capacitance on INN and node b carried VDD as well. This gave 28, 78, 314 and 52 uV (482 uV at 333 kHz before the S3 and S4 wells moved). With the clock generator on a clean supply it gave 137 uV, so the clock generator held most of the rest. With only the P1E and P2E drivers clean it gave 272 uV, with only P1 and P2 306 uV, and with only RS and RSB 152 uV. The path is the dummy of S5 (xd5n), whose gate sits at RSB, that is at VDD, through the whole integration, with about 6.4 fF of channel on INN.
 
-**Third attempt, RSB's high level from a clamp.** RSB is now pulled up by a weak PMOS (0.42/4) against two diodes to VSS (an lvt and a standard NMOS, 1/1), so its high level sits near 1 V and moves far less than VDD. The dummy stays on at VREF. This gave 15, 57, 217 and 63 uV at tt, 15, 57, 255 and 22 uV at ss and 7, 55, 236 and 90 uV at ff, and the first step after reset missed by 0.89 mV against 2 (rstsync bench, tt). A third diode in the clamp lets RSB follow VDD more and gave 296 uV at tt, and an lvt pull-up gave 226 uV at tt and 264 uV at ss. On the merged extraction of the four drawn leaves the sign-off run gave 26, 78, 281 and 171 uV at tt, 16, 79, 314 and 128 uV at ss and 16, 72, 309 and 226 uV at ff, so the row stays missed after three attempts and is listed in signoff/pending with these figures. On the schematics the clock generator's other phases still held about 80 uV at 333 kHz (137 uV with the whole clock generator clean against 217 uV), and the extraction adds a share that was not traced.
+**Third attempt, RSB's high level from a clamp.** RSB is now pulled up by a weak PMOS (0.42/4) against two diodes to VSS (an lvt and a standard NMOS, 1/1), so its high level sits near 1 V and moves far less than VDD. The dummy stays on at VREF. This gave 15, 57, 217 and 63 uV at tt, 15, 57, 255 and 22 uV at ss and 7, 55, 236 and 90 uV at ff, and the first step after reset missed by 0.89 mV against 2 (rstsync bench, tt). A third diode in the clamp lets RSB follow VDD more and gave 296 uV at tt, and an lvt pull-up gave 226 uV at tt and 264 uV at ss. On the merged extraction of the four drawn leaves the sign-off run gave 26, 78, 281 and 171 uV at tt, 16, 79, 314 and 128 uV at ss and 16, 72, 309 and 226 uV at ff, so the row stays missed after three attempts and is listed in signoff/pending with these figures. On the schematics the clock generator's other phases still held about 80 uV at 333 kHz (137 uV with the whole clock generator clean against 217 uV), and the extraction adds a share that was not traced. On the merged extraction at ss, with one block at a time on a clean supply, the departure at 333 kHz was 241 uV with the clock generator clean, 198 uV with the bias clean, 236 uV with the OTA clean and 318 uV with the integrator clean, against 314 uV (`signoff sim signoff/runhush.toml ripple --corner ss` on copies of the tree). MOS capacitors of 10/10 um from the bias's p1 and pc to VDD and from n1 and nc to VSS, tried on a copy and not kept, left it at 313 to 318 uV, so the bias's share does not come through its gate lines.
 
 **Settling tail.** xm6 took its gate from IBIAS, the 10 uA diode, whose 0.3 mS against about 60 pF of gate made a time constant near 240 ns, and the output step kicked that node through xm6's gate-drain capacitance. The second stage now has its own line (xm7 and xm7c into the NMOS mirror xm8 and xm9, and the diode xmd on pb), and the tail has its own cascoded diode. On the schematics the error 300 ns after the step fell from 0.11 to 0.15 mV to 0.012 to 0.032 mV (settle bench at tt, ss and ff over -40, 27 and 85 C), with xm9 at 37 uA and xmd 640/4.
 
