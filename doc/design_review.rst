@@ -235,7 +235,8 @@ loses margin or CI time, and *minor* otherwise.
      - The pair's n-well is on its common source, in a well of its own apart from the VDD well
        of the tail and its bias.
      - supply_ripple (ripple bench on the extracted OTA at every corner), its fault
-       pair_well_on_vdd, and LVS of runhush_ota.
+       pair_well_on_vdd (not judged while the row is missed, signoff/pending), and LVS of
+       runhush_ota.
    * - RX6
      - The model took its trim step from the follower's span, but an offset at INN also moves
        node b, so the integrator's step is about 4 % larger and the model missed by 0.6 to
@@ -309,7 +310,8 @@ loses margin or CI time, and *minor* otherwise.
      - Cascoded tail with its own diode, second stage on its own line, cascoded bias core and
        mirrors, the PMOS halves of S3 and S4 in a well on VREF, and RSB's high level from a
        clamp, each with its figure in doc/design-notes.md.
-     - supply_ripple at every corner on the extracted leaves.
+     - supply_ripple at every corner on the extracted leaves, still missed after three recorded
+       attempts (signoff/pending).
    * - CM6
      - The plan held the chopper state in state A only while RST was high, so it toggled on
        the release edge and the first phase 2 ran in state B.
