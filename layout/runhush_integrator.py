@@ -162,7 +162,7 @@ def build():
     s1_p = Row("p", TG_P, islands([(["a", "VIN"], ["P1B"])], "VDD"), ["a", "VIN", "VDD"], ["P1B", "VDD"])
     s2_p = Row("p", S2_P, islands([(["VREF", "a", "VREF"], ["P2B", "P2B"])], "VDD"), ["VREF", "a", "VDD"], ["P2B", "VDD"])
 
-    # the p-halves of s3 and s4 sit in a well on VREF, so that supply ripple cannot reach INN
+    # the p-halves of s3 and s4 sit in a well on VREF, so that supply ripple does not reach INN
     # through their drain-to-well capacitance
     nmos = Region("n", [(reset, True), (s2_n, True), (tg_n, False)], "VSS")
     pmos_vref = Region("p", [(tg_p, True)], "VREF")

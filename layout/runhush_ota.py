@@ -80,6 +80,7 @@ def build():
     line_n = Row("n", LINE_N, with_dummies(strips, gates, "VSS"), ["VSS", "nb", "pb"], ["nb", "VSS"])
     strips, gates = units("A" * per_row(STAGE2_N), "VSS", {"A": "OUT"}, {"A": "TRIMR"})
     stage2_n = Row("n", STAGE2_N, with_dummies(strips, gates, "VSS"), ["VSS", "OUT"], ["TRIMR", "VSS"])
+
     # xmd halves on diffusions of their own for their shorter gate, about one xm6 unit
     assert STAGE2_P[0] == DIODE_P[0] and (STAGE2_P[3], DIODE_P[3]) == (5, 4)
     side = "A" * (per_row(STAGE2_P) // 2)

@@ -117,7 +117,7 @@ xdrs2 RS qb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xdrsb1 RSB q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrsb2 RSB q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: the clamp, not vdd, sets rsb's high level
 
-* rsb clamp, two diodes to vss, so the s5 dummy's gate carries no supply ripple onto inn
+* rsb clamp, two diodes to vss, so the s5 dummy's gate carries far less supply ripple onto inn
 xclr1 RSB RSB rc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 1 V at tt: the dummy stays on at vref
 xclr2 rc rc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
