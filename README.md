@@ -160,4 +160,4 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), after the OTA's revision for supply rejection | 1061 s, runhush SIGNOFF OPEN (supply_ripple and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. Each configuration's time is the sum of its checks' times as the run printed them: runhush 902 s (its spec check 640 s, its four faults 262 s), runhush_bias 22 s, runhush_integrator 40 s, runhush_ota 53 s, runhush_trimdac 55 s. The leaves run DRC, LVS and extraction side by side, so these sums add up to a little more than the whole run, set-up, tests, the model testbench and `make merged` included. The specification's 30 minutes on 8 cores are met with about 12 minutes to spare |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), after the OTA's revision for supply rejection | 1061 s, runhush SIGNOFF OPEN (supply_ripple and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. Each configuration's time is the sum of its checks' times as the run printed them: runhush 902 s (its spec check 640 s, its four faults 262 s), runhush_bias 22 s, runhush_integrator 40 s, runhush_ota 53 s, runhush_trimdac 55 s. The leaves run DRC, LVS and extraction side by side, so these sums add up to a little more than the whole run, set-up, tests, the model testbench and `make merged` included. The specification's 30 minutes on 8 cores are met with about 12 minutes to spare. A second clean-clone run after the last changes to the datasheet generator and comments took 1053 s, with the same verdicts and the same values.csv in every configuration |
