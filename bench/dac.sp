@@ -24,8 +24,8 @@ rt1 s1 t1 1k
 rt0 s0 t0 1k
 
 * ota as follower with its rated load
-xota inp out out triml trimr iota vdd 0 runhush_ota
-xbias iota idac vdd 0 runhush_bias
+xota inp out out triml trimr iota vdd 0 vdd 0 runhush_ota
+xbias 0 iota idac vdd 0 runhush_bias
 xdac t4 t3 t2 t1 t0 triml trimr idac vdd 0 runhush_trimdac
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 

@@ -29,7 +29,11 @@ rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
 
-xdut in ref out clk rst t4 t3 t2 t1 t0 vdd vss runhush
+* CHOP low: the signed-off mode, choppers straight (state A)
+vchop chops 0 0
+rchop chops chop 1k
+
+xdut in ref out clk rst t4 t3 t2 t1 t0 chop vdd vss runhush
 
 * rated load
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4

@@ -11,14 +11,14 @@ rsupply supply vdd 10
 
 * bias, with ammeters on its outputs and its own supply
 vbias vdd vddbias 0
-xbias iota idac vddbias 0 runhush_bias
+xbias 0 iota idac vddbias 0 runhush_bias
 viota ibias iota 0
 vidac idacdac idac 0
 
 * ota as follower, dac at code 16
 vref ref 0 0.6
 rref ref inp 1k
-xota inp out out triml trimr ibias vdd 0 runhush_ota
+xota inp out out triml trimr ibias vdd 0 vdd 0 runhush_ota
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 rt4 vdd t4 1k
 rt3 t3 0 1k

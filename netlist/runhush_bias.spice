@@ -1,4 +1,4 @@
-.subckt runhush_bias IOTA IDAC VDD VSS
+.subckt runhush_bias CHOP IOTA IDAC VDD VSS
 
 * pmos mirror, cascoded on the side whose drain would follow vdd
 xmp1 cp1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long: small mirror error
@@ -20,8 +20,15 @@ xmpp pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * output mirrors, cascoded: the ota's diode moves their drains with vdd
 xmo1 o1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xmn1: 10 uA
 xco1 IOTA nc o1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmo2 o2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=44.3 l=4 ad=12.847 as=12.847 pd=89.18 ps=89.18 $ 2.75 uA: trim span near 6.4 mV with the pair's well on its source
-xco2 IDAC nc o2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmo2 o2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=11.08 l=4 ad=3.213 as=3.213 pd=22.74 ps=22.74 $ a quarter of 2.75 uA, the dac's whole current in chopped mode: a step of a quarter
+xco2 IDAC nc o2 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmo3 o3 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=33.24 l=4 ad=9.64 as=9.64 pd=67.06 ps=67.06 $ the other three quarters: 2.75 uA in all, trim span near 6.4 mV with CHOP low
+xco3 IDAC nc o3s VSS sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xsw3 o3s chn o3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens with CHOP high; at the mirror's foot its gate has a volt of overdrive and drops a few mV
+
+* CHOP inverter, static
+xchn chn CHOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: low leakage, static input
+xchp chn CHOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up
 * the pull-up's gates sit on nc, not n1: their channel capacitance to vdd would move n1 with every supply change

@@ -1,4 +1,4 @@
-.subckt runhush_clkgen CLK RST P1 P1B P1E P1EB P2 P2B P2E P2EB RS RSB VDD VSS
+.subckt runhush_clkgen CLK RST CHOP P1 P1B P1E P1EB P2 P2B P2E P2EB RS RSB CH CHB VDD VSS
 
 * clock input buffer
 xckn1 ckn CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -121,6 +121,53 @@ xdrsb2 RSB q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 xclr1 RSB RSB rc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 1 V at tt: the dummy stays on at vref
 xclr2 rc rc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* chopper state: a toggle flip-flop clocked by the rising edge of p1e (e1), inside phase 1 with s4 open
+* it is held in state A (tb low, CH high) while CHOP is low or while the release flip-flop holds RS (q),
+* never by RST alone, so the release edge can't toggle it and the first phase 2 after a release runs in state A
+xcpn1 chn CHOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcpn2 chn CHOP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hn = nor(q, chn): high while the state may toggle; hd its complement
+xhn1 hn q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhn2 hn chn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhn3 hns q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhn4 hn chn hns VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhd1 hd hn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhd2 hd hn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* master latch, transparent while e1 is low: tx takes tb; tm = nor(tx, hd), so a hold clears it
+xma1 tb r1b tx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xma2 tb e1 tx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmm1 tm tx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmm2 tm hd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmm3 tms tx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmm4 tm hd tms VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi1 txf tm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi2 txf tm VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1 txf e1 tx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback while e1 is high: during a hold tx is set, so tm stays low after the release
+xmb2 txf r1b tx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slave latch, transparent while e1 is high: ty takes tm; tbn = nand(ty, hn), so a hold sets tbn
+xsa1 tm e1 ty VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsa2 tm r1b ty VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn1 tbn ty tbnx VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn2 tbnx hn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn3 tbn ty VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn4 tbn hn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbi1 tb tbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbi2 tb tbn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb1 tb r1b ty VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback while e1 is low
+xsb2 tb e1 ty VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xtd1 tbn VDD tbnd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ always on: the delay of the inverter to tb
+xtd2 tbn VSS tbnd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* chopper drivers: CH = not tb, CHB = not tbnd, whose pass gate matches the inverter to tb, so they cross near mid-supply
+xdch1 CH tb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six switch gates of 4/0.15 and their wiring: edges near 0.2 ns
+xdch2 CH tb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdchb1 CHB tbnd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdchb2 CHB tbnd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * estimated wire loads
 cw_p1 P1 VSS 20f
 cw_p1b P1B VSS 20f
@@ -132,4 +179,6 @@ cw_p2e P2E VSS 20f
 cw_p2eb P2EB VSS 20f
 cw_rs RS VSS 20f
 cw_rsb RSB VSS 20f
+cw_ch CH VSS 40f
+cw_chb CHB VSS 40f
 .ends runhush_clkgen

@@ -1,50 +1,65 @@
-.subckt runhush_ota INP INN OUT TRIML TRIMR IBIAS VDD VSS
+.subckt runhush_ota INP INN OUT TRIML TRIMR IBIAS CH CHB VDD VSS
 
-* input pair, in a well of its own on its common source
-xm1_0 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 20 fingers a side, 500 um^2: pair flicker, well on tail: no gate-to-well path from vdd
-xm2_0 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_1 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ l=2: pair gds sets first-stage gain
-xm2_1 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_2 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_2 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_3 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_3 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_4 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_4 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_5 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_5 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_6 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_6 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_7 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_7 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_8 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_8 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_9 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_9 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_10 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_10 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_11 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_11 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_12 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_12 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_13 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_13 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_14 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_14 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_15 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_15 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_16 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_16 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_17 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_17 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_18 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_18 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm1_19 TRIML INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xm2_19 TRIMR INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* input pair, in a well of its own on its common source; in state A g1 is INN, d1 feeds TRIML
+xm1_0 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 20 fingers a side, 500 um^2: pair flicker, well on tail: no gate-to-well path from vdd
+xm2_0 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_1 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ l=2: pair gds sets first-stage gain
+xm2_1 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_2 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_2 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_3 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_3 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_4 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_4 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_5 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_5 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_6 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_6 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_7 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_7 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_8 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_8 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_9 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_9 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_10 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_10 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_11 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_11 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_12 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_12 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_13 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_13 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_14 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_14 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_15 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_15 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_16 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_16 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_17 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_17 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_18 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_18 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm1_19 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xm2_19 d2 g2 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
-* mirror load
-xm3 TRIML TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ l=6, lvt, 30 uA a side: load flicker near the pair's
-xm4 TRIMR TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide: low density sets xm5 near 0.1 V vdsat, mirror pole near 10 MHz
+* mirror load; its gates stay on TRIML, and the one whose drain the chopper puts on TRIML is the diode
+xm3 m3 TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ l=6, lvt, 30 uA a side: load flicker near the pair's
+xm4 m4 TRIML VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide: low density sets xm5 near 0.1 V vdsat, mirror pole near 10 MHz
+
+* choppers: ch closes the straight switches (state A), chb the crossed ones (state B)
+* TRIML and TRIMR stay outside them, so the trim dac's current is not chopped
+xci1 INN CH g1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input: about 0.5 V of overdrive at vref, ss, -40 C, 1.62 V; w=4 keeps ron under 0.5 kOhm, a pole far above the reset loop's crossover and 4kTR well under the white floor
+xci2 INP CH g2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=0.15: least channel charge for the ron
+xci3 INP CHB g1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the straight ones, so the charge of the closing switch takes back that of the opening one
+xci4 INN CHB g2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd1 TRIML CH d1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair drains: 30 uA through each, a few mV across it beside the pair's 0.47 V of headroom
+xcd2 TRIMR CH d2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd3 TRIMR CHB d1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd4 TRIML CHB d2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcm1 TRIML CH m3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror drains: in series with a current source or a diode's drain, so their noise stays off the input
+xcm2 TRIMR CH m4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcm3 TRIMR CHB m3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcm4 TRIML CHB m4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail line: bias diode and tail, apart from the second stage's line
 xmb bd bt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 10 uA at the tail's density

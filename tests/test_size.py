@@ -81,8 +81,8 @@ def test_ngspice_output_without_spectrum_raises():
 
 
 def test_per_device_table_agrees_with_ngspice_noise(tmp_path):
-    # The tables are swept at |vds| 0.6 V with the body on the source, while the pair's
-    # well sits on vdd and each device has its own vds, so each group agrees within
+    # The tables are swept at |vds| 0.6 V with the body on the source, while each device
+    # has its own vds and body, so each group agrees within
     # 25 % in power and the total within 15 %. A factor of 2 in any group fails.
     assert shutil.which("ngspice"), "ngspice is not installed, so the per-device noise table can't be checked"
     devices = size.read_netlist()
