@@ -6,21 +6,23 @@ from draw import (LAYERS, REGION_GAP, TAP, TRUNK, TRUNK_PITCH, Canvas, Region, R
 # device sizes in um: finger width, length, fingers
 UNIT = (10.0, 4.0, 4)           # xmn1, xmnp and each of the eight xmn2 units
 IOTA_MIRROR = (10.0, 4.0, 16)
-IDAC_MIRROR = (8.86, 4.0, 5)    # five fingers: a quarter of 44.3 is off the 0.01 grid that centres the contacts
+IDAC_MIRROR = (11.08, 4.0, 4)   # xmo2 one finger, xmo3 three; 7 um or more keeps them in the model bin of xmn1
 PMOS_MIRROR = (4.0, 8.0, 2)     # each side
 PMOS_CASCODE = (4.0, 1.0, 2)    # in the mirror row
 CASCODE = (10.0, 1.0, 4)        # xcn2 and xco1, in the row of xmnp
-IDAC_CASCODE = (2.0, 1.0, 6)    # in the release row
+IDAC_CASCODE = (3.0, 1.0, 4)    # xco2 one finger, xco3 three
 NC_LINE = (8.0, 16.0, 2)        # xmp3
 NC_DIODE = (1.0, 8.0, 1)        # xmnc, in the kick row
 PC_DIODE = (1.0, 4.0, 1)        # xmpp
 KICK = (1.0, 1.0, 1)            # xms1 and xms5
-RELEASE = (2.0, 0.5, 1)
+RELEASE = (2.0, 0.5, 1)         # xms2, and xsw3 in its row
+INVERTER = (0.42, 0.5, 1)       # xchn and xchp, each in a row of its own
 PULL_UP = (0.42, 20.0, 1)       # each of the two in series
 RES = (0.69, 28.75)             # w, l of each of two segments in series
 RES_PITCH = 2.0
 
 ARRAY = ["BBB", "BAB", "BBB"]
+IDAC_SPLIT = "ABBB"             # A: the quarter that stays on, B: the switched three quarters
 
 
 # devices of one row, each with its own dummies and gate length
@@ -31,6 +33,15 @@ def group(*devices, rail):
         islands += part
         lengths += [length] * len(part)
     return islands, lengths
+
+
+# fingers in the order of IDAC_SPLIT between common strips; each other strip serves the two fingers beside it,
+# so after its first finger the pattern must come in pairs of one device
+def split(common, ends, gate):
+    strips = [ends[IDAC_SPLIT[0]]]
+    for index, unit in enumerate(IDAC_SPLIT):
+        strips.append(common if index % 2 == 0 else ends[unit])
+    return strips, [gate] * len(IDAC_SPLIT)
 
 
 def build():
@@ -53,8 +64,8 @@ def build():
     # output mirrors below and above the array
     strips, gates = units("A" * (IOTA_MIRROR[2] // 2), "VSS", {"A": "o1"}, {"A": "n1"})
     iota = Row("n", IOTA_MIRROR, with_dummies(strips, gates, "VSS"), ["VSS", "o1"], ["n1", "VSS"], lvt=False)
-    strips, gates = ["VSS", "o2"] * 3, ["n1"] * IDAC_MIRROR[2]
-    idac = Row("n", IDAC_MIRROR, with_dummies(strips, gates, "VSS"), ["VSS", "o2"], ["n1", "VSS"], lvt=False)
+    strips, gates = split("VSS", {"A": "o2", "B": "o3"}, "n1")
+    idac = Row("n", IDAC_MIRROR, with_dummies(strips, gates, "VSS"), ["VSS", "o2", "o3"], ["n1", "VSS"], lvt=False)
 
     # xmnp as a fourth unit beside the cascodes of the core and of the iota mirror
     strips, gates = units("A" * (UNIT[2] // 2), "VSS", {"A": "pc"}, {"A": "n1"})
@@ -65,17 +76,27 @@ def build():
     cascode = Row("n", CASCODE, islands, ["VSS", "pc", "c2", "p1", "o1", "IOTA"], ["n1", "nc", "VSS"],
                   lvt=False, lengths=lengths)
 
-    # start-up, with the nc diode and the idac cascode in its rows
+    # start-up, with the nc diode and the chop switch in its rows
     islands, lengths = group((["p1", "VSS", "pc"], ["kick", "kick"], KICK[1]),
                              (["VSS", "nc"], ["nc"], NC_DIODE[1]), rail="VSS")
     kick = Row("n", KICK, islands, ["VSS", "p1", "pc", "nc"], ["kick", "nc", "VSS"], lvt=False, lengths=lengths)
     islands, lengths = group((["VSS", "kick"], ["n1"], RELEASE[1]),
-                             (["o2", "IDAC"] * (IDAC_CASCODE[2] // 2) + ["o2"], ["nc"] * IDAC_CASCODE[2],
-                              IDAC_CASCODE[1]), rail="VSS")
-    release = Row("n", RELEASE, islands, ["VSS", "kick", "o2", "IDAC"], ["n1", "nc", "VSS"], lvt=False,
+                             (["o3", "o3s"], ["chn"], RELEASE[1]), rail="VSS")
+    release = Row("n", RELEASE, islands, ["VSS", "kick", "o3", "o3s"], ["n1", "chn", "VSS"], lvt=False,
                   lengths=lengths)
     pull_up = Row("p", PULL_UP, with_dummies(["VDD", "pu", "kick"], ["nc", "nc"], "VDD"),
                   ["VDD", "pu", "kick"], ["nc", "VDD"], lvt=False)
+
+    # idac cascode split like its mirror
+    strips, gates = split("IDAC", {"A": "o2", "B": "o3s"}, "nc")
+    idac_cascode = Row("n", IDAC_CASCODE, with_dummies(strips, gates, "VSS"), ["VSS", "IDAC", "o2", "o3s"],
+                       ["nc", "VSS"], lvt=False)
+
+    # chop inverter, a row in each well
+    inverter_n = Row("n", INVERTER, with_dummies(["VSS", "chn"], ["CHOP"], "VSS"), ["VSS", "chn"], ["CHOP", "VSS"],
+                     lvt=False)
+    inverter_p = Row("p", INVERTER, with_dummies(["VDD", "chn"], ["CHOP"], "VDD"), ["VDD", "chn"], ["CHOP", "VDD"],
+                     lvt=False)
 
     # pmos mirror interdigitated as xmp1 xmp2 xmp2 xmp1, then xcp1
     islands, lengths = group((["cp1", "VDD", "p1", "VDD", "cp1"], ["p1"] * 4, PMOS_MIRROR[1]),
@@ -88,8 +109,8 @@ def build():
     def stack(rows):
         return [(row, index % 2 == 1) for index, row in enumerate(rows)]
 
-    nmos = Region("n", stack([idac] + array_rows + [iota, cascode, kick, release]), "VSS")
-    start = Region("p", stack([pull_up]), "VDD")
+    nmos = Region("n", stack([idac] + array_rows + [iota, cascode, kick, release, idac_cascode, inverter_n]), "VSS")
+    start = Region("p", stack([pull_up, inverter_p]), "VDD")
     pmos = Region("p", stack([pc_diode, mirror, nc_line]), "VDD")
     regions = [nmos, start, pmos]
     width = max(region.inner_width for region in regions)
@@ -123,14 +144,14 @@ def build():
 
     spans = {}
     for net, slot in (("n1", 0), ("p1", 1), ("kick", -1), ("c2", 3), ("o1", 4), ("o2", -3), ("nc", -4),
-                      ("pc", 5)):
+                      ("pc", 5), ("o3", -5), ("o3s", 6), ("chn", -6)):
         x = centre + slot * TRUNK_PITCH
         spans[net] = (x, trunk(canvas, x, of(net)))
     trunk(canvas, x_rs, of("rs"), [y_rs])
     via_stack(canvas, heads[0][0], y_rs, "met3")
     ports = {}
-    for net in ("IOTA", "IDAC"):
-        x = centre + 2 * TRUNK_PITCH
+    for net, slot in (("IOTA", 2), ("IDAC", 2), ("CHOP", 7)):
+        x = centre + slot * TRUNK_PITCH
         ports[net] = (x, trunk(canvas, x, of(net)))
     for net, (x, (_, top)) in ports.items():
         canvas.pin("met3", net, x - TRUNK / 2, top - 0.6, x + TRUNK / 2, top)

@@ -21,6 +21,7 @@ DIODE_P = (20.0, 2.0, 32, 4)    # xmd, in the middle of the outer xm6 rows
 CC = (46.5, 46.5)               # w, l
 RZ = (1.0, 6.0)                 # w, l
 RC = (1.0, 48.0)                # w, l
+CHOPPER = (4.0, 0.15, 12, 1)    # input, pair-drain and mirror groups of four
 
 
 # devices of one row on diffusions of their own, with one dummy between each two and at the ends
@@ -32,6 +33,12 @@ def between_dummies(devices, rail):
     return islands
 
 
+# a group of four as two islands, one around each fixed node, with the straight switches on the
+# outer gates and the crossed ones on the inner, so that both states share one centroid
+def chopper_group(first, second, fixed):
+    return [([first, fixed[0], second], ["CH", "CHB"]), ([first, fixed[1], second], ["CHB", "CH"])]
+
+
 def build():
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("runhush_ota")
@@ -39,17 +46,27 @@ def build():
 
     # first-stage rows, the pair's dummies on its own well
     assert PAIR[3] == 2 and MIRROR[3] == 2
-    drain = {"A": "TRIML", "B": "TRIMR"}
+    drain = {"A": "d1", "B": "d2"}
     pair_rows = []
     for swap in (False, True):
-        strips, gates = units(centroid_pattern(2 * per_row(PAIR), swap), "tail", drain, {"A": "INN", "B": "INP"})
+        strips, gates = units(centroid_pattern(2 * per_row(PAIR), swap), "tail", drain, {"A": "g1", "B": "g2"})
         pair_rows.append(Row("p", PAIR, with_dummies(strips, gates, "tail"),
-                             ["tail", "TRIML", "TRIMR"], ["INN", "INP", "tail"]))
+                             ["tail", "d1", "d2"], ["g1", "g2", "tail"]))
     mirror_rows = []
     for swap in (False, True):
-        strips, gates = units(centroid_pattern(2 * per_row(MIRROR), swap), "VSS", drain, {"A": "TRIML", "B": "TRIML"})
+        strips, gates = units(centroid_pattern(2 * per_row(MIRROR), swap), "VSS", {"A": "m3", "B": "m4"},
+                              {"A": "TRIML", "B": "TRIML"})
         mirror_rows.append(Row("n", MIRROR, with_dummies(strips, gates, "VSS"),
-                               ["VSS", "TRIML", "TRIMR"], ["TRIML", "VSS"]))
+                               ["VSS", "m3", "m4"], ["TRIML", "VSS"]))
+
+    # chopper row on top of the nmos with its strips toward the pair, the input group at the left end
+    # so that the triml and trimr tracks running right to the channel stay clear of inn, g1 and g2
+    groups = [chopper_group("g1", "g2", ("INN", "INP")), chopper_group("m3", "m4", ("TRIML", "TRIMR")),
+              chopper_group("d1", "d2", ("TRIML", "TRIMR"))]
+    assert CHOPPER[2] == 4 * len(groups) and CHOPPER[3] == 1
+    chopper_row = Row("n", CHOPPER, between_dummies([island for group in groups for island in group], "VSS"),
+                      [("INN", "INP", "TRIML"), "TRIMR", ("g1", "m3", "d1"), ("g2", "m4", "d2"), "VSS"],
+                      ["CH", "CHB", "VSS"], pads=True)
 
     # tail line sources on bt, xmb and xm7 crossed between the halves of the tail
     assert TAIL[:2] == BIAS[:2] == LINE[:2] and TAIL[3] == BIAS[3] == LINE[3] == 2
@@ -99,7 +116,7 @@ def build():
     def stack(rows):
         return [(row, index % 2 == 1) for index, row in enumerate(rows)]
 
-    nmos = Region("n", stack([line_n] + mirror_rows + [stage2_n]), "VSS")
+    nmos = Region("n", stack([line_n] + mirror_rows + [stage2_n, chopper_row]), "VSS")
     pair = Region("p", stack(pair_rows), "tail")
     sources = Region("p", stack([cascode_row] + source_rows), "VDD")
     second = Region("p", stack([stage2_outer] * 2 + [stage2_inner] + [stage2_outer] * 2), "VDD")
@@ -139,10 +156,6 @@ def build():
 
     # local trunks of the pair and the tail line
     trunk(canvas, middle, pair.track("tail") + sources.track("tail"))
-    inn = trunk(canvas, middle - 3 * TRUNK_PITCH, pair.track("INN"))
-    inp = trunk(canvas, middle + 3 * TRUNK_PITCH, pair.track("INP"))
-    canvas.pin("met3", "INN", middle - 3 * TRUNK_PITCH - TRUNK / 2, inn[1] - 0.6, middle - 3 * TRUNK_PITCH + TRUNK / 2, inn[1])
-    canvas.pin("met3", "INP", middle + 3 * TRUNK_PITCH - TRUNK / 2, inp[1] - 0.6, middle + 3 * TRUNK_PITCH + TRUNK / 2, inp[1])
     trunk(canvas, x_bt, sources.track("bt"), [y_rc])
     via_stack(canvas, rc_heads[0], y_rc, "met3")
     trunk(canvas, x_bt + TRUNK_PITCH, sources.track("bd"))
@@ -150,13 +163,29 @@ def build():
     for x in (tc.x0 + 6.0, tc.x1 - 6.0):
         trunk(canvas, x, sources.track("tc"))
 
+    # swapped nodes on trunks either side of each group's centre
+    for left_net, right_net in (("g1", "g2"), ("m3", "m4"), ("d1", "d2")):
+        left, right = (max(nmos.track(net), key=lambda track: track.y) for net in (left_net, right_net))
+        centre = (left.x0 + right.x1) / 2
+        for net, x in ((left_net, centre - TRUNK_PITCH / 2), (right_net, centre + TRUNK_PITCH / 2)):
+            trunk(canvas, x, pair.track(net) + nmos.track(net))
+
+    # inn and inp pins over their strips, ch and chb beyond the row's ends
+    ports = {}
+    for net in ("INN", "INP"):
+        track, = nmos.track(net)
+        x = (track.x0 + track.x1) / 2
+        ports[net] = (x, trunk(canvas, x, [track]))
+    reach = chopper_row.span / 2 + TRUNK_PITCH
+    for net, x in (("CH", middle - reach), ("CHB", middle + reach)):
+        ports[net] = (x, trunk(canvas, x, nmos.track(net)))
+
     # channel trunks and their ports
     every = [track for region in column + [second] for track in region.tracks]
 
     def of(net):
         return [track for track in every if track.net == net]
 
-    ports = {}
     ports["TRIML"] = (x_triml, trunk(canvas, x_triml, of("TRIML")))
     ports["TRIMR"] = (x_trimr, trunk(canvas, x_trimr, of("TRIMR"), [y_res]))
     ports["IBIAS"] = (x_ibias, trunk(canvas, x_ibias, of("IBIAS"), [y_rc]))
