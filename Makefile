@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/runhush.toml
 LIMITS := signoff/runhush.limits.toml
 CORNERS := $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("$(LIMITS)", "rb"))["corner"]))')
-BENCHES := integrate ota loop noise settle startup dac rstsync swing ripple
+BENCHES := integrate ota loop noise settle startup dac rstsync swing ripple chop chop_state chop_noise
 LEAVES := runhush_ota runhush_integrator runhush_trimdac runhush_bias
 MERGED := $(LEAVES:%=build/merged/%.spice)
 CORNER ?= tt
@@ -30,7 +30,7 @@ sim: merged
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT) -j $(JOBS)
 
 trim:
-	python3 -m runhush.trim --seed $(SEED)
+	python3 -m runhush.trim --seed $(SEED) $(if $(filter 1,$(CHOP)),--chop)
 
 test:
 	python3 -m pytest -q tests

@@ -6,6 +6,8 @@ MSB finds the code whose offset is nearest zero.
 """
 
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -35,6 +37,8 @@ TYPICAL_FILES = (
     (r"rescap/res_[a-z]+__cap_[a-z]+\.spice", "rescap/res_typical__cap_typical.spice"),
     (r"rescap/res_[a-z]+__cap_[a-z]+__lin\.spice", "rescap/res_typical__cap_typical__lin.spice"),
 )
+# chopper state in the middle of the first two phase 2s after the release: A (CH high), then B
+STATE_PROBES = ("ch_first", "ch_second")
 SEED_WARNING = re.compile(r"(?im)^\s*warning\b.*\bseed\b.*$")
 
 
@@ -167,13 +171,15 @@ def top_level():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def deck(header, cells, code, vdd):
+def deck(header, cells, code, vdd, chop=False):
     bits = [(code >> bit) & 1 for bit in reversed(range(BITS))]
     trim_sources = "\n".join(f"vtrim{4 - index} t{4 - index}s 0 {vdd * bit}\nrtrim{4 - index} t{4 - index}s t{4 - index} 1k"
                              for index, bit in enumerate(bits))
     release = 2.2e-6
     start = 3 * PERIOD - 10e-9
     end = start + CYCLES * PERIOD
+    probe = "".join(f"\nmeas tran {name} find v(xdut.ch) at={start + PERIOD * (index + 0.25) + 10e-9:.4g}"
+                    for index, name in enumerate(STATE_PROBES))
     return f"""runhush trim evaluation, code {code}
 {header}
 {cells}
@@ -188,23 +194,25 @@ rclk clks clk 100
 vrst rsts 0 pwl(0 {vdd} {release} {vdd} {release + 2e-9} 0)
 rrst rsts rst 100
 {trim_sources}
-xdut vin vref vout clk rst t4 t3 t2 t1 t0 vdd 0 runhush
+vchop chops 0 {vdd if chop else 0}
+rchop chops chop 1k
+xdut vin vref vout clk rst t4 t3 t2 t1 t0 chop vdd 0 runhush
 
 * rated load, listed after the macro because the kit's capacitor takes random draws and would shift the die
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout){" v(xdut.ch)" if chop else ""}
 tran 2n {end + 5e-9} 0 5n
 meas tran vstart find v(vout) at={start}
-meas tran vend find v(vout) at={end}
+meas tran vend find v(vout) at={end}{probe if chop else ""}
 .endc
 .end
 """
 
 
-def run_deck(text, folder, name):
+def run_deck(text, folder, name, cache=None):
     # ngspice takes seed=random and seed=1.5 without a word, and neither draws the die of the sample
     for value in re.findall(r"(?im)^\.options?\b.*?\bseed\s*=\s*(\S+)", text):
         if not re.fullmatch(r"\d+", value) or not 1 <= int(value) <= SEED_LIMIT:
@@ -212,13 +220,51 @@ def run_deck(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
+    if cache is None:
+        output = simulate(path)
+    else:
+        output = simulate_once(path, cache)
+    log.write_text(output)
+    check_seed(output, log)
+    return output
+
+
+def simulate(path):
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     if done.returncode:
+        (path.parent / f"{path.stem}.log").write_text(done.stdout + done.stderr)
         raise TrimError(f"ngspice failed on {path} (exit {done.returncode})")
-    check_seed(done.stdout + done.stderr, log)
-    return done.stdout
+    return done.stdout + done.stderr
+
+
+def deck_key(path):
+    """The deck without its comment lines, with the folder's ngspice settings."""
+    body = "\n".join(line for line in path.read_text().splitlines() if not line.startswith("*"))
+    settings = path.parent / ".spiceinit"
+    body += "\0" + (settings.read_text() if settings.is_file() else "")
+    return hashlib.sha256(body.encode()).hexdigest()
+
+
+def simulate_once(path, cache):
+    """Simulate a deck once for every run of a sign-off that holds the same deck.
+
+    The search at typical is the same for a sample at every corner, so the corners' runs
+    share its decks: the first to come simulates under a lock, and the others read its output.
+    """
+    cache.mkdir(parents=True, exist_ok=True)
+    key = deck_key(path)
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = cache / f"{key}.log"
+        if stored.is_file():
+            return stored.read_text()
+        output = simulate(path)
+        partial = cache / f"{key}.part"
+        partial.write_text(output)
+        partial.replace(stored)
+        return output
 
 
 def check_seed(text, log):
@@ -226,6 +272,20 @@ def check_seed(text, log):
     warning = SEED_WARNING.search(text)
     if warning:
         raise TrimError(f"ngspice warned about the seed in {log}: {warning[0].strip()}")
+
+
+def check_state(text, vdd, source):
+    """Fail unless the first phase 2 after the release runs in state A and the second in state B."""
+    values = {}
+    for name in STATE_PROBES:
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        try:
+            values[name] = float(match[1]) if match else math.nan
+        except ValueError:
+            values[name] = math.nan
+    if not (values["ch_first"] > vdd / 2 and values["ch_second"] < vdd / 2):
+        raise TrimError(f"{source}: the chopper state is not A in the first phase 2 after the release and B in the second "
+                        f"(CH at {values['ch_first']:.3g} V and {values['ch_second']:.3g} V)")
 
 
 def offset_from_log(text):
@@ -243,22 +303,26 @@ def offset_from_log(text):
 
 
 class Evaluator:
-    def __init__(self, header, cells, vdd, folder, label):
+    def __init__(self, header, cells, vdd, folder, label, chop=False, cache=None):
         self.header, self.cells, self.vdd, self.folder, self.label = header, cells, vdd, Path(folder), label
+        self.chop, self.cache = chop, cache
 
     def __call__(self, code):
-        log = run_deck(deck(self.header, self.cells, code, self.vdd), self.folder, f"{self.label}_code{code:02d}")
+        name = f"{self.label}_code{code:02d}"
+        log = run_deck(deck(self.header, self.cells, code, self.vdd, self.chop), self.folder, name, self.cache)
+        if self.chop:
+            check_state(log, self.vdd, name)
         return offset_from_log(log)
 
 
-def trim(header_search, header_corner, cells, vdd_corner, folder, same_corner):
+def trim(header_search, header_corner, cells, vdd_corner, folder, same_corner, chop=False, cache=None):
     """Search with the typical models, then measure at the run's corner with that code."""
-    search_at = Evaluator(header_search, cells, TYPICAL["vdd"], folder, "typical")
+    search_at = Evaluator(header_search, cells, TYPICAL["vdd"], folder, "typical", chop, cache)
     code, found, seen = search(search_at)
     if same_corner:
         residual, untrimmed = found, seen[CODES // 2]
     else:
-        at_corner = Evaluator(header_corner, cells, vdd_corner, folder, "corner")
+        at_corner = Evaluator(header_corner, cells, vdd_corner, folder, "corner", chop)
         residual = _checked(code, at_corner(code))
         untrimmed = _checked(CODES // 2, at_corner(CODES // 2))
     return code, residual, untrimmed
@@ -290,10 +354,16 @@ def bench_settings():
     return header_search, header_corner, cells, vdd, same, Path(os.environ["SIGNOFF_DIR"])
 
 
+def shared_decks(folder):
+    """Beside the run folders of the bench, so it lives as long as the sign-off run."""
+    return Path(folder).resolve().parent / "decks"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="runhush.trim", description="production offset trim")
     parser.add_argument("--bench", action="store_true", help="run under signoff: corner, seed and netlist from SIGNOFF_*")
     parser.add_argument("--seed", type=seed_number, default=0, help=f"mismatch sample, 1 to {SEED_LIMIT} (0: none)")
+    parser.add_argument("--chop", action="store_true", help="trim the chopped mode (CHOP high)")
     parser.add_argument("--out", default="build/trim", help="run folder")
     args = parser.parse_args(argv)
 
@@ -302,11 +372,13 @@ def main(argv=None):
             header_search, header_corner, cells, vdd, same, folder = bench_settings()
         else:
             header_search = header_corner = standalone_header(args.seed)
-            cells, vdd, same, folder = leaf_cells(), TYPICAL["vdd"], True, Path(args.out) / f"seed{args.seed}"
+            mode = "chop" if args.chop else ""
+            cells, vdd, same, folder = leaf_cells(), TYPICAL["vdd"], True, Path(args.out) / f"{mode}seed{args.seed}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
             os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
-        code, residual, untrimmed = trim(header_search, header_corner, cells, vdd, folder, same)
+        cache = shared_decks(folder) if args.bench else None
+        code, residual, untrimmed = trim(header_search, header_corner, cells, vdd, folder, same, args.chop, cache)
     except (TrimError, OSError, ValueError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1

@@ -378,3 +378,21 @@ def test_stored_log_with_the_seed_warning_fails():
     with pytest.raises(trim.TrimError, match="Cannot convert 'option seed=-1'"):
         trim.check_seed(text, log)
     trim.check_seed("\n".join(line for line in text.splitlines() if "option seed" not in line), log)
+
+
+def test_a_deck_shared_by_two_runs_is_simulated_once(tmp_path):
+    cache = tmp_path / "decks"
+    text = ".option seed=7\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    first = trim.run_deck("shared deck\n* tt sample 1\n" + text, tmp_path / "tt", "deck", cache)
+    stored = list(cache.glob("*.log"))
+    assert len(stored) == 1 and re.search(r"(?m)^v\(a\) = 1\.0+e\+00$", first)
+
+    # the same deck under another corner's comment is read back, not simulated
+    stored[0].write_text(first.replace("1.000000e+00", "2.000000e+00"))
+    second = trim.run_deck("shared deck\n* ss sample 1\n" + text, tmp_path / "ss", "deck", cache)
+    assert "v(a) = 2.000000e+00" in second
+    assert (tmp_path / "ss/deck.log").read_text() == second
+
+    # a deck that differs in a line that is not a comment is simulated
+    third = trim.run_deck("shared deck\n" + text.replace("1k", "2k"), tmp_path / "ff", "deck", cache)
+    assert re.search(r"(?m)^v\(a\) = 1\.0+e\+00$", third) and len(list(cache.glob("*.log"))) == 2
