@@ -6,6 +6,12 @@ module runhush #(
   parameter real TRIM_STEP = 0.0,
   parameter real RESET_STEP = 0.0,
   parameter real FOLLOWER_STEP = 0.0,
+  parameter real GAIN_CHOP = 1.0,
+  parameter real OFFSET_CHOP = 0.0,
+  parameter real TRIM_STEP_CHOP = 0.0,
+  parameter real RESET_STEP_CHOP = 0.0,
+  parameter real FOLLOWER_STEP_CHOP = 0.0,
+  parameter real STATE_OFFSET_CHOP = 0.0,
   parameter real VOUT_MIN = 0.2,
   parameter real VOUT_MAX = 1.4,
   parameter real OTA_GAIN_LOW = 1e12,
@@ -22,7 +28,8 @@ module runhush #(
   output real VOUT,
   input logic CLK,
   input logic RST,
-  input logic TRIM4, TRIM3, TRIM2, TRIM1, TRIM0
+  input logic TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
+  input logic CHOP
 );
 
   localparam real NAN = 0.0 / 0.0;
@@ -37,10 +44,15 @@ module runhush #(
 
   bit released = 0;
   logic clock_was = 1'bx;
+  logic chop_was = 1'bx;
   bit [63:0] state = SEED;
 
+  // chopper state, +1 in A and -1 in B, and the charge on cf as VOUT less that state's offset
+  int chopper = 1;
+  real charge = 0.0;
+
   // Icarus 13 returns 1 for $isunknown of a concatenation, so the reduction is used instead
-  function automatic bit unknown(input logic [6:0] pins);
+  function automatic bit unknown(input logic [7:0] pins);
     return (^pins) === 1'bx;
   endfunction
 
@@ -63,9 +75,19 @@ module runhush #(
     return radius * $cos(angle);
   endfunction
 
+  // CHOP high selects the chopped mode's terms, and CHOP low leaves the chopper in state A with no state offset
+  function automatic real gain();
+    return CHOP ? GAIN_CHOP : GAIN;
+  endfunction
+
+  function automatic real state_offset();
+    return CHOP ? STATE_OFFSET_CHOP : 0.0;
+  endfunction
+
   function automatic real error_step(input logic [4:0] value);
     integer index;
     index = value;
+    if (CHOP) return OFFSET_CHOP + (index - 16) * TRIM_STEP_CHOP;
     return OFFSET + (index - 16) * TRIM_STEP;
   endfunction
 
@@ -84,7 +106,7 @@ module runhush #(
 
   // charge left on the summing node by a finite gain, so the step shrinks with VOUT - VREF
   function automatic real leak(input real level, input real reference);
-    return GAIN / ota_gain(level, reference) * (level - reference);
+    return gain() / ota_gain(level, reference) * (level - reference);
   endfunction
 
   // a NaN passes through both comparisons, so an unknown level stays unknown
@@ -98,26 +120,39 @@ module runhush #(
   function automatic real reset_level(input logic [4:0] value, input real reference);
     integer index;
     index = value;
+    if (CHOP) return reference + RESET_STEP_CHOP + (index - 16) * FOLLOWER_STEP_CHOP;
     return reference + RESET_STEP + (index - 16) * FOLLOWER_STEP;
   endfunction
 
   // evaluate once before the first wait, so pins driven at time zero are seen whatever the order
   always begin
-    if (unknown({CLK, RST, code})) begin
+    if (unknown({CLK, RST, CHOP, code})) begin
+      charge = NAN;
       VOUT = NAN;
     end else if (RST) begin
       released = 0;
+      chopper = 1;
       VOUT = reset_level(code, VREF);
+      charge = VOUT - state_offset();
+    end else if ((^chop_was) !== 1'bx && CHOP !== chop_was) begin
+      // a change of mode outside reset returns the chopper to state A over the same charge
+      chopper = 1;
+      VOUT = limited(charge + state_offset());
     end else if ((^clock_was) !== 1'bx && CLK !== clock_was) begin
       if (CLK && !released) begin
         released = 1;
+      end else if (CLK && CHOP) begin
+        chopper = -chopper;
+        VOUT = limited(charge + chopper * state_offset());
       end else if (!CLK && released) begin
-        VOUT = limited(VOUT + GAIN * (VIN - VREF) + error_step(code) - leak(VOUT, VREF)
-                       + (NOISE != 0 ? NOISE_RMS * normal() : 0.0));
+        VOUT = limited(VOUT + gain() * (VIN - VREF) + error_step(code) + gain() * chopper * state_offset()
+                       - leak(VOUT, VREF) + (NOISE != 0 ? NOISE_RMS * normal() : 0.0));
+        charge = VOUT - chopper * state_offset();
       end
     end
     clock_was = CLK;
-    @(CLK, RST, code, VREF);
+    chop_was = CHOP;
+    @(CLK, RST, CHOP, code, VREF);
   end
 
 endmodule

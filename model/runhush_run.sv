@@ -7,6 +7,12 @@ module runhush_run;
   parameter real TRIM_STEP = 0.0;
   parameter real RESET_STEP = 0.0;
   parameter real FOLLOWER_STEP = 0.0;
+  parameter real GAIN_CHOP = 1.0;
+  parameter real OFFSET_CHOP = 0.0;
+  parameter real TRIM_STEP_CHOP = 0.0;
+  parameter real RESET_STEP_CHOP = 0.0;
+  parameter real FOLLOWER_STEP_CHOP = 0.0;
+  parameter real STATE_OFFSET_CHOP = 0.0;
   parameter real VOUT_MIN = 0.2;
   parameter real VOUT_MAX = 1.4;
   parameter real OTA_GAIN_LOW = 1e12;
@@ -19,10 +25,12 @@ module runhush_run;
   parameter int SEED = 1;
   parameter real VIN_DIFF = 9.375e-3;
   parameter int CODE = 16;
+  parameter int CHOP = 0;
   parameter int CYCLES = 64;
   parameter int TRACE = 0;
 
   localparam logic [4:0] TRIM = CODE;
+  localparam logic CHOPPED = CHOP != 0;
 
   real vin, vref, vout;
   logic clk = 1'b0;
@@ -30,12 +38,14 @@ module runhush_run;
 
   runhush #(
     .GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP), .FOLLOWER_STEP(FOLLOWER_STEP),
+    .GAIN_CHOP(GAIN_CHOP), .OFFSET_CHOP(OFFSET_CHOP), .TRIM_STEP_CHOP(TRIM_STEP_CHOP),
+    .RESET_STEP_CHOP(RESET_STEP_CHOP), .FOLLOWER_STEP_CHOP(FOLLOWER_STEP_CHOP), .STATE_OFFSET_CHOP(STATE_OFFSET_CHOP),
     .VOUT_MIN(VOUT_MIN), .VOUT_MAX(VOUT_MAX),
     .OTA_GAIN_LOW(OTA_GAIN_LOW), .OTA_GAIN_REF(OTA_GAIN_REF), .OTA_GAIN_HIGH(OTA_GAIN_HIGH), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
     .SAMPLE_RATE(SAMPLE_RATE), .NOISE(NOISE), .SEED(SEED)
   ) dut (
     .VIN(vin), .VREF(vref), .VOUT(vout), .CLK(clk), .RST(rst),
-    .TRIM4(TRIM[4]), .TRIM3(TRIM[3]), .TRIM2(TRIM[2]), .TRIM1(TRIM[1]), .TRIM0(TRIM[0])
+    .TRIM4(TRIM[4]), .TRIM3(TRIM[3]), .TRIM2(TRIM[2]), .TRIM1(TRIM[1]), .TRIM0(TRIM[0]), .CHOP(CHOPPED)
   );
 
   // clock high from 0.5 us in each period
@@ -47,6 +57,7 @@ module runhush_run;
   initial begin
     if (CODE < 0 || CODE > 31) $fatal(1, "CODE %0d is outside 0 to 31", CODE);
     if (CYCLES < 1) $fatal(1, "CYCLES %0d must be at least 1", CYCLES);
+    if (CHOP != 0 && CHOP != 1) $fatal(1, "CHOP %0d is neither 0 nor 1", CHOP);
     vref = 0.6;
     vin = vref + VIN_DIFF;
     #2200 rst = 1'b0;

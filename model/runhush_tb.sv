@@ -9,6 +9,12 @@ module runhush_tb;
   localparam real TRIM_STEP = 408.4e-6;
   localparam real RESET_STEP = 0.4545e-3;
   localparam real FOLLOWER_STEP = 406.4e-6;
+  localparam real GAIN_CHOP = 0.9982;
+  localparam real OFFSET_CHOP = 118.5e-6;
+  localparam real TRIM_STEP_CHOP = 102.3e-6;
+  localparam real RESET_STEP_CHOP = 1.372e-3;
+  localparam real FOLLOWER_STEP_CHOP = 101.1e-6;
+  localparam real STATE_OFFSET_CHOP = 0.845e-3;
   localparam real NOISE_DENSITY = 30.25e-9;
   localparam real KTC_RMS = 45.52e-6;
   localparam real SAMPLE_RATE = 1e6;
@@ -30,10 +36,15 @@ module runhush_tb;
   logic [4:0] probe_code = 5'd16;
   logic probe_rst = 1'b1;
   logic probe_clk = 1'b0;
+  logic chop = 1'b1;
+  logic probe_chop = 1'b1;
 
   real unit_out, typed_out, narrow_out, leaky_out;
   real noisy_out, noisy_again_out, noisy_other_out, quiet_out;
   real trim_probe_out, rst_probe_out, clk_probe_out;
+  real chopped_out, unchopped_out, chop_probe_out;
+  int compared = 0;
+  int unequal = 0;
 
   int passed = 0;
   int failed = 0;
@@ -41,69 +52,97 @@ module runhush_tb;
   // instances
   runhush unit (
     .VIN(vin), .VREF(vref), .VOUT(unit_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
             .FOLLOWER_STEP(FOLLOWER_STEP)) typed (
     .VIN(vin), .VREF(vref), .VOUT(typed_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.VOUT_MIN(NARROW_MIN), .VOUT_MAX(NARROW_MAX)) narrow (
     .VIN(vin), .VREF(vref), .VOUT(narrow_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.OTA_GAIN_LOW(GAIN_AT_LOW), .OTA_GAIN_REF(GAIN_AT_REF), .OTA_GAIN_HIGH(GAIN_AT_HIGH)) leaky (
     .VIN(vin), .VREF(vref), .VOUT(leaky_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.GAIN(GAIN), .RESET_STEP(RESET_STEP), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
             .SAMPLE_RATE(SAMPLE_RATE), .NOISE(1), .SEED(11)) noisy (
     .VIN(vin), .VREF(vref), .VOUT(noisy_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.GAIN(GAIN), .RESET_STEP(RESET_STEP), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
             .SAMPLE_RATE(SAMPLE_RATE), .NOISE(1), .SEED(11)) noisy_again (
     .VIN(vin), .VREF(vref), .VOUT(noisy_again_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.GAIN(GAIN), .RESET_STEP(RESET_STEP), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
             .SAMPLE_RATE(SAMPLE_RATE), .NOISE(1), .SEED(12)) noisy_other (
     .VIN(vin), .VREF(vref), .VOUT(noisy_other_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.GAIN(GAIN), .RESET_STEP(RESET_STEP), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
             .SAMPLE_RATE(SAMPLE_RATE), .NOISE(0), .SEED(11)) quiet (
     .VIN(vin), .VREF(vref), .VOUT(quiet_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.RESET_STEP(RESET_STEP)) trim_probe (
     .VIN(vin), .VREF(vref), .VOUT(trim_probe_out), .CLK(clk), .RST(rst),
     .TRIM4(probe_code[4]), .TRIM3(probe_code[3]), .TRIM2(probe_code[2]), .TRIM1(probe_code[1]),
-    .TRIM0(probe_code[0])
+    .TRIM0(probe_code[0]), .CHOP(1'b0)
   );
 
   runhush #(.RESET_STEP(RESET_STEP)) rst_probe (
     .VIN(vin), .VREF(vref), .VOUT(rst_probe_out), .CLK(clk), .RST(probe_rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
   );
 
   runhush #(.RESET_STEP(RESET_STEP)) clk_probe (
     .VIN(vin), .VREF(vref), .VOUT(clk_probe_out), .CLK(probe_clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0])
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+  );
+
+  runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
+            .FOLLOWER_STEP(FOLLOWER_STEP), .GAIN_CHOP(GAIN_CHOP), .OFFSET_CHOP(OFFSET_CHOP),
+            .TRIM_STEP_CHOP(TRIM_STEP_CHOP), .RESET_STEP_CHOP(RESET_STEP_CHOP),
+            .FOLLOWER_STEP_CHOP(FOLLOWER_STEP_CHOP), .STATE_OFFSET_CHOP(STATE_OFFSET_CHOP)) chopped (
+    .VIN(vin), .VREF(vref), .VOUT(chopped_out), .CLK(clk), .RST(rst),
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(chop)
+  );
+
+  runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
+            .FOLLOWER_STEP(FOLLOWER_STEP), .GAIN_CHOP(GAIN_CHOP), .OFFSET_CHOP(OFFSET_CHOP),
+            .TRIM_STEP_CHOP(TRIM_STEP_CHOP), .RESET_STEP_CHOP(RESET_STEP_CHOP),
+            .FOLLOWER_STEP_CHOP(FOLLOWER_STEP_CHOP), .STATE_OFFSET_CHOP(STATE_OFFSET_CHOP)) unchopped (
+    .VIN(vin), .VREF(vref), .VOUT(unchopped_out), .CLK(clk), .RST(rst),
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+  );
+
+  runhush #(.RESET_STEP_CHOP(RESET_STEP_CHOP), .STATE_OFFSET_CHOP(STATE_OFFSET_CHOP)) chop_probe (
+    .VIN(vin), .VREF(vref), .VOUT(chop_probe_out), .CLK(clk), .RST(rst),
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(probe_chop)
   );
 
   // clock high from 0.5 us in each period
   always begin
     #500 clk = 1'b1;
     #500 clk = 1'b0;
+  end
+
+  // with CHOP low the chopped terms must change nothing, so the two outputs stay equal through the whole bench
+  always @(clk) begin
+    #1;
+    compared++;
+    if (unchopped_out != typed_out) unequal++;
   end
 
   // checks
@@ -152,6 +191,26 @@ module runhush_tb;
     #990;
   endtask
 
+  // held in the middle of each phase 2 and read at the end of the phase 1 after it
+  task automatic chopped_cycle(input string label, input int count, input real start, input real rise);
+    real state_step;
+    state_step = GAIN_CHOP * STATE_OFFSET_CHOP;
+    @(negedge clk);
+    #250;
+    if (count % 2 == 1) begin
+      check_value($sformatf("%s, held phase 2 after %0d", label, count), chopped_out,
+                  start + count * rise + state_step, EXACT);
+      #740;
+      check_value($sformatf("%s, phase 1 after %0d, odd", label, count), chopped_out,
+                  start + count * rise + state_step - 2.0 * STATE_OFFSET_CHOP, EXACT);
+    end else begin
+      check_value($sformatf("%s, held phase 2 after %0d", label, count), chopped_out,
+                  start + count * rise - 2.0 * STATE_OFFSET_CHOP, EXACT);
+      #740;
+      check_value($sformatf("%s, phase 1 after %0d, even", label, count), chopped_out, start + count * rise, EXACT);
+    end
+  endtask
+
   task automatic slope_at(input logic [4:0] value, input int count, output real slope);
     real start;
     code = value;
@@ -163,6 +222,7 @@ module runhush_tb;
 
   initial begin
     real expected, slope_16, slope_20, slope_3, noise, noise_was, step, sum, sum_squares, rms, mean;
+    real start, rise, level;
     int same, differ, same_other, central;
 
     vref = VREF;
@@ -175,17 +235,24 @@ module runhush_tb;
     probe_code = 5'b10x00;
     probe_rst = 1'bz;
     probe_clk = 1'bx;
+    probe_chop = 1'bx;
     #50;
     check_nan("reset unknown TRIM2", trim_probe_out);
     check_nan("reset floating RST", rst_probe_out);
     check_nan("reset unknown CLK", clk_probe_out);
+    check_nan("reset unknown CHOP", chop_probe_out);
+    probe_chop = 1'bz;
+    #10;
+    check_nan("reset floating CHOP", chop_probe_out);
     probe_code = 5'd16;
     probe_rst = 1'b1;
     probe_clk = 1'b0;
+    probe_chop = 1'b1;
     #50;
     check_value("reset known TRIM again", trim_probe_out, VREF + RESET_STEP, EXACT);
     check_value("reset known RST again", rst_probe_out, VREF + RESET_STEP, EXACT);
     check_value("reset known CLK again", clk_probe_out, VREF + RESET_STEP, EXACT);
+    check_value("reset known CHOP again", chop_probe_out, VREF + RESET_STEP_CHOP, EXACT);
 
     // release while CLK is low
     wait_until(2200);
@@ -267,6 +334,58 @@ module runhush_tb;
     check_value("off the lower limit narrow", narrow_out, NARROW_MIN + LIMIT_STEP, EXACT);
     check_value("leak at the lower limit", leaky_out, 0.2 + LIMIT_STEP + 0.4 / GAIN_AT_LOW, EXACT);
 
+    // chopped mode: reset in state A, then the state offset alternates from the first phase 2
+    vin = VREF + VIN_DIFF;
+    code = 5'd16;
+    restart();
+    start = VREF + RESET_STEP_CHOP;
+    rise = GAIN_CHOP * VIN_DIFF + OFFSET_CHOP;
+    check_value("chopped reset level in state A", chopped_out, start, EXACT);
+    for (int count = 1; count <= 4; count++) chopped_cycle("chopped", count, start, rise);
+    steps(8);
+    check_value("chopped phase 1 after 12, even", chopped_out, start + 12 * rise, EXACT);
+
+    // released while CLK is high, the first phase 2 still runs in state A
+    @(negedge clk);
+    #100 rst = 1'b1;
+    @(posedge clk);
+    #200 rst = 1'b0;
+    check_value("chopped reset level, released while CLK is high", chopped_out, start, EXACT);
+    @(posedge clk);
+    #1;
+    check_value("chopped release edge keeps state A", chopped_out, start, EXACT);
+    chopped_cycle("chopped, released while CLK is high", 1, start, rise);
+    chopped_cycle("chopped, released while CLK is high", 2, start, rise);
+
+    // reset level and offset step at code 0, an even count at VIN = VREF
+    vin = VREF;
+    code = 5'd0;
+    restart();
+    start = VREF + RESET_STEP_CHOP - 16 * FOLLOWER_STEP_CHOP;
+    check_value("chopped reset level at code 0", chopped_out, start, EXACT);
+    check_value("reset level at code 0, CHOP low", typed_out, VREF + RESET_STEP - 16 * FOLLOWER_STEP, EXACT);
+    steps(2);
+    check_value("chopped offset step at code 0", (chopped_out - start) / 2, OFFSET_CHOP - 16 * TRIM_STEP_CHOP, EXACT);
+
+    // CHOP falls in state B: the state offset leaves VOUT, and the steps are the unchopped ones
+    code = 5'd16;
+    restart();
+    start = VREF + RESET_STEP_CHOP;
+    steps(1);
+    level = start + OFFSET_CHOP + (GAIN_CHOP - 1.0) * STATE_OFFSET_CHOP;
+    chop = 1'b0;
+    #1;
+    check_value("CHOP falls in state B", chopped_out, level, EXACT);
+    steps(1);
+    check_value("CHOP low, an unchopped step", chopped_out, level + OFFSET, EXACT);
+    chop = 1'b1;
+    #1;
+    check_value("CHOP rises in state A", chopped_out, level + OFFSET + STATE_OFFSET_CHOP, EXACT);
+    rst = 1'b1;
+    #1;
+    check_value("chopped reset after a change of mode", chopped_out, start, EXACT);
+    rst = 1'b0;
+
     // noise
     vin = VREF;
     restart();
@@ -301,6 +420,9 @@ module runhush_tb;
     check("noise same seed", differ == 0, $sformatf("%0d of %0d cycles differ", differ, NOISE_CYCLES));
     check("noise other seed", same_other == 0,
           $sformatf("%0d of %0d cycles equal the first seed's", same_other, NOISE_CYCLES));
+
+    check("CHOP low unchanged", compared > 8000 && unequal == 0,
+          $sformatf("%0d of %0d samples differ from the model without the chopped terms", unequal, compared));
 
     $display("checks: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "%0d checks failed", failed);

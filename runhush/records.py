@@ -164,6 +164,33 @@ def next_vout(parameters, vout, vin_diff, code):
     return min(max(level, parameters["VOUT_MIN"]), parameters["VOUT_MAX"])
 
 
+def chopped(parameters):
+    """The chopped mode's terms under the unchopped names, as the model takes them with CHOP high."""
+    names = ("GAIN", "OFFSET", "TRIM_STEP", "RESET_STEP", "FOLLOWER_STEP")
+    return {**parameters, **{name: parameters[f"{name}_CHOP"] for name in names}}
+
+
+def next_vout_chopped(parameters, vout, vin_diff, code, state):
+    """VOUT held in a phase 2 in state (+1 for A, -1 for B) with CHOP high, and VOUT in the phase 1 after it.
+
+    The state offset V acts as an input offset of s V in the step, and the toggle at the next CLK rise
+    moves the output by -2 s V.
+    """
+    offset = state * parameters["STATE_OFFSET_CHOP"]
+    held = next_vout(chopped(parameters), vout, vin_diff + offset, code)
+    return held, min(max(held - 2 * offset, parameters["VOUT_MIN"]), parameters["VOUT_MAX"])
+
+
+def chopped_trace(parameters, vin_diff, code, cycles):
+    """VOUT at the end of each phase 1 from reset, cycle 0 to cycles, with CHOP high."""
+    trace, state = [reset_level(chopped(parameters), code)], 1
+    for _ in range(cycles):
+        _, level = next_vout_chopped(parameters, trace[-1], vin_diff, code, state)
+        trace.append(level)
+        state = -state
+    return trace
+
+
 def accumulated_rms(parameters, sigma, cycles):
     """rms of the noise summed over cycles, each earlier draw shrunk by the leak near VREF."""
     keep = 1 - parameters["GAIN"] / parameters["OTA_GAIN_REF"]

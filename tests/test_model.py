@@ -113,7 +113,7 @@ def test_bench_deck_takes_the_run_header(tmp_path):
     assert ".param vdd=1.62" in lines and "* cells" in lines
     assert not any(line.startswith(".include") for line in lines)
     assert ".param vdd=1.8" not in lines
-    assert ".subckt runhush VIN VREF VOUT CLK RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS" in text
+    assert ".subckt runhush VIN VREF VOUT CLK RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CHOP VDD VSS" in text
 
 
 def test_macro_deck_ends_after_64_cycles():
@@ -121,6 +121,23 @@ def test_macro_deck_ends_after_64_cycles():
     assert "meas tran vout find v(out) at=6.699e-05" in text
     assert f"vin ins 0 {0.6 + 9.375e-3}" in text
     assert "vt4 t4s 0 1.62" in text and "vt3 t3s 0 0" in text and "vt0 t0s 0 0" in text
+
+
+def test_macro_deck_holds_chop_low_and_probes_nothing():
+    text = model.macro_deck("* header", "* cells", 1.8)
+    assert "vchop chops 0 0\n" in text
+    assert "save v(out)\n" in text
+    assert "xdut.ch" not in text and "CHOP high" not in text
+
+
+def test_chopped_macro_deck_probes_the_state_in_the_first_two_phase_2s():
+    text = model.macro_deck("* header", "* cells", 1.62, 32, 18.75e-3, chop=True)
+    assert text.splitlines()[0].endswith(", CHOP high")
+    assert "vchop chops 0 1.62\n" in text
+    assert "save v(out) v(xdut.ch)\n" in text
+    assert "meas tran vout find v(out) at=3.499e-05" in text
+    assert "meas tran ch_first find v(xdut.ch) at=3.25e-06" in text
+    assert "meas tran ch_second find v(xdut.ch) at=4.25e-06" in text
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):
@@ -151,3 +168,145 @@ def test_model_run_known_answer(tmp_path):
     vout = model.run_model(parameters, tmp_path, 16, 9.375e-3, 31)
     expected = model_path(0.999, 3.5e-4 + 15 * 4e-4, model.VREF + 5e-4 + 15 * 3.9e-4, 9.375e-3, 16, GAINS)
     assert vout == pytest.approx(expected, abs=1e-7)
+
+
+# chopped mode
+
+CHOPPED = {"GAIN_CHOP": 0.9983, "OFFSET_CHOP": 95.0e-6, "TRIM_STEP_CHOP": 103.5e-6, "RESET_STEP_CHOP": 1.41e-3,
+           "FOLLOWER_STEP_CHOP": 102.7e-6, "STATE_OFFSET_CHOP": 0.62e-3, "VOUT_MIN": 0.2, "VOUT_MAX": 1.4}
+
+
+def chopped_reads(state_offset, gains, vin_diff=0.05, offset=95.0e-6, gain=0.9983):
+    parameters = {**CHOPPED, **gains, "STATE_OFFSET_CHOP": state_offset, "OFFSET_CHOP": offset, "GAIN_CHOP": gain}
+    return records.chopped_trace(parameters, vin_diff, 16, 2)
+
+
+@pytest.mark.parametrize("state_offset", [0.62e-3, -1.3e-3, 0.0])
+@pytest.mark.parametrize("gains", [None, GAINS])
+def test_state_offset_by_the_model_equations(state_offset, gains):
+    ideal = {"OTA_GAIN_LOW": 1e15, "OTA_GAIN_REF": 1e15, "OTA_GAIN_HIGH": 1e15}
+    vp0, vp1, vp2 = chopped_reads(state_offset, gains or ideal)
+    assert model.state_offset(vp0, vp1, vp2, 0.9983, gains) == pytest.approx(state_offset, abs=1e-10)
+
+
+def test_state_offset_whatever_the_input_and_offset_step():
+    for vin_diff, offset in ((0.05, 95e-6), (-0.025, -2.1e-3), (0.0, 0.0)):
+        vp0, vp1, vp2 = chopped_reads(0.62e-3, GAINS, vin_diff, offset)
+        assert model.state_offset(vp0, vp1, vp2, 0.9983, GAINS) == pytest.approx(0.62e-3, abs=1e-10)
+
+
+def test_state_offset_without_the_leak_is_off_by_its_share():
+    vp0, vp1, vp2 = chopped_reads(0.62e-3, GAINS)
+    assert abs(model.state_offset(vp0, vp1, vp2, 0.9983) - 0.62e-3) > 1e-6
+
+
+def test_reset_step_per_code_from_two_reset_levels():
+    low, high = (0, 0.6 + 1.41e-3 - 16 * 102.7e-6), (31, 0.6 + 1.41e-3 + 15 * 102.7e-6)
+    assert model.reset_step_per_code(low, high) == pytest.approx(102.7e-6, rel=1e-9)
+    assert model.reset_step_per_code(high, low) == pytest.approx(102.7e-6, rel=1e-9)
+
+
+def test_state_probe_passes_a_then_b():
+    model.check_state(1.79, 0.01, 1.8)
+    model.check_state(0.82, 0.80, 1.62)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    (0.01, 0.01, "not in state A"),
+    (1.79, 1.79, "not in state B"),
+    (0.9, 0.0, "not in state A"),
+    (float("nan"), 0.0, "not in state A"),
+])
+def test_state_probe_fails(first, second, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.check_state(first, second, 1.8)
+
+
+def chopped_logs(parameters, cycles, vin_diff, first=1.79, second=0.01, state_ok=1):
+    """Logs of the chopped bench's runs as the equations give them, with CH at the two probes."""
+    up = records.chopped_trace(parameters, 0.05, 16, 12)
+    down = records.chopped_trace(parameters, -0.025, 16, 12)
+    decibels = {name: 20 * math.log10(parameters[key]) for name, key in
+                (("gain_low_db", "OTA_GAIN_LOW"), ("gain_db", "OTA_GAIN_REF"), ("gain_high_db", "OTA_GAIN_HIGH"))}
+    logs = {
+        "macro": (f"vout = {records.chopped_trace(parameters, vin_diff, 16, cycles)[-1]!r}\n"
+                  f"ch_first = {first}\nch_second = {second}\n"),
+        "chop": (f"vp0 = {up[0]!r}\nvp1 = {up[1]!r}\nvp2 = {up[2]!r}\nvp12 = {up[12]!r}\n"
+                 f"vn0 = {down[0]!r}\nvn12 = {down[12]!r}\nstate_ok = {state_ok}\n"),
+        "ota": "".join(f"{name} = {value!r}\n" for name, value in decibels.items()),
+    }
+    for code in model.TRIM_CODES:
+        trace = records.chopped_trace(parameters, 0.0, code, 4)
+        logs[f"code{code:02d}"] = f"vstart = {trace[0]!r}\nvend = {trace[4]!r}\n"
+    return logs
+
+
+def test_chopped_bench_fits_its_parameters_back(tmp_path, monkeypatch):
+    parameters = {**CHOPPED, **GAINS}
+    logs = chopped_logs(parameters, 32, 18.75e-3)
+    monkeypatch.setattr(model, "simulate_all", lambda decks, folder: logs)
+    results = model.compare_chopped("* header", "* cells", 1.8, tmp_path, 32, 18.75e-3, 16)
+
+    # the fits of g and e take the leak on the unchopped path, which misses about g V / A on every odd cycle
+    assert results["gain_chop"] == pytest.approx(0.9983, rel=1e-5)
+    assert results["offset_step_chop_uv"] == pytest.approx(95.0, abs=0.5)
+    assert results["state_offset_chop_uv"] == pytest.approx(620.0, abs=0.5)
+    assert results["trim_step_chop_uv"] == pytest.approx(103.5, abs=0.05)
+    assert results["follower_step_chop_uv"] == pytest.approx(102.7, rel=1e-9)
+    assert results["reset_step_chop_mv"] == pytest.approx(1.41, rel=1e-9)
+    assert results["ch_first_v"] == 1.79 and results["ch_second_v"] == 0.01
+    assert results["error_pct_fs"] < 1e-3
+
+
+@pytest.mark.parametrize("first, second, state_ok, message", [
+    (0.02, 0.01, 1, "first phase 2 after the release"),
+    (1.79, 1.78, 1, "second phase 2 after the release"),
+    (1.79, 0.01, 0, "state_ok = 0"),
+])
+def test_chopped_bench_fails_on_the_chopper_state(tmp_path, monkeypatch, capsys, first, second, state_ok, message):
+    logs = chopped_logs({**CHOPPED, **GAINS}, 32, 18.75e-3, first, second, state_ok)
+    monkeypatch.setattr(model, "simulate_all", lambda decks, folder: logs)
+    monkeypatch.setattr(model, "bench_settings", lambda: ("* header", "* cells", 1.8, 27.0, tmp_path))
+    assert model.main(["--bench", "--chop", "--cycles", "32", "--vin-mv", "18.75"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("model: error:") and message in error
+
+
+def test_chopped_bench_decks(tmp_path, monkeypatch):
+    seen = {}
+
+    def record(decks, folder):
+        seen.update(decks)
+        raise model.ModelError("stop")
+
+    monkeypatch.setattr(model, "simulate_all", record)
+    with pytest.raises(model.ModelError):
+        model.compare_chopped("* header", "* cells", 1.8, tmp_path, 32, 18.75e-3, 16)
+    assert sorted(seen) == ["chop", "code00", "code31", "macro", "ota"]
+    assert "v(xdut.ch)" in seen["macro"] and "vchop chops 0 1.8" in seen["macro"]
+    assert seen["chop"].splitlines()[0].startswith("* runhush chopped mode")
+    assert all("vchop chops 0 1.8" in seen[name] for name in ("code00", "code31"))
+
+
+@pytest.mark.parametrize("arguments", [["--cycles", "31"], ["--cycles", "1"]])
+def test_chop_refuses_an_odd_count(arguments, capsys):
+    with pytest.raises(SystemExit) as stop:
+        model.main(["--bench", "--chop", *arguments])
+    assert stop.value.code == 2
+    assert "must be even with --chop" in capsys.readouterr().err
+
+
+def test_chop_without_environment_fails(monkeypatch, capsys):
+    for name in model.BENCH_ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["--bench", "--chop", "--cycles", "32"]) == 1
+    assert "only under the sign-off" in capsys.readouterr().err
+
+
+def test_chopped_model_run_known_answer(tmp_path):
+    # an ideal OTA and unit gain: after an even count only the steps remain, after an odd one less V as well
+    ideal = {"OTA_GAIN_LOW": 1e12, "OTA_GAIN_REF": 1e12, "OTA_GAIN_HIGH": 1e12}
+    parameters = model.chopped_parameters(1.0, 1e-4, 1e-4, 1.4e-3, 1e-4, 0.6e-3, ideal)
+    for cycles, vos in ((32, 0.0), (31, -0.6e-3)):
+        vout = model.run_model(parameters, tmp_path, cycles, 18.75e-3, 16)
+        assert vout == pytest.approx(model.VREF + 1.4e-3 + cycles * (18.75e-3 + 1e-4) + vos, abs=1e-9)

@@ -260,6 +260,62 @@ def test_model_run_outside_the_codes_fails(tmp_path):
         records.run_model(parameters, tmp_path, "bad", CODE=32, CYCLES=1)
 
 
+# chopped mode
+
+CHOPPED = {"GAIN_CHOP": 0.9982, "OFFSET_CHOP": 118.5e-6, "TRIM_STEP_CHOP": 102.3e-6, "RESET_STEP_CHOP": 1.372e-3,
+           "FOLLOWER_STEP_CHOP": 101.1e-6, "STATE_OFFSET_CHOP": 0.845e-3}
+
+
+def chopped_parameters():
+    return {**records.model_parameters(records.parse_run(typed_text())), **CHOPPED}
+
+
+def test_chopped_terms_take_the_unchopped_names():
+    selected = records.chopped(chopped_parameters())
+    assert selected["GAIN"] == 0.9982
+    assert selected["OFFSET"] == 118.5e-6
+    assert selected["RESET_STEP"] == 1.372e-3
+    assert selected["OTA_GAIN_REF"] == 8000
+    assert records.reset_level(selected, 0) == pytest.approx(0.6 + 1.372e-3 - 16 * 101.1e-6, abs=1e-12)
+
+
+def test_chopped_steps_alternate_as_the_read_rule_has_them():
+    # unit gain, no offset step and an ideal OTA: phase 1 reads -V, 0, -V, 0 and a held phase 2 +V, -2V
+    ideal = {"OTA_GAIN_LOW": 1e12, "OTA_GAIN_REF": 1e12, "OTA_GAIN_HIGH": 1e12}
+    parameters = {**chopped_parameters(), **ideal, "GAIN_CHOP": 1.0, "OFFSET_CHOP": 0.0, "RESET_STEP_CHOP": 0.0}
+    level, state, held, read = 0.6, 1, [], []
+    for _ in range(4):
+        phase2, level = records.next_vout_chopped(parameters, level, 0.0, 16, state)
+        held.append(phase2 - 0.6)
+        read.append(level - 0.6)
+        state = -state
+    vos = 0.845e-3
+    assert held == pytest.approx([vos, -2 * vos, vos, -2 * vos], abs=1e-12)
+    assert read == pytest.approx([-vos, 0, -vos, 0], abs=1e-12)
+    assert [level - 0.6 for level in records.chopped_trace(parameters, 0.0, 16, 4)[1:]] == pytest.approx(read, abs=1e-12)
+
+
+@pytest.mark.parametrize("code, vin_diff", [(16, 18.75e-3), (0, -9.375e-3)])
+def test_chopped_model_run_follows_the_equations(tmp_path, code, vin_diff):
+    parameters = {**chopped_parameters(), "CHOP": 1}
+    trace = records.run_model(parameters, tmp_path, f"chop{code}", VIN_DIFF=vin_diff, CODE=code, CYCLES=6)
+    assert trace == pytest.approx(records.chopped_trace(parameters, vin_diff, code, 6), abs=1e-9)
+    assert trace[0] == pytest.approx(records.reset_level(records.chopped(parameters), code), abs=1e-12)
+
+
+def test_chopped_terms_change_nothing_with_chop_low(tmp_path):
+    parameters = records.model_parameters(records.parse_run(typed_text()))
+    plain = records.run_model(parameters, tmp_path, "plain", VIN_DIFF=9.375e-3, CODE=20, CYCLES=8)
+    both = records.run_model({**parameters, **CHOPPED, "CHOP": 0}, tmp_path, "both", VIN_DIFF=9.375e-3, CODE=20,
+                             CYCLES=8)
+    assert both == plain
+
+
+def test_model_run_with_chop_neither_0_nor_1_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="vvp failed"):
+        records.run_model({**chopped_parameters(), "CHOP": 2}, tmp_path, "bad", CYCLES=2)
+
+
 # recorded comparisons
 
 COMPARISON_LOG = """gain = 0.99978
