@@ -250,23 +250,29 @@ loses margin or CI time, and *minor* otherwise.
      - With the trim DAC inside the choppers, the switch charge of S3 and S4, which no chopper
        acts on, could no longer be nulled.
      - blocking
-     - Not built yet. The DAC stays on N1 and N2 outside the choppers and the chopped mode is
-       trimmed at tt.
-     - Not built yet (chopped trimmed-offset row).
+     - The DAC stays on N1 and N2 (TRIML, TRIMR) outside the choppers, the chopped mode is
+       trimmed at tt with CHOP high (``runhush.trim --chop``), and CHOP selects a quarter of
+       the DAC's current for a finer step.
+     - chop_offset_trimmed at every corner over eight samples (chop_trim bench).
    * - CM2
      - In chopped mode VOUT alternates between phases, so a read late in the cycle after an even
        count leaves -2 Vos.
      - blocking
-     - Not built yet. VOUT is read in phase 1 after an even count, and the model carries the
-       present state's offset in both phases.
-     - Not built yet (chopped benches and model row).
+     - VOUT is read in phase 1 after an even count in the chop, chop_trim and model_chop
+       benches, the datasheet says so, and the model carries the present state's offset in both
+       phases.
+     - chop_function, chop_offset_trimmed, model_agreement_chop, and the model's testbench (odd
+       and even reads, held phase 2).
    * - CM3
      - The chopped noise estimate left out the toggle charge of the pair's gates, and the input
        switches' overdrive was overstated.
      - blocking
-     - Not built yet. The estimate adds the toggle charge, and the switches are sized at the
-       real overdrive.
-     - Not built yet (chopped noise estimate, loop bench in both states).
+     - The estimate (runhush/chop.py) folds the .noise spectrum in state A by the odd harmonics
+       and adds the toggle charge with Cg from an AC run, and the input switches (4/0.15) are
+       sized from their resistance at VREF (486 Ohm at ss, -40 C, 1.62 V) with the reset loop's
+       margin.
+     - chop_noise_10 at every corner (chop_noise bench, ``tests/test_chop.py``), and the loop
+       bench's margins in state A and state B (phase_margin, phase_margin_reset).
    * - CM4
      - With the top drawn, netlist/runhush.spice keeps estimated wire loads that LVS refuses,
        and no row sees the top-level wiring.
@@ -316,9 +322,11 @@ loses margin or CI time, and *minor* otherwise.
      - The plan held the chopper state in state A only while RST was high, so it toggled on
        the release edge and the first phase 2 ran in state B.
      - blocking
-     - Not built yet. The state toggles on the rising edge of P1E and is held in state A by RS,
-       with the chopped mode.
-     - Not built yet (the chopped benches' probe of the state in the first phase 2).
+     - The state toggles on the rising edge of P1E and is held in state A by the release
+       flip-flop's output (RS) or CHOP low, never by RST alone.
+     - chop_sequence (the chop bench's probe of state A, then B, after each release) with its
+       planted fault chop_state_stuck, and the same probe in the chop_trim and model_chop
+       commands, which fail on a wrong state.
    * - CM7
      - The plan's Blocks and Layout tables kept the pair and the tail in one n-well on VDD,
        against the well on the pair's common source.

@@ -36,6 +36,23 @@ def noise_spectrum(spectra, limit_1k_nv):
     return _png(figure)
 
 
+def chop_noise(spectra, estimates, limit_10_nv):
+    """spectra: corner -> (frequency, density) with CHOP low; estimates: corner -> (frequency, chopped estimate)."""
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    for corner, (frequency, density) in spectra.items():
+        pairs = [(f, d) for f, d in zip(frequency, density) if f <= 1e5]
+        axes.loglog([f for f, _ in pairs], [d * 1e9 for _, d in pairs], color=_colour(corner), label=f"{corner}, CHOP low")
+    for corner, (frequency, density) in estimates.items():
+        axes.loglog(frequency, [value * 1e9 for value in density], "--", color=_colour(corner),
+                    label=f"{corner}, CHOP high (estimate)")
+    axes.plot([10], [limit_10_nv], "kv", label=f"{limit_10_nv:g} nV/rtHz at 10 Hz, chopped")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    return _png(figure)
+
+
 def loop_gain(loops, margin_deg):
     """loops: corner -> dict of frequency, gain_db, phase_deg, reset_gain_db, reset_phase_deg."""
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)

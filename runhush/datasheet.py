@@ -25,6 +25,8 @@ FAILED = "failed"
 SOURCE_RESULTS = ("offset_uv", "shift_uv")
 TRIM_FIELDS = {"code": int, "residual_uv": float, "untrimmed_uv": float}
 SETTLE_BAND_V = 0.2e-3
+CHOP_NOISE_FIGURES = ("cg_pf", "toggle_uv", "vn_toggle_nv", "vn_folded_10_nv", "vn_unchopped_10_nv", "vn_10_nv",
+                      "vn_folded_1k_nv", "vn_unchopped_1k_nv", "vn_1k_nv")
 
 Figure = namedtuple("Figure", "where value unit netlist")
 Row = namedtuple("Row", "name figure minimum maximum unit about stretch own")
@@ -237,13 +239,13 @@ def read_trim_log(path):
     return found
 
 
-def read_trim(spec_folder, corners, samples):
+def read_trim(spec_folder, corners, samples, bench="trim"):
     """corner -> list of (sample, code, residual_uv, untrimmed_uv)."""
     trims = {}
     for corner in corners:
         trims[corner] = []
         for sample in range(1, samples + 1):
-            entry = read_trim_log(Path(spec_folder) / "trim" / f"{corner}_sample_{sample}" / "command.log")
+            entry = read_trim_log(Path(spec_folder) / bench / f"{corner}_sample_{sample}" / "command.log")
             trims[corner].append((sample, entry["code"], entry["residual_uv"], entry["untrimmed_uv"]))
     return trims
 
@@ -284,6 +286,38 @@ def noise_spectrum(path):
     if min(curves["density"]) <= 0:
         raise DatasheetError(f"{path}: a noise density is not positive")
     return curves["scale"], curves["density"]
+
+
+def chop_noise_figures(path):
+    """The chopped noise estimate's figures, each printed once by its post script."""
+    text = read_text(path)
+    found = {}
+    for name in CHOP_NOISE_FIGURES:
+        matches = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(matches) != 1:
+            raise DatasheetError(f"{path}: expected one '{name} = ' line, found {len(matches)}")
+        found[name] = number(matches[0], f"{path}: {name}")
+    return found
+
+
+def chop_noise_curve(path):
+    """Frequency, the .noise density in state A and the chopped estimate, in V/rtHz."""
+    frequency, unchopped, chopped = read_columns(path, 3)
+    if min(unchopped + chopped) <= 0:
+        raise DatasheetError(f"{path}: a noise density is not positive")
+    return frequency, chopped
+
+
+def chop_model_figures(path):
+    """The chopped trim step and state offset that the model bench fitted."""
+    text = read_text(path)
+    found = {}
+    for name in ("trim_step_chop_uv", "state_offset_chop_uv"):
+        matches = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(matches) != 1:
+            raise DatasheetError(f"{path}: expected one '{name} = ' line, found {len(matches)}")
+        found[name] = number(matches[0], f"{path}: {name}")
+    return found
 
 
 def loop_curves(path):
@@ -536,6 +570,10 @@ def collect(sources):
     if not samples:
         raise DatasheetError("no trim row gives its number of samples")
     data["trim"] = read_trim(sources.macro / "spec", corners, samples)
+    data["chop_trim"] = read_trim(sources.macro / "spec", corners, samples, "chop_trim")
+    data["chop_noise"] = {name: chop_noise_figures(sources.curve("chop_noise", name, "post.log")) for name in corners}
+    data["chop_curve"] = {name: chop_noise_curve(sources.curve("chop_noise", name, "chop_noise_estimate.dat"))
+                          for name in corners}
 
     data["noise"] = {name: noise_spectrum(sources.curve("noise", point_folder(c), "noise_spectrum.dat"))
                      for name, c in corners.items()}
@@ -548,6 +586,7 @@ def collect(sources):
         "loop": [sources.curve("loop", point_folder(c), "loop_gain.dat") for c in corners.values()],
         "settle": [sources.curve("settle", point_folder(c, vdd=False), "settle.dat") for c in corners.values()],
         "dac": [sources.curve("dac", "tt", "dac_transfer.dat")],
+        "chop_noise": [sources.curve("chop_noise", name, "chop_noise_estimate.dat") for name in corners],
     }
 
     data["source_command"], data["source"] = read_record(sources.records / "source_impedance.csv", SOURCE_HEADER,
@@ -659,8 +698,8 @@ DIAGRAM = """\
                                     VREF -- INP |+/   |
                         INN --+-- Cf --+--------------+
                               +-S5(RS)-+
- CLK, RST --> clkgen --> P1 P1E P2 P2E RS (and complements)
- bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
+ CLK, RST, CHOP --> clkgen --> P1 P1E P2 P2E RS CH (and complements)
+ CHOP --> bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
  TRIM4..TRIM0 --> trimdac --> TRIML, TRIMR (first-stage nodes of the OTA)"""
 
 def pins(temps, supplies):
@@ -669,6 +708,7 @@ def pins(temps, supplies):
         ["CLK", "in", "1 MHz CMOS clock, phase 1 while high"],
         ["RST", "in", "CMOS, high shorts Cf (VOUT = VREF) and holds phase 1"],
         ["TRIM4..TRIM0", "in", "static offset trim code, 16 by default"],
+        ["CHOP", "in", "static CMOS, high chops the OTA's first stage and selects the DAC's fine range"],
         ["VREF", "in", "0.60 V reference, virtual ground of the integrator"],
         ["VIN", "in", "sensor voltage, VREF - 0.4 V to VREF + 0.4 V"],
         ["VOUT", "out", "0.2 V to 1.4 V (full scale FS = 1.2 V), rated load 2 pF"],
@@ -730,6 +770,27 @@ def render(data, sources, pictures):
                "DAC's sign between any two codes, and on a search that ends on code 0 or 31 with more than half a step left. "
                "The code found at 1.8 V and 27 C is kept at every supply and temperature.\n")
 
+    model_chop = chop_model_figures(sources.macro / "spec/model_chop/tt/command.log")
+    out.append("### Chopped mode\n")
+    out.append("CHOP high chops the OTA's first stage. Three choppers of four nfet_01v8_lvt switches each sit at the "
+               "pair's gates, at its drains and at the mirror's drains. They are straight in state A and crossed in state "
+               "B, which keeps the signal's polarity and reverses the sign of the pair's and the mirror's offset and "
+               "flicker noise. The trim DAC stays on the first-stage nodes outside the choppers, so it can still null the "
+               "switches' charge of the integrator, which no chopper acts on. CHOP high also selects a quarter of the "
+               f"DAC's current, so each code moves the chopped offset by about {model_chop['trim_step_chop_uv']:.0f} uV a "
+               "cycle (model bench at tt). CHOP low holds state A, so the switches stay in the path of the unchopped "
+               "macro.\n")
+    out.append("The state is A while RST holds and through the first phase 2 after the release, and it toggles at the "
+               "start of every phase 1 after that, after S4 has opened. With a state offset of +Vos in state A and -Vos "
+               "in state B, VOUT in phase 1 stands at -Vos from its reset level after an odd number of cycles and at 0 "
+               "after an even number, and a held phase 2 shows +Vos or -2Vos. VOUT must therefore be read in phase 1 "
+               "after an even number of cycles from the release. Vos was "
+               f"{model_chop['state_offset_chop_uv']:.0f} uV at tt without mismatch (model bench), and it is of the order "
+               "of the untrimmed offset of the unchopped macro on a real die.\n")
+    out.append("The chopped mode is trimmed on its own, with the same search and CHOP high (`make trim SEED=n CHOP=1`, "
+               "`python3 -m runhush.trim --chop`). The code found with CHOP high is valid with CHOP high only, and the "
+               "production code with CHOP low only.\n")
+
     out.append("## Electrical characteristics\n")
     out.append(f"The figures come from the sign-off run in {run_name(sources)}. Each is the worst over the sign-off's "
                "corners, its temperature and supply sweeps inside each corner, and its mismatch samples. "
@@ -759,6 +820,16 @@ def render(data, sources, pictures):
         body.append([entry[0], " or ".join(str(code) for code in codes)]
                     + [f"{data['trim'][c][index][3]:.0f}" for c in trim_corners]
                     + [f"{data['trim'][c][index][2]:.0f}" for c in trim_corners])
+    out.append(table(header, body) + "\n")
+    out.append("In chopped mode the code is found with CHOP high on typical models for each sample and applied at each "
+               "corner with CHOP high.\n")
+    header = ["Sample", "Code"] + [f"Untrimmed {c} (uV)" for c in trim_corners] + [f"Trimmed {c} (uV)" for c in trim_corners]
+    body = []
+    for index, entry in enumerate(data["chop_trim"][trim_corners[0]]):
+        codes = sorted({data["chop_trim"][c][index][1] for c in trim_corners})
+        body.append([entry[0], " or ".join(str(code) for code in codes)]
+                    + [f"{data['chop_trim'][c][index][3]:.0f}" for c in trim_corners]
+                    + [f"{data['chop_trim'][c][index][2]:.0f}" for c in trim_corners])
     out.append(table(header, body) + "\n")
 
     out.append("## Noise\n")
@@ -801,6 +872,23 @@ def render(data, sources, pictures):
                       "Phase-2 noise bandwidth (MHz)", "OTA sampled rms (uV)", "OTA sampled white equivalent (nV/rtHz)",
                       "OTA .noise at 1 kHz, headline (nV/rtHz)", "Macro total at 1 kHz, estimate (nV/rtHz)",
                       "OTA .noise 10 Hz to 10 kHz (uVrms)", "Macro total 10 Hz to 10 kHz, estimate (uVrms)"], body) + "\n")
+    out.append("In chopped mode the estimate starts from the OTA's .noise spectrum in state A (switches on, code 16, "
+               "the DAC's fine range), folded by the chopper's odd harmonics at 500 kHz with the weight (2/(n pi))^2, "
+               "and harmonics past the end of the spectrum (100 MHz) taken at its last density. It adds the toggle charge, "
+               "which .noise can't see: at each toggle one pair gate moves from INP to INN with kT Cg of frozen charge, "
+               "which lands on Cf, so it counts as a white density of sqrt(2 sigma^2 / 1 MHz) at the input. Cg is the gate "
+               "capacitance of one side of the pair, from an AC run of a lone device of its size at 30 uA and at VREF. "
+               "Every figure of this table is an estimate from .noise, from the chop_noise bench runs of the sign-off.\n")
+    body = []
+    for name, corner in corners.items():
+        figures = data["chop_noise"][name]
+        body.append([name, f"{figures['cg_pf']:.2f}", f"{figures['toggle_uv']:.1f}", f"{figures['vn_toggle_nv']:.1f}",
+                     f"{figures['vn_unchopped_10_nv']:.0f}", f"{figures['vn_folded_10_nv']:.1f}",
+                     f"{figures['vn_10_nv']:.1f}", f"{figures['vn_unchopped_1k_nv']:.1f}", f"{figures['vn_1k_nv']:.1f}"])
+    out.append(table(["Corner", "Cg (pF)", "Toggle charge rms at the input (uV)", "Toggle white equivalent (nV/rtHz)",
+                      ".noise in state A at 10 Hz (nV/rtHz)", "Folded .noise at 10 Hz (nV/rtHz)",
+                      "Chopped estimate at 10 Hz (nV/rtHz)", ".noise in state A at 1 kHz (nV/rtHz)",
+                      "Chopped estimate at 1 kHz (nV/rtHz)"], body) + "\n")
     out.append(f"The noise of the real-number model is recorded in \"{data['model_noise'][0]}\"{verdict_of(data['model_noise'])}, "
                f"and its linearity over the input range in \"{data['model_linearity'][0]}\"{verdict_of(data['model_linearity'])}. "
                "Both come from the model, not from transistors. The model against the transistors over 300 cycles and at "
@@ -844,6 +932,10 @@ def render(data, sources, pictures):
     out.append("## Curves\n")
     sections = [
         ("Input noise spectrum", "noise_spectrum.png", curve_sentence(data["curve_points"]["noise"], "noise", netlist)),
+        ("Estimated input noise in both modes", "chop_noise.png",
+         curve_sentence(data["curve_points"]["noise"] + data["curve_points"]["chop_noise"], "noise and chop_noise", netlist)
+         + " Solid lines are the OTA's .noise with CHOP low (code 16), dashed lines the chopped estimate with its "
+         "toggle charge, and both are estimates from .noise."),
         ("Loop gain in phase 2 and in reset", "loop_gain.png",
          curve_sentence(data["curve_points"]["loop"], "loop", netlist)
          + " Solid lines are phase 2, dashed lines reset, and the dotted line is the phase at which the margin would be "
@@ -958,6 +1050,8 @@ def pictures_of(data):
         gains[key][1].append(row["gain_db"])
     return {
         "noise_spectrum.png": curves.noise_spectrum(data["noise"], noise_limit),
+        "chop_noise.png": curves.chop_noise(data["noise"], data["chop_curve"],
+                                            row_named(data["macro_rows"], "chop_noise_10").maximum),
         "loop_gain.png": curves.loop_gain(data["loop"], row_named(data["macro_rows"], "phase_margin").minimum),
         "settling.png": curves.settling(data["settle"], SETTLE_BAND_V, row_named(data["macro_rows"], "settling").maximum),
         "dac_transfer.png": curves.dac_transfer(data["dac"]),

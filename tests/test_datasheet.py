@@ -369,3 +369,25 @@ def test_record_result_is_the_last_paragraph_of_its_section(tmp_path):
     path.write_text("Model noise without a title\n")
     with pytest.raises(DatasheetError, match="title"):
         datasheet.record_title(path)
+
+
+def test_chop_noise_figures_need_each_name_once(tmp_path):
+    path = tmp_path / "post.log"
+    lines = [f"{name} = 1.5" for name in datasheet.CHOP_NOISE_FIGURES]
+    path.write_text("\n".join(lines) + "\n")
+    assert datasheet.chop_noise_figures(path)["vn_10_nv"] == 1.5
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(DatasheetError, match="cg_pf"):
+        datasheet.chop_noise_figures(path)
+    path.write_text("\n".join(lines + lines[-1:]) + "\n")
+    with pytest.raises(DatasheetError, match="found 2"):
+        datasheet.chop_noise_figures(path)
+
+
+def test_chop_noise_curve_takes_the_chopped_column(tmp_path):
+    path = tmp_path / "chop_noise_estimate.dat"
+    path.write_text("10 3e-7 3e-8\n100 1e-7 3e-8\n")
+    assert datasheet.chop_noise_curve(path) == ([10.0, 100.0], [3e-8, 3e-8])
+    path.write_text("10 3e-7 0\n100 1e-7 3e-8\n")
+    with pytest.raises(DatasheetError, match="not positive"):
+        datasheet.chop_noise_curve(path)

@@ -1,6 +1,6 @@
 # Runhush
 
-Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor charge amplifier on SKY130 that reads off-chip capacitive and piezo sensors. A non-inverting, parasitic-insensitive integrator samples VIN on Cs in phase 1 and dumps the charge onto Cf in phase 2, so VOUT steps by (Cs/Cf)(VIN - VREF) on every 1 MHz clock. Its OTA is a two-stage Miller amplifier whose PMOS input pair is sized for flicker noise, with 60 nV/rtHz at 1 kHz at its input as the headline figure. Production trims the offset through a five-bit code on pins.
+Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor charge amplifier on SKY130 that reads off-chip capacitive and piezo sensors. A non-inverting, parasitic-insensitive integrator samples VIN on Cs in phase 1 and dumps the charge onto Cf in phase 2, so VOUT steps by (Cs/Cf)(VIN - VREF) on every 1 MHz clock. Its OTA is a two-stage Miller amplifier whose PMOS input pair is sized for flicker noise, with 60 nV/rtHz at 1 kHz at its input as the headline figure. Production trims the offset through a five-bit code on pins. With CHOP high the OTA's first stage is chopped at half the clock rate, so the pair's and the mirror's offset and flicker noise leave the signal band.
 
 ```
  VIN --S1(P1)--+-- Cs --+--S4(P2E)--+-- INN --|-\
@@ -8,8 +8,8 @@ Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor ch
                                     VREF -- INP |+/   |
                         INN --+-- Cf --+--------------+
                               +-S5(RS)-+
- CLK, RST --> clkgen --> P1 P1E P2 P2E RS (and complements)
- bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
+ CLK, RST, CHOP --> clkgen --> P1 P1E P2 P2E RS CH (and complements)
+ CHOP --> bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
  TRIM4..TRIM0 --> trimdac --> TRIML, TRIMR (first-stage nodes of the OTA)
 ```
 
@@ -17,10 +17,10 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 | Block | Content | Drawn |
 |---|---|---|
-| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, in an n-well of its own on its common source), nfet_01v8_lvt mirror load of 120/6, cascoded 60 uA tail on its own cascoded diode, 150 uA second stage at low current density for headroom at both ends of the output range, its PMOS load biased from a line of its own that the output can't kick, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor | layout/runhush_ota.py: pair in a crossed common-centroid pair of rows in the well on its source, mirror interdigitated, tail and its bias in a VDD well, the second stage's diode at the centre of its load |
+| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, in an n-well of its own on its common source), nfet_01v8_lvt mirror load of 120/6, cascoded 60 uA tail on its own cascoded diode, 150 uA second stage at low current density for headroom at both ends of the output range, its PMOS load biased from a line of its own that the output can't kick, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor, and twelve nfet_01v8_lvt chopper switches (4/0.15) at the pair's gates, its drains and the mirror's drains | layout/runhush_ota.py: pair in a crossed common-centroid pair of rows in the well on its source, mirror interdigitated, the chopper switches in one row between the mirror and the pair with each group of four symmetric about the nodes it swaps, tail and its bias in a VDD well, the second stage's diode at the centre of its load |
 | runhush_integrator | four low-Vt transmission gates (the PMOS halves of S3 and S4 in a well on VREF), an NMOS reset switch with its half-size dummy, Cs and Cf of four 22.2 um MIM units each | layout/runhush_integrator.py: Cs and Cf in a 2 x 4 common-centroid array inside a ring of 16 dummy units, switches beside it |
-| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop, RSB's high level clamped near 1 V | not drawn yet |
-| runhush_bias | cascoded beta multiplier with res_high_po (2.5 uA core), start-up that turns off, cascoded outputs of 10 uA IOTA and 2.75 uA IDAC | layout/runhush_bias.py: xmn1 and the eight units of xmn2 in a 3 x 3 common-centroid array, PMOS mirror interdigitated with its cascode, resistor in two straight segments |
+| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop, RSB's high level clamped near 1 V, the chopper state (a toggle flip-flop on the rising edge of P1E, held in state A by RS or CHOP low) with CH and CHB drivers | not drawn yet |
+| runhush_bias | cascoded beta multiplier with res_high_po (2.5 uA core), start-up that turns off, cascoded outputs of 10 uA IOTA and 2.75 uA IDAC, of which CHOP high keeps a quarter for the DAC's fine range | layout/runhush_bias.py: xmn1 and the eight units of xmn2 in a 3 x 3 common-centroid array, PMOS mirror interdigitated with its cascode, resistor in two straight segments |
 | runhush_trimdac | 31 steered unit sources (each two stacked pfet_01v8_lvt), typed out by netlist/trimdac.py | layout/runhush_trimdac.py: steered and reference units in one array with dummy rows, each bit's units about the centre |
 
 ## Pins
@@ -31,6 +31,7 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 | CLK | in | 1 MHz CMOS clock, phase 1 while high |
 | RST | in | high shorts Cf (VOUT = VREF) and holds phase 1 at once; the release waits for the first CLK rising edge after RST falls, so a full phase 1 and phase 2 follow |
 | TRIM4..TRIM0 | in | static offset trim code |
+| CHOP | in | static CMOS; high chops the OTA's first stage and selects the trim DAC's fine range, low is the unchopped macro with every chopper straight |
 | VREF | in | 0.60 V reference, virtual ground of the integrator |
 | VIN | in | sensor voltage, VREF - 0.4 V to VREF + 0.4 V |
 | VOUT | out | 0.2 V to 1.4 V, rated load 2 pF |
@@ -129,7 +130,7 @@ and the tests pass with
 |---|---|
 | `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their low-Vt flavours into gm/ID, fT, gm/gds and Vgs tables in build/size, then the OTA's sizes, its per-device noise table beside ngspice .noise, the mirror pole beside the crossovers, and the macro's sampled noise terms and total from the loop and noise benches at tt |
 | `make sim CORNER=ss TEMP=-40` | the benches at one corner (tt, ss or ff) through `signoff sim`, with an optional TEMP and VDD |
-| `make trim SEED=7` | the production trim at tt on one mismatch sample of the schematic blocks, printing the code and the residual offset |
+| `make trim SEED=7` | the production trim at tt on one mismatch sample of the schematic blocks, printing the code and the residual offset; `CHOP=1` trims the chopped mode |
 | `make test` | the tests of the project's Python (sizing, trim, model, merge, records, datasheet) |
 | `make merged` | draws the four leaves into build/layout, extracts each (`signoff extract`) and merges its parallel fingers into build/merged |
 | `make signoff` | `signoff run` on signoff/runhush.toml |
@@ -142,17 +143,17 @@ and the tests pass with
 | `make ota-range` | the OTA's open-loop gain over the output range at tt, ss and ff (bench/ota_range.sp), into doc/records/ota_gain_range.csv |
 | `make datasheet` | doc/datasheet.md and its curves in doc/, from the last `signoff run` of every configuration (build/signoff, SIGNOFF_RUN sets another) and the records |
 
-The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync, swing and ripple. The trim bench is the command `python3 -m runhush.trim --bench`, and the model bench the command `python3 -m runhush.model --bench`.
+The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync, swing, ripple, chop and chop_noise (whose post script runhush/chop.py folds the spectrum). Every bench of the unchopped macro drives CHOP low through a pin resistor, or holds the OTA's choppers in state A where it places the blocks alone. The trim bench is the command `python3 -m runhush.trim --bench` and the chopped one `--bench --chop`, and the model bench the command `python3 -m runhush.model --bench` and the chopped one `--bench --chop --cycles 32 --vin-mv 18.75`.
 
 ## Model
 
-model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST and TRIM4..TRIM0 as logic). At each phase 2 it adds g (VIN - VREF) + e(code) - (g/A)(VOUT - VREF) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. The last term is the charge that the OTA's finite gain A leaves on the summing node. A(VOUT) runs straight in ln A between its values at 0.2 V, VREF and 1.4 V. e(code) = e(16) + (code - 16) times the integrator's trim step. In reset the OTA is a follower, so RST sets VOUT at once to VREF plus the reset step plus (code - 16) times the follower's step, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST or trim bit makes VOUT NaN. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
+model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST and TRIM4..TRIM0 as logic). At each phase 2 it adds g (VIN - VREF) + e(code) - (g/A)(VOUT - VREF) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. The last term is the charge that the OTA's finite gain A leaves on the summing node. A(VOUT) runs straight in ln A between its values at 0.2 V, VREF and 1.4 V. e(code) = e(16) + (code - 16) times the integrator's trim step. In reset the OTA is a follower, so RST sets VOUT at once to VREF plus the reset step plus (code - 16) times the follower's step, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST, trim bit or CHOP makes VOUT NaN. With CHOP high the model keeps a chopper state, A in reset and through the first phase 2 after the release and toggled at every CLK rise after that: each phase 2 adds g (VIN - VREF) + e(code) + s g Vos with s = +1 in state A and -1 in state B, and VOUT carries the present state's s Vos in both phases, with the chopped mode's own g, e(code), trim step, reset level and Vos. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
 
 The model bench runs, at its corner, the ota deck for A at the three points, the integrate deck for g, e(16) and the reset step (fitted with the leak on the model's own path), four-cycle runs at codes 0 and 31 for the integrator's own trim step, the dac deck for the follower's step (printed beside it), the noise deck for the density, and the whole macro for 64 cycles from reset at VIN - VREF = 9.375 mV (VOUT ends near 1.2 V). It then runs the model in Icarus with those figures and prints error_pct_fs = 100 |VOUT model - VOUT transistors| / 1.2 V with every parameter that it used. With `--cycles`, `--vin-mv` and `--code` it runs other comparisons. In doc/records/model_comparison.md (`make model-comparison`, the four leaves drawn and the OTA revised for supply rejection) the model ends 0.162 % of full scale from the transistors after 300 cycles at tt, and 0.004 % and 0.011 % at codes 0 and 31 after 32 cycles, where it missed by 0.521 % before its reset level carried the code's offset.
 
 ## Production trim
 
-After reset the macro integrates VIN = VREF for four cycles, and the drift of VOUT per cycle is the offset at that code. The search reads the DAC's sign from codes 16 and 15, decides each bit from the MSB down, and keeps the better of the final code and its upper neighbour. It stops with an error on a missing or non-finite measurement, on an offset that moves against the DAC's sign, and on a search that ends on code 0 or 31 with more than half a step left. In the sign-off the code is found for each mismatch sample at 1.8 V and 27 C with a deck whose header is the corner's own, with the typical process, resistor and capacitor files swapped in and its options and seed kept, so the same seed is the same die. The residual is then measured at the run's own corner with that code. `make trim` refuses a seed that is not a non-negative integer, and the trim fails on any seed warning of ngspice.
+After reset the macro integrates VIN = VREF for four cycles, and the drift of VOUT per cycle is the offset at that code. The search reads the DAC's sign from codes 16 and 15, decides each bit from the MSB down, and keeps the better of the final code and its upper neighbour. It stops with an error on a missing or non-finite measurement, on an offset that moves against the DAC's sign, and on a search that ends on code 0 or 31 with more than half a step left. In the sign-off the code is found for each mismatch sample at 1.8 V and 27 C with a deck whose header is the corner's own, with the typical process, resistor and capacitor files swapped in and its options and seed kept, so the same seed is the same die. The residual is then measured at the run's own corner with that code. `make trim` refuses a seed that is not a non-negative integer, and the trim fails on any seed warning of ngspice. With `--chop` (`make trim CHOP=1`) the same search runs with CHOP high, reads VOUT in phase 1 after an even count as every read of the chopped mode must, and fails unless CH is high in the first phase 2 after the release and low in the second. The chopped mode has a code of its own.
 
 ## CI
 

@@ -153,3 +153,25 @@ The figures of this section come from the ripple bench on the schematics of ever
 **Trim span after the well move.** The pair's well on its source and the new tail raised the span at tt from 6.33 to 7.01 mV, which would leave a half step of 219 uV against the 250 uV row. The IDAC mirror went from 48.5 to 44.3 um (five fingers of 8.86 um), and the span at tt is 6.36 mV in the sign-off run with the four leaves drawn, with a largest trimmed offset of 205 uV over the eight samples.
 
 **Bias on the extraction.** The revised bias, drawn with its cascodes and lines, gives IOTA 9.68 uA and IDAC 2.67 uA at tt, 27 C, 1.8 V on its extraction against 9.98 and 2.76 uA on the schematic (startup bench, runhush_bias.toml). Magic extracts the 0.69 um resistor as the kit's fixed-width res_high_po_0p69 where the schematic has the generic res_high_po, whose model differs, beside the head resistance of each segment. The start-up's margin on the extraction is a supply of 1.27 to 1.47 V for 90 % of IOTA, against 1.26 V at tt on the schematic.
+
+## Chopped mode
+
+The figures of this section come from schematic runs at one corner (`signoff sim signoff/runhush.toml BENCH --corner C --schematic` on copies of the tree) unless a sign-off run is named.
+
+**Chopper state.** The state is a toggle flip-flop in the clock generator, clocked by the rising edge of P1E (its internal node e1) and held in state A by the release flip-flop's output q (RS) or by CHOP low, through a NOR into both latches. The master is cleared and the slave set during the hold, and because phase 1 is held through every reset, the master's feedback keeps it cleared up to the release, so the state can't toggle on the release edge. The chop bench probes CH in the middle of the first two phase 2s after each release (A, then B) and in the last phase 2 of the first run (B after twelve cycles).
+
+**Node clash in the first cut.** The first netlist of the state named its master latch's output m, which is also the master node of the release flip-flop, so the two circuits shared a node. The macro then integrated in phase 2 and fell back in phase 1 (0.651 V, then 0.593 V at tt), and the state never left A. The state's nodes now carry a t prefix (tx, tm, ty, tb, tbn).
+
+**Crossing of CH and CHB.** With CH driven from tb and CHB from tbn, CHB moved one small inverter earlier than CH, so the two crossed at 1.01 V from A to B and at 0.69 V from B to A (chop bench at tt). CHB's driver now takes tbn through an always-on pass gate that matches the inverter to tb, and the crossings moved to 0.93 and 0.82 V. The chopped offset at code 16 changed by less than 10 uV, so the skew was not the source of the toggle's offset below.
+
+**Toggle rate.** The state toggles at every phase 1, so the chopper runs at fs/2 = 500 kHz. The .noise spectrum of the OTA in state A reaches its white floor of about 15 nV/rtHz near 30 kHz, far below the chopper's frequency. The toggle charge (one pair gate of Cg near 1.5 pF moving from INP to INN with kT Cg of frozen charge, 19.7 uV rms at the input at 27 C) counts as a white density of sqrt(2 sigma^2 / f_toggle), which is 27.9 nV/rtHz at a toggle each cycle. A divided rate would raise it by the square root of the division, 55.8 nV/rtHz at a toggle every fourth cycle, which with the folded floor would leave no room under the 60 nV/rtHz row, so the fastest rate is kept.
+
+**Input switches.** The input switches see the least overdrive of the twelve, since their source sits at VREF. At w=4, l=0.15 their on resistance at VREF is 486 Ohm at ss, -40 C, 1.62 V, 437 Ohm at ff, 85 C, 1.62 V and 314 Ohm at tt (lone device, 1 mV across it). With Cg that is a pole above 200 MHz, far beyond the reset loop's crossover, and 2.6 nV/rtHz of 4kTR a switch at 85 C, well under the folded floor. The toggle also moves the switches' channel charge, whose opening and closing halves cancel only in part, and that leaves a constant offset per cycle that grows with the overdrive. At code 16 the chopped offset was -603, -634 and -897 uV at tt, ss and ff with w=4 (chop bench), -446 and -646 uV at tt and ff with w=2, and -336, -469 and -506 uV at tt, ss and ff with w=1, against -347 uV unchopped at ff. A smaller switch lowers the offset, but the residual after the trim at the other corners depends on how the offset moves against the DAC's step, which follows the thermal voltage (0.78 at ss, 1.19 at ff of its step at tt). Taken with those ratios, the nominal die would keep about -164 and -179 uV at ss and ff with w=4, and -207 and -106 uV with w=1, so w=4 was kept for its lower resistance.
+
+**Fine DAC range.** CHOP high opens xsw3, so IDAC falls to the quarter from xmo2 alone. The step that the integrator sees in chopped mode is about 1.39 times the follower's (141.5 against 102.1 uV a code at tt, model bench), against 1.01 times unchopped. At every toggle the pair gate that leaves INN takes its charge at INN's voltage, which carries the DAC's constant offset d, and the gate that arrives brings its charge at VREF, so two toggles move 2 Cg d onto Cf and the DAC's share grows by about Cg/Cf (0.375). The pair's own state offset alternates and cancels over an even count.
+
+**Chopped trim window.** The trim's four-cycle window reads the chopped offset at code 16 about 225 uV a cycle above the integrate formula of the chop bench at tt (821 against 596 uV). A run of fourteen cycles from the trim's deck on the mismatch sample of seed 7 showed a steady step of 807 uV a cycle over every pair of cycles, so the window holds no start-up transient. The two decks differ in the VIN source (the VREF pin's net through 100 Ohm in the trim, a source of its own at +50 and -25 mV in the chop bench), in the clock's source resistance and edges, and in the input level. With VIN on a source of its own at VREF the trim's deck read 887 uV a cycle, so the source arrangement moves the figure, but the cause of the whole difference was not traced. The trim and the trimmed-offset rows read the same window, so the code nulls what the row measures.
+
+**Settling tail with the choppers.** With the twelve switches in the path the sign-off run on the extracted leaves gave 0.0545 mV at ss, 85 C and 0.0496 mV at ss, -40 C against 0.05 mV (0.048 and 0.047 mV before). The error of the down step at ss, 85 C was 330, 136, 54, 31 and 20 uV at 200, 250, 300, 350 and 490 ns and then fell by about 7.7 uV/us until the final read at 3 us, so about 21 uV of the figure is a drift through the bench's 3 us hold that the schematic shows as well (about 8 uV/us, settle at ss, 85 C on the schematics), and the rest is the loop's settling, slowed from 47.5 uV at 300 ns by the input switches' resistance against the pair's gate. Probing the drawn OTA's nets put the OTA's input 14 uV from its final value at 300 ns. Three attempts on copies of the merged extraction at ss, 85 C: the input switches four times wider gave 0.0513 mV, xm9 at 75 uA (the second stage's line) gave 0.0514 mV, and both, with the input switches at w=8, gave 0.0496 mV. None was kept, because the last leaves no margin for the layout and would cost 16 uA of the supply current's 22 uA of room, twice the input switches' charge at each toggle and twice their gate coupling of VDD into INN, so the row is listed in signoff/pending. The source of the hold drift was not traced.
+
+**Chopped trimmed offset at the corners.** The chopped offset at code 16 is mostly charge that no chopper acts on (the integrator's S3 and S4, the input switches at each toggle), and it does not follow the thermal voltage, while the DAC's step does. A code found at tt therefore corrects about 22 % too little at ss and 19 % too much at ff, on a correction near 1 mV. With the input switches at w=4 the chop_trim bench on the merged extraction gave trimmed offsets up to 61 uV at tt, 195 uV at ss and 270 uV at ff (eight samples, 250 uV row), with untrimmed offsets up to 1122, 896 and 1708 uV. Two attempts on copies of the extraction with narrower input switches moved the miss to ss: at w=2 the worst was 261 uV at ss (218 uV at ff), and at w=1 287 uV at ss (152 uV at ff), because a smaller toggle charge lowers the offset at ff more than at tt and ss. No width holds both corners, so w=4 was kept for its settling and noise, and the row is listed in signoff/pending with the best figure (261 uV). Holding it would need a chopped DAC step whose temperature law follows the offset it corrects, or a smaller charge to correct.
