@@ -120,7 +120,8 @@ def read_values(path):
         raise DatasheetError(f"{path}: the first line must be {','.join(VALUES_HEADER)}")
     values = {}
     for line_number, fields in enumerate(records[1:], 2):
-        if len(fields) != len(VALUES_HEADER) or not all(fields):
+        # a row without a unit (a 0/1 figure) leaves the unit field empty
+        if len(fields) != len(VALUES_HEADER) or not all(field for index, field in enumerate(fields) if index != 3):
             raise DatasheetError(f"{path}:{line_number}: garbled line {lines[line_number - 1]!r}")
         name, where, value, unit, netlist = fields
         values.setdefault(name, []).append(Figure(where, number(value, f"{path}:{line_number}"), unit, netlist))
@@ -785,8 +786,8 @@ def render(data, sources, pictures):
                "in state B, VOUT in phase 1 stands at -Vos from its reset level after an odd number of cycles and at 0 "
                "after an even number, and a held phase 2 shows +Vos or -2Vos. VOUT must therefore be read in phase 1 "
                "after an even number of cycles from the release. Vos was "
-               f"{model_chop['state_offset_chop_uv']:.0f} uV at tt without mismatch (model bench), and it is of the order "
-               "of the untrimmed offset of the unchopped macro on a real die.\n")
+               f"{model_chop['state_offset_chop_uv']:.0f} uV at tt without mismatch (model bench), and on a die with "
+               "mismatch it also carries the pair's and the mirror's offsets.\n")
     out.append("The chopped mode is trimmed on its own, with the same search and CHOP high (`make trim SEED=n CHOP=1`, "
                "`python3 -m runhush.trim --chop`). The code found with CHOP high is valid with CHOP high only, and the "
                "production code with CHOP low only.\n")

@@ -391,3 +391,12 @@ def test_chop_noise_curve_takes_the_chopped_column(tmp_path):
     path.write_text("10 3e-7 0\n100 1e-7 3e-8\n")
     with pytest.raises(DatasheetError, match="not positive"):
         datasheet.chop_noise_curve(path)
+
+
+def test_values_line_without_a_unit_is_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nchop_sequence,tt,1.0,,schematic\n")
+    assert datasheet.read_values(path)["chop_sequence"][0].unit == ""
+    path.write_text("row,where,value,unit,netlist\nchop_sequence,tt,,,schematic\n")
+    with pytest.raises(DatasheetError, match="garbled"):
+        datasheet.read_values(path)

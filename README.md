@@ -38,54 +38,61 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree, the clean-clone CI run of the CI section (`make merged`, then `signoff run` of each file), from whose build/signoff `make datasheet` wrote doc/datasheet.md. A local run of the same tree gave the same values.csv for every configuration. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors. The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple is missed and the fault that guards it can't be judged while it is (signoff/pending).
+Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree, the clean-clone CI run of the CI section (`make merged`, then `signoff run` of each file), from whose build/signoff `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors, and the chopped noise rows are estimates from .noise (Chopped mode below). The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple, settling_tail and chop_offset_trimmed are missed after three recorded attempts each and the fault that guards supply_ripple can't be judged while it is missed (signoff/pending). Every bench of the unchopped macro ran with CHOP low and the chopper switches in the path.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (gain error) | 0.5 % | 0.197 % | integrate, tt |
+| function_typical (gain error) | 0.5 % | 0.194 % | integrate, tt |
 | function | 0.5 % | 0.213 % | integrate, ff |
 | supply_current | 350 uA | 328 uA | integrate, tt |
-| noise_1k | 60 nV/rtHz | 37.2 nV/rtHz (code 0) | noise, ff, 85 C, 1.98 V |
-| noise_1k_stretch | 40 nV/rtHz | 37.2 nV/rtHz | noise, ff, 85 C, 1.98 V |
-| noise_integrated | 8 uVrms | 3.37 uVrms (code 0) | noise, ff, 85 C, 1.98 V |
-| dc_gain | 72 dB | 76.3 dB | ota, ss, -40 C, 1.62 V |
-| phase_margin | 60 deg | 75.3 deg | loop, ff, 85 C, 1.8 V |
-| phase_margin_reset | 45 deg | 65.9 deg | loop, ff, 85 C, 1.62 V |
-| settling | 400 ns | 246 ns | settle, ss, -40 C |
+| noise_1k | 60 nV/rtHz | 37.4 nV/rtHz (code 0) | noise, ff, 85 C, 1.62 V |
+| noise_1k_stretch | 40 nV/rtHz | 37.4 nV/rtHz | noise, ff, 85 C, 1.62 V |
+| noise_integrated | 8 uVrms | 3.39 uVrms (code 0) | noise, ff, 85 C, 1.62 V |
+| dc_gain | 72 dB | 76.1 dB | ota, ff, 85 C, 1.62 V |
+| phase_margin | 60 deg | 73.4 deg | loop, ff, 85 C, 1.62 V, worse of states A and B |
+| phase_margin_reset | 45 deg | 61.5 deg | loop, ff, 85 C, 1.62 V, worse of states A and B |
+| settling | 400 ns | 252 ns | settle, ss, -40 C |
 | startup | 20 us | 0 us | startup, every point (IOTA is up before VDD reaches 1.62 V) |
-| trim_span | 6 mV | 6.36 mV | dac, tt |
-| offset_trimmed_typical | 250 uV | 205 uV | trim, tt, eight samples |
-| offset_trimmed_corners | 1000 uV | 442 uV | trim, ff, eight samples |
-| offset_untrimmed (reported) | none | 1581 uV, largest of eight | trim, tt, eight samples |
-| model_agreement | 1 % of FS | 0.056 % | model, ss |
-| settling_tail (own row) | 0.05 mV | 0.048 mV | settle, ss, 85 C |
-| first_step (own row) | 2 mV | 1.04 mV | rstsync, ff |
-| swing_step_high (own row) | 0.5 % | 0.249 % | swing, ff, 85 C, 1.62 V |
-| swing_step_low (own row) | 0.5 % | 0.181 % | swing, ff, 85 C, 1.62 V |
-| swing_hold_high (own row) | 250 uV | 145 uV | swing, ff, 85 C, 1.62 V |
-| swing_hold_low (own row) | 250 uV | 87 uV | swing, ff, 85 C, 1.98 V |
-| supply_ripple (own row) | 250 uV | 314 uV, missed | ripple, ss |
+| trim_span | 6 mV | 6.34 mV | dac, tt |
+| offset_trimmed_typical | 250 uV | 187 uV | trim, tt, eight samples |
+| offset_trimmed_corners | 1000 uV | 413 uV | trim, ss, eight samples |
+| offset_untrimmed (reported) | none | 1284 uV, largest of eight | trim, tt, eight samples |
+| model_agreement | 1 % of FS | 0.076 % | model, ss |
+| settling_tail (own row) | 0.05 mV | 0.0545 mV, missed | settle, ss, 85 C |
+| first_step (own row) | 2 mV | 0.99 mV | rstsync, ff |
+| swing_step_high (own row) | 0.5 % | 0.254 % | swing, ff, 85 C, 1.62 V |
+| swing_step_low (own row) | 0.5 % | 0.188 % | swing, ff, 85 C, 1.62 V |
+| swing_hold_high (own row) | 250 uV | 148 uV | swing, ff, 85 C, 1.62 V |
+| swing_hold_low (own row) | 250 uV | 90 uV | swing, ff, 85 C, 1.98 V |
+| supply_ripple (own row) | 250 uV | 432 uV, missed | ripple, ff |
+| chop_function (own row) | 0.5 % | 0.300 % | chop, ff |
+| chop_sequence (own row) | 1 (state A, then B, after each release) | 1 at every corner | chop_state |
+| chop_offset_trimmed (own row) | 250 uV | 270 uV, missed | chop_trim, ff, eight samples (61 uV at tt, 195 uV at ss) |
+| chop_offset_untrimmed (own row, reported) | none | 1708 uV, largest of eight | chop_trim, ff, eight samples |
+| chop_noise_10 (own row, estimate from .noise) | 60 nV/rtHz | 36.5 nV/rtHz | chop_noise, ff |
+| chop_noise_1k (own row, estimate from .noise, reported) | none | 36.5 nV/rtHz | chop_noise, ff |
+| model_agreement_chop (own row) | 1 % of FS | 0.057 % | model_chop, ff |
 
-The noise bench runs trim codes 0, 16 and 31 and gives the worst. At ff, 85 C, 1.98 V the three codes give 37.2, 34.8 and 37.1 nV/rtHz at 1 kHz. The trim codes of the eight samples are 14, 16, 16, 14, 14, 14, 16 and 20, the same at tt, ss and ff.
+The noise bench runs trim codes 0, 16 and 31 and gives the worst. The trim codes of the eight samples are 14, 17, 17, 14, 14, 13, 15 and 16, the same at tt, ss and ff, and 8 or 9 in chopped mode.
 
-The ripple bench integrates VIN = VREF with 50 mV of ripple on VDD at 10 kHz, 100 kHz, 333 kHz and 500 kHz and gives the largest departure of a step from the ripple-free mean. In the same run it gave 26, 78, 281 and 171 uV at tt, 16, 79, 314 and 128 uV at ss and 16, 72, 309 and 226 uV at ff. With the pair's well on VDD, as before the revision, 333 kHz gave 15.7 mV at tt. The steps of the revision and the paths that are left are in doc/design-notes.md (Supply rejection and the settling tail). The startup bench prints the start-up's margin beside its row: IOTA reached 90 % of its final value at a supply of 1.27 to 1.47 V over the 27 points, and the replica of the start-up's pull-up leg carried 0.005 to 7.6 nA once the core ran (7.6 nA at ff, 85 C, 1.98 V).
+The ripple bench integrates VIN = VREF with 50 mV of ripple on VDD at 10 kHz, 100 kHz, 333 kHz and 500 kHz and gives the largest departure of a step from the ripple-free mean. In the same run it gave 18, 100, 409 and 156 uV at tt, 10, 103, 411 and 103 uV at ss and 19, 112, 432 and 221 uV at ff, against 26, 78, 281 and 171 uV at tt before the chopper switches, whose input switches hold their gates at VDD through CH in state A and couple the ripple into INN. With the pair's well on VDD, as before the OTA's revision for supply rejection, 333 kHz gave 15.7 mV at tt. The steps of that revision and the paths that are left are in doc/design-notes.md (Supply rejection and the settling tail, Chopped mode). The startup bench prints the start-up's margin beside its row: IOTA reached 90 % of its final value at a supply of 1.28 to 1.48 V over the 27 points, and the replica of the start-up's pull-up leg carried 0.005 to 7.6 nA once the core ran (7.6 nA at ff, 85 C, 1.98 V).
 
 The ota bench also prints the gain with VOUT held at each end of the output range. No row judges these figures, and they stay below the 72 dB of dc_gain at 85 C (signoff/pending, ota_gain_ends).
 
 | Figure | Worst | Where | At -40 C, worst |
 |---|---|---|---|
-| gain_low_db (VOUT = 0.2 V) | 64.9 dB | ff, 85 C, 1.98 V | 72.2 dB |
-| gain_high_db (VOUT = 1.4 V) | 65.2 dB | ff, 85 C, 1.62 V | 71.3 dB |
-| pair_vsd_mv (pair source-drain voltage) | 461 mV | ff, 85 C, 1.98 V | |
+| gain_low_db (VOUT = 0.2 V) | 66.0 dB | ff, 85 C, 1.98 V | 72.3 dB |
+| gain_high_db (VOUT = 1.4 V) | 63.8 dB | ff, 85 C, 1.62 V | 71.0 dB |
+| pair_vsd_mv (pair and its drain switch, source to TRIML) | 461 mV | ff, 85 C, 1.98 V | |
 
 Each drawn block has a configuration of kind analog that lists it alone. Each has no DRC error in KLayout's deck or Magic's full rules, matches its schematic in LVS, and meets its row on Magic's extraction of that block alone, with the other blocks as schematics:
 
 | Block | Area | Wiring capacitance | Row on its own extraction | Picture |
 |---|---|---|---|---|
-| runhush_ota | 66,760 um^2 | 6,528 fF | dc_gain 76.3 dB (ss, -40 C, 1.62 V) | doc/runhush_ota_layout.png |
-| runhush_integrator | 23,601 um^2 | 701 fF | phase_margin 77.1 deg (ff, 85 C, 1.8 V) | doc/runhush_integrator_layout.png |
-| runhush_trimdac | 54,045 um^2 | 7,317 fF | trim_span 6.40 mV (tt) | doc/runhush_trimdac_layout.png |
-| runhush_bias | 15,140 um^2 | 899 fF | startup 0 us (every point) | doc/runhush_bias_layout.png |
+| runhush_ota | 71,275 um^2 | 6,558 fF | dc_gain 76.1 dB (ff, 85 C, 1.62 V) | doc/runhush_ota_layout.png |
+| runhush_integrator | 23,601 um^2 | 701 fF | phase_margin 75.1 deg (ff, 85 C, 1.62 V) | doc/runhush_integrator_layout.png |
+| runhush_trimdac | 54,045 um^2 | 7,317 fF | trim_span 6.38 mV (tt) | doc/runhush_trimdac_layout.png |
+| runhush_bias | 17,390 um^2 | 1,009 fF | startup 0 us (every point) | doc/runhush_bias_layout.png |
 
 The areas are runhush_*.area_um2 and the wiring capacitances runhush_*.wiring_fF of the sign-off. Most of the wiring capacitance is n-well junction between VDD and VSS. The pictures are written by layout/plot.py.
 
@@ -95,8 +102,9 @@ The planted faults of the same run:
 |---|---|---|
 | the trim DAC generator giving bit k 2*k units, in the netlist and the drawn array alike (tests/faults/dac_unit_count.patch) | circuit | trim_span, 4.10 mV at tt |
 | Cf with three of its four MIM units, in the netlist and the drawn array alike, so g rises to 1.33 (tests/faults/cf_unit_missing.patch) | circuit, a figure of the model | first_step, 134.5 mV at ff |
-| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.67 % at ss, 2.21 % worst of the others |
+| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.66 % at ss, 2.04 % or more at the others |
 | the input pair's well back on VDD, in the netlist and the drawn OTA alike (tests/faults/pair_well_on_vdd.patch) | circuit | not judged: supply_ripple fails without it (signoff/pending) |
+| the chopper state's master latch fed from tbn in place of tb, so the state never toggles (tests/faults/chop_state_stuck.patch) | circuit | chop_sequence, 0 at every corner on the chop_state bench |
 | a pair row of the OTA with its drains crossed (tests/faults/cross_pair_drains.patch) | layout | LVS of runhush_ota |
 | a Cs unit's top plate joined to INN in the integrator's array (tests/faults/cs_top_to_inn.patch) | layout | LVS of runhush_integrator |
 
@@ -106,13 +114,19 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electric
 
 `make signoff` writes the macro's table to build/signoff/runhush/spec/table.md.
 
+## Chopped mode
+
+CHOP high chops the OTA's first stage with twelve nfet_01v8_lvt switches of 4/0.15 (input, pair drains and mirror), driven by CH and CHB from the clock generator. The trim DAC stays on TRIML and TRIMR outside the choppers, and CHOP high keeps a quarter of its current, a step of about 141 uV a code (model bench at tt). The chopper state is A in reset and through the first phase 2 after the release, and toggles at the rising edge of P1E in every phase 1 after that, so the chopper runs at 500 kHz. VOUT is read in phase 1 after an even number of cycles from the release. CH and CHB cross at 0.90 and 0.82 V at tt (chop_state bench). The chopped mode has its own trim (`make trim SEED=7 CHOP=1`) and its own code.
+
+The chopped noise rows are estimates from .noise: the OTA's spectrum in state A folded by the chopper's odd harmonics, plus the toggle charge of the pair's gates (kT Cg, 19.7 uV rms a toggle at tt) as a white density. They give 30.0 to 36.5 nV/rtHz at 10 Hz, where the unchopped OTA gives 293 to 391 nV/rtHz (runhush/chop.py, datasheet). The trimmed chopped offset holds the 250 uV row at tt and ss but reaches 270 uV at ff, because the DAC's step follows the thermal voltage while the charge that it corrects does not (design notes, Chopped mode). The loop bench gives the margins in both states, 73.4 and 73.4 deg in phase 2 and 61.5 and 61.5 deg in reset at ff, 85 C, 1.62 V.
+
 ## Noise of the macro
 
 The OTA's .noise density is the headline, but the macro's own input noise is larger, because the integrator sums a sample every cycle. `make size` and the datasheet give the terms, each an estimate from .noise and kT/C. At tt, 27 C on the schematic (`make size`), 2kT/Cs is 45.5 uVrms a sample, whose white equivalent sqrt(2 sigma^2 / fs) at the input is 64.4 nV/rtHz. The OTA's floor of 15.1 nV/rtHz over the phase-2 loop's noise bandwidth of 11.0 MHz is 50.1 uVrms a sample, or 70.9 nV/rtHz. With the OTA's flicker noise the macro's total is about 101 nV/rtHz at 1 kHz and 9.9 uVrms from 10 Hz to 10 kHz, beside the OTA's 34.3 nV/rtHz and 3.08 uVrms. The first-order aliasing expression of "Noise Analysis and Low-Noise Design of MOS Analog Integrated Circuits" (Section 4) gives the sample-and-hold view of the kT/C term, 22.8 nV/rtHz. The datasheet gives the same terms at each corner from the sign-off's loop and noise runs.
 
 ## Merged extraction
 
-Magic writes each drawn finger as its own device. `make merged` extracts each drawn leaf (`signoff extract`) and runs runhush/merge.py, which sums parallel fingers of 7 um or more with the same terminals, flavour, width and length in pieces of at most 1000 um, so that each stays in the kit's widest model bin, keeps every capacitor and every narrower finger, leaves out dummies with every terminal on one net, and never uses m. signoff/runhush.toml hands the result to the sign-off as each drawn cell's extracted netlist, and the sign-off checks it against the schematic. The revised OTA goes from 403 devices to 17 and the DAC from 369 to its 208. On the tree with only the OTA drawn, at tt, the integrate bench took 37 s in place of 95 s and the 64-cycle transient 81 s in place of 181 s, and every figure moved by less than its numerical error (design notes, Merged extraction).
+Magic writes each drawn finger as its own device. `make merged` extracts each drawn leaf (`signoff extract`) and runs runhush/merge.py, which sums parallel fingers of 7 um or more with the same terminals, flavour, width and length in pieces of at most 1000 um, so that each stays in the kit's widest model bin, keeps every capacitor and every narrower finger, leaves out dummies with every terminal on one net, and never uses m. signoff/runhush.toml hands the result to the sign-off as each drawn cell's extracted netlist, and the sign-off checks it against the schematic. The OTA with its choppers goes from 425 devices to 29 (its twelve switches of 4 um stay as drawn) and the DAC from 369 to its 208. On the tree with only the OTA drawn, at tt, the integrate bench took 37 s in place of 95 s and the 64-cycle transient 81 s in place of 181 s, and every figure moved by less than its numerical error (design notes, Merged extraction).
 
 ## Use
 

@@ -162,6 +162,8 @@ The figures of this section come from schematic runs at one corner (`signoff sim
 
 **Node clash in the first cut.** The first netlist of the state named its master latch's output m, which is also the master node of the release flip-flop, so the two circuits shared a node. The macro then integrated in phase 2 and fell back in phase 1 (0.651 V, then 0.593 V at tt), and the state never left A. The state's nodes now carry a t prefix (tx, tm, ty, tb, tbn).
 
+**Toggle flip-flop at the crossings.** The chop bench at the crossings (outside CI) found the state in B in the first phase 2 after a release at ff_rc_high, 85 C, 1.98 V and sf, 85 C, 1.98 V, and the chop_state bench failed its probe at ff_rc_high. The flip-flop then clocked its master from r1b and its slave from e1, one inverter apart, and at that crossing the RC delay ahead of r1b makes its rise slow, so the two latches could be open together. The latches are now clocked by cm and cs, a cross-coupled NOR pair on e1 and r1b that is never high in both. The chop bench still failed at the same two crossings, now after the second release, with the master closed: the whole latch flipped within one time step of a few ns, about 4 ns after CLK fell, with no clock moving, and a run of the same deck with a 0.05 ns step kept it. The state's latches had only their devices' capacitance, so the simulator could jump the loop to its other state. The clock generator's estimated wire loads now hold 2 fF on each of them (tx, tm, txf, ty, tbn, tb), the order of a drawn node, and the chop bench then met its probe and its row at ff_rc_high, sf and fs at 85 C and 1.98 V. The drawn clock generator will replace these loads with its extraction.
+
 **Crossing of CH and CHB.** With CH driven from tb and CHB from tbn, CHB moved one small inverter earlier than CH, so the two crossed at 1.01 V from A to B and at 0.69 V from B to A (chop bench at tt). CHB's driver now takes tbn through an always-on pass gate that matches the inverter to tb, and the crossings moved to 0.93 and 0.82 V. The chopped offset at code 16 changed by less than 10 uV, so the skew was not the source of the toggle's offset below.
 
 **Toggle rate.** The state toggles at every phase 1, so the chopper runs at fs/2 = 500 kHz. The .noise spectrum of the OTA in state A reaches its white floor of about 15 nV/rtHz near 30 kHz, far below the chopper's frequency. The toggle charge (one pair gate of Cg near 1.5 pF moving from INP to INN with kT Cg of frozen charge, 19.7 uV rms at the input at 27 C) counts as a white density of sqrt(2 sigma^2 / f_toggle), which is 27.9 nV/rtHz at a toggle each cycle. A divided rate would raise it by the square root of the division, 55.8 nV/rtHz at a toggle every fourth cycle, which with the folded floor would leave no room under the 60 nV/rtHz row, so the fastest rate is kept.
@@ -175,3 +177,5 @@ The figures of this section come from schematic runs at one corner (`signoff sim
 **Settling tail with the choppers.** With the twelve switches in the path the sign-off run on the extracted leaves gave 0.0545 mV at ss, 85 C and 0.0496 mV at ss, -40 C against 0.05 mV (0.048 and 0.047 mV before). The error of the down step at ss, 85 C was 330, 136, 54, 31 and 20 uV at 200, 250, 300, 350 and 490 ns and then fell by about 7.7 uV/us until the final read at 3 us, so about 21 uV of the figure is a drift through the bench's 3 us hold that the schematic shows as well (about 8 uV/us, settle at ss, 85 C on the schematics), and the rest is the loop's settling, slowed from 47.5 uV at 300 ns by the input switches' resistance against the pair's gate. Probing the drawn OTA's nets put the OTA's input 14 uV from its final value at 300 ns. Three attempts on copies of the merged extraction at ss, 85 C: the input switches four times wider gave 0.0513 mV, xm9 at 75 uA (the second stage's line) gave 0.0514 mV, and both, with the input switches at w=8, gave 0.0496 mV. None was kept, because the last leaves no margin for the layout and would cost 16 uA of the supply current's 22 uA of room, twice the input switches' charge at each toggle and twice their gate coupling of VDD into INN, so the row is listed in signoff/pending. The source of the hold drift was not traced.
 
 **Chopped trimmed offset at the corners.** The chopped offset at code 16 is mostly charge that no chopper acts on (the integrator's S3 and S4, the input switches at each toggle), and it does not follow the thermal voltage, while the DAC's step does. A code found at tt therefore corrects about 22 % too little at ss and 19 % too much at ff, on a correction near 1 mV. With the input switches at w=4 the chop_trim bench on the merged extraction gave trimmed offsets up to 61 uV at tt, 195 uV at ss and 270 uV at ff (eight samples, 250 uV row), with untrimmed offsets up to 1122, 896 and 1708 uV. Two attempts on copies of the extraction with narrower input switches moved the miss to ss: at w=2 the worst was 261 uV at ss (218 uV at ff), and at w=1 287 uV at ss (152 uV at ff), because a smaller toggle charge lowers the offset at ff more than at tt and ss. No width holds both corners, so w=4 was kept for its settling and noise, and the row is listed in signoff/pending with the best figure (261 uV). Holding it would need a chopped DAC step whose temperature law follows the offset it corrects, or a smaller charge to correct.
+
+**Simulation time.** With the chopper switches in the drawn OTA every transient of the macro became slower, although the CHOP-low benches switch nothing in the choppers: summed over each bench's run folders (from the first to the last file a folder holds), trim took 2611 s against 1921 s in the clean-clone run before the choppers, swing 1389 s against 928 s and model 805 s against 523 s (local sign-off run with the chop_trim row at tt alone). The macro's spec check took 1110 s and its faults 502 s, which with the chopped trim at three corners would leave little of the 30 minutes. The trim command now simulates a deck once for every run of one sign-off that holds the same deck, with comment lines left out of the comparison: the search at typical of a sample is the same at every corner, so the runs at ss and ff read the decks of the first run that simulated them, under a lock, and simulate only their two decks at their own corner. The chopped trim at ss and ff over eight samples then took 177 s on 8 cores. The chopped state's row has a short bench of its own (chop_state, 8.6 us), so its planted fault reruns that bench alone.
