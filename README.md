@@ -38,7 +38,7 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree, the clean-clone CI run of the CI section (`make merged`, then `signoff run` of each file), from whose build/signoff `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors, and the chopped noise rows are estimates from .noise (Chopped mode below). The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple, settling_tail and chop_offset_trimmed are missed after three recorded attempts each and the fault that guards supply_ripple can't be judged while it is missed (signoff/pending). Every bench of the unchopped macro ran with CHOP low and the chopper switches in the path.
+Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree, the clean-clone CI run of the CI section (`make merged`, then `signoff run` of each file), from whose build/signoff `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors, and the chopped noise rows are estimates from .noise (Chopped mode below). The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple and settling_tail are missed after three recorded attempts each and the fault that guards supply_ripple can't be judged while it is missed (signoff/pending). Every bench of the unchopped macro ran with CHOP low and the chopper switches in the path.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -67,8 +67,8 @@ Every figure below comes from one `signoff run` of each configuration in signoff
 | supply_ripple (own row) | 250 uV | 432 uV, missed | ripple, ff |
 | chop_function (own row) | 0.5 % | 0.300 % | chop, ff |
 | chop_sequence (own row) | 1 (state A, then B, after each release) | 1 at every corner | chop_state |
-| chop_offset_trimmed (own row) | 250 uV | 270 uV, missed | chop_trim, ff, eight samples (61 uV at tt, 195 uV at ss) |
-| chop_offset_untrimmed (own row, reported) | none | 1708 uV, largest of eight | chop_trim, ff, eight samples |
+| chop_offset_trimmed (own row) | 250 uV | 220 uV | chop_trim, ff, eight samples (71 uV at tt, 93 uV at ss) |
+| chop_offset_untrimmed (own row, reported) | none | 1900 uV, largest of eight | chop_trim, ff, eight samples |
 | chop_noise_10 (own row, estimate from .noise) | 60 nV/rtHz | 36.5 nV/rtHz | chop_noise, ff |
 | chop_noise_1k (own row, estimate from .noise, reported) | none | 36.5 nV/rtHz | chop_noise, ff |
 | model_agreement_chop (own row) | 1 % of FS | 0.057 % | model_chop, ff |
@@ -118,7 +118,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electric
 
 CHOP high chops the OTA's first stage with twelve nfet_01v8_lvt switches of 4/0.15 (input, pair drains and mirror), driven by CH and CHB from the clock generator. The trim DAC stays on TRIML and TRIMR outside the choppers, and CHOP high keeps a quarter of its current, a step of about 141 uV a code (model bench at tt). The chopper state is A in reset and through the first phase 2 after the release, and toggles at the rising edge of P1E in every phase 1 after that, so the chopper runs at 500 kHz. VOUT is read in phase 1 after an even number of cycles from the release. CH and CHB cross at 0.90 and 0.82 V at tt (chop_state bench). The chopped mode has its own trim (`make trim SEED=7 CHOP=1`) and its own code.
 
-The chopped noise rows are estimates from .noise: the OTA's spectrum in state A folded by the chopper's odd harmonics, plus the toggle charge of the pair's gates (kT Cg, 19.7 uV rms a toggle at tt) as a white density. They give 30.0 to 36.5 nV/rtHz at 10 Hz, where the unchopped OTA gives 293 to 391 nV/rtHz (runhush/chop.py, datasheet). The trimmed chopped offset holds the 250 uV row at tt and ss but reaches 270 uV at ff, because the DAC's step follows the thermal voltage while the charge that it corrects does not (design notes, Chopped mode). The loop bench gives the margins in both states, 73.4 and 73.4 deg in phase 2 and 61.5 and 61.5 deg in reset at ff, 85 C, 1.62 V.
+The chopped noise rows are estimates from .noise: the OTA's spectrum in state A folded by the chopper's odd harmonics, plus the toggle charge of the pair's gates (kT Cg, 19.7 uV rms a toggle at tt) as a white density. They give 30.0 to 36.5 nV/rtHz at 10 Hz, where the unchopped OTA gives 293 to 391 nV/rtHz (runhush/chop.py, datasheet). The trimmed chopped offset holds the 250 uV row at every corner with 220 uV at ff, where the margin is smallest, because the DAC's step follows the thermal voltage while the charge that it corrects does not (design notes, Chopped mode). The loop bench gives the margins in both states, 73.4 and 73.4 deg in phase 2 and 61.5 and 61.5 deg in reset at ff, 85 C, 1.62 V.
 
 ## Noise of the macro
 

@@ -122,6 +122,30 @@ The OTA was revised after the run above (pair's well on its source, cascoded tai
 
 The ripple row, already missed at the locked corners (signoff/pending), is missed at 12 of the 15 crossings, worst at sf, -40 C, 1.62 V with 474 uV, and 333 kHz gives the largest departure at every crossing. settling_tail is missed at ff_rc_high, 85 C, 1.98 V with 0.061 mV and met at every other crossing. The cause at that crossing was not traced. dc_gain, settling and the rest of the ota bench's rows are met at every crossing. The gain at the ends of the output range falls to 63.8 dB at fs, 85 C, 1.62 V, where no row judges it (signoff/pending, ota_gain_ends).
 
+## With the chopped mode
+
+The chopper switches were added to the OTA after the run above, with the chopper state in the clock generator and the DAC's fine range in the bias. The settle and chop benches were run once more at every crossing, with the four leaves extracted and merged and the clock generator on its schematic, by `signoff sim bench/crossings.toml chop settle --corner CORNER --at temp=T --at vdd=V -j 2`, four crossings at a time, outside CI. The chop bench failed its probe of the chopper state at ff_rc_high and sf, 85 C, 1.98 V, and the clock generator was changed (design notes, Chopped mode), so the chop bench was run again at every crossing with non-overlapping clocks for the state's latches, and at the three crossings at 85 C and 1.98 V once more with the estimated loads on the latches' nodes. The chop column gives the last run at each crossing. The settle figures come from the first run, in which CHOP was low and the clock generator's change does not bear on them.
+
+| Crossing | t_settle_ns (max 400) | tail_300ns_mv (max 0.05) | chop gain_error_pct (max 0.5) | Rows |
+|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 251.9 | 0.050 | 0.268 | met |
+| ss, -40 C, 1.98 V | 240.6 | 0.036 | 0.270 | met |
+| ff, 85 C, 1.62 V | 176.2 | 0.034 | 0.311 | met |
+| ss, 85 C, 1.62 V | 232.2 | 0.054 | 0.266 | missed: settling_tail |
+| ff, -40 C, 1.98 V | 175.9 | 0.008 | 0.285 | met |
+| ss_rc_low, -40 C, 1.62 V | 172.6 | 0.008 | 0.301 | met |
+| ff_rc_high, 85 C, 1.98 V | 193.0 | 0.062 | 0.285 | missed: settling_tail |
+| sf, -40 C, 1.62 V | 218.2 | 0.011 | 0.285 | met |
+| sf, -40 C, 1.98 V | 211.9 | 0.008 | 0.302 | met |
+| sf, 85 C, 1.62 V | 209.2 | 0.033 | 0.274 | met |
+| sf, 85 C, 1.98 V | 206.3 | 0.032 | 0.264 | met |
+| fs, -40 C, 1.62 V | 224.4 | 0.015 | 0.301 | met |
+| fs, -40 C, 1.98 V | 218.0 | 0.013 | 0.281 | met |
+| fs, 85 C, 1.62 V | 218.7 | 0.037 | 0.354 | met |
+| fs, 85 C, 1.98 V | 214.7 | 0.036 | 0.328 | met |
+
+Every chop run met chop_function, and the chopper state was A in the first phase 2 after both releases and B in the second. settling_tail is missed at ss, 85 C, 1.62 V, a point of the locked corner ss, with 0.054 mV (signoff/pending), and at ff_rc_high, 85 C, 1.98 V with 0.062 mV as before the choppers. The ss, -40 C, 1.62 V point meets it with 0.0496 mV.
+
 ## Commands
 
 `make crossings JOBS=3` runs the following for each crossing, with CORNER, T and V from the tables above, and writes the sign-off's output to build/crossings/CORNER_TC_VV.log. It ends with an error that lists the crossings with a missed row.

@@ -176,6 +176,6 @@ The figures of this section come from schematic runs at one corner (`signoff sim
 
 **Settling tail with the choppers.** With the twelve switches in the path the sign-off run on the extracted leaves gave 0.0545 mV at ss, 85 C and 0.0496 mV at ss, -40 C against 0.05 mV (0.048 and 0.047 mV before). The error of the down step at ss, 85 C was 330, 136, 54, 31 and 20 uV at 200, 250, 300, 350 and 490 ns and then fell by about 7.7 uV/us until the final read at 3 us, so about 21 uV of the figure is a drift through the bench's 3 us hold that the schematic shows as well (about 8 uV/us, settle at ss, 85 C on the schematics), and the rest is the loop's settling, slowed from 47.5 uV at 300 ns by the input switches' resistance against the pair's gate. Probing the drawn OTA's nets put the OTA's input 14 uV from its final value at 300 ns. Three attempts on copies of the merged extraction at ss, 85 C: the input switches four times wider gave 0.0513 mV, xm9 at 75 uA (the second stage's line) gave 0.0514 mV, and both, with the input switches at w=8, gave 0.0496 mV. None was kept, because the last leaves no margin for the layout and would cost 16 uA of the supply current's 22 uA of room, twice the input switches' charge at each toggle and twice their gate coupling of VDD into INN, so the row is listed in signoff/pending. The source of the hold drift was not traced.
 
-**Chopped trimmed offset at the corners.** The chopped offset at code 16 is mostly charge that no chopper acts on (the integrator's S3 and S4, the input switches at each toggle), and it does not follow the thermal voltage, while the DAC's step does. A code found at tt therefore corrects about 22 % too little at ss and 19 % too much at ff, on a correction near 1 mV. With the input switches at w=4 the chop_trim bench on the merged extraction gave trimmed offsets up to 61 uV at tt, 195 uV at ss and 270 uV at ff (eight samples, 250 uV row), with untrimmed offsets up to 1122, 896 and 1708 uV. Two attempts on copies of the extraction with narrower input switches moved the miss to ss: at w=2 the worst was 261 uV at ss (218 uV at ff), and at w=1 287 uV at ss (152 uV at ff), because a smaller toggle charge lowers the offset at ff more than at tt and ss. No width holds both corners, so w=4 was kept for its settling and noise, and the row is listed in signoff/pending with the best figure (261 uV). Holding it would need a chopped DAC step whose temperature law follows the offset it corrects, or a smaller charge to correct.
+**Chopped trimmed offset at the corners.** The chopped offset at code 16 is mostly charge that no chopper acts on (the integrator's S3 and S4, the input switches at each toggle), and it does not follow the thermal voltage, while the DAC's step does. A code found at tt therefore corrects about 22 % too little at ss and 19 % too much at ff, on a correction near 1 mV. With the first clocks of the toggle flip-flop and the input switches at w=4 the chop_trim bench on the merged extraction gave trimmed offsets up to 61 uV at tt, 195 uV at ss and 270 uV at ff (eight samples, 250 uV row). Narrower input switches on copies of the extraction moved the miss to ss: at w=2 the worst was 261 uV at ss (218 uV at ff), and at w=1 287 uV at ss (152 uV at ff), because a smaller toggle charge lowers the offset at ff more than at tt and ss. With the non-overlapping clocks cm and cs, which move each toggle two small gates later (Toggle flip-flop at the crossings), the clean-clone CI run gave 19 to 71 uV at tt, 42 to 93 uV at ss and 160 to 220 uV at ff, with untrimmed offsets of 1198 to 1246, 957 to 999 and 1822 to 1900 uV, so the row is met with w=4. Its margin at ff is 30 uV, and it rests on the ratio of the offsets at ff and tt, which the toggle's timing moves.
 
 **Simulation time.** With the chopper switches in the drawn OTA every transient of the macro became slower, although the CHOP-low benches switch nothing in the choppers: summed over each bench's run folders (from the first to the last file a folder holds), trim took 2611 s against 1921 s in the clean-clone run before the choppers, swing 1389 s against 928 s and model 805 s against 523 s (local sign-off run with the chop_trim row at tt alone). The macro's spec check took 1110 s and its faults 502 s, which with the chopped trim at three corners would leave little of the 30 minutes. The trim command now simulates a deck once for every run of one sign-off that holds the same deck, with comment lines left out of the comparison: the search at typical of a sample is the same at every corner, so the runs at ss and ff read the decks of the first run that simulated them, under a lock, and simulate only their two decks at their own corner. The chopped trim at ss and ff over eight samples then took 177 s on 8 cores. The chopped state's row has a short bench of its own (chop_state, 8.6 us), so its planted fault reruns that bench alone.
