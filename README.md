@@ -42,8 +42,8 @@ Every figure below comes from one `signoff run` of each configuration in signoff
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (gain error) | 0.5 % | 0.194 % | integrate, tt |
-| function | 0.5 % | 0.213 % | integrate, ff |
+| function_typical (gain error) | 0.5 % | 0.195 % | integrate, tt |
+| function | 0.5 % | 0.210 % | integrate, ff |
 | supply_current | 350 uA | 328 uA | integrate, tt |
 | noise_1k | 60 nV/rtHz | 37.4 nV/rtHz (code 0) | noise, ff, 85 C, 1.62 V |
 | noise_1k_stretch | 40 nV/rtHz | 37.4 nV/rtHz | noise, ff, 85 C, 1.62 V |
@@ -54,28 +54,28 @@ Every figure below comes from one `signoff run` of each configuration in signoff
 | settling | 400 ns | 252 ns | settle, ss, -40 C |
 | startup | 20 us | 0 us | startup, every point (IOTA is up before VDD reaches 1.62 V) |
 | trim_span | 6 mV | 6.34 mV | dac, tt |
-| offset_trimmed_typical | 250 uV | 187 uV | trim, tt, eight samples |
-| offset_trimmed_corners | 1000 uV | 413 uV | trim, ss, eight samples |
-| offset_untrimmed (reported) | none | 1284 uV, largest of eight | trim, tt, eight samples |
-| model_agreement | 1 % of FS | 0.076 % | model, ss |
+| offset_trimmed_typical | 250 uV | 190 uV | trim, tt, eight samples |
+| offset_trimmed_corners | 1000 uV | 452 uV | trim, ss, eight samples |
+| offset_untrimmed (reported) | none | 1661 uV, largest of eight | trim, tt, eight samples |
+| model_agreement | 1 % of FS | 0.070 % | model, ss |
 | settling_tail (own row) | 0.05 mV | 0.0545 mV, missed | settle, ss, 85 C |
 | first_step (own row) | 2 mV | 0.99 mV | rstsync, ff |
 | swing_step_high (own row) | 0.5 % | 0.254 % | swing, ff, 85 C, 1.62 V |
-| swing_step_low (own row) | 0.5 % | 0.188 % | swing, ff, 85 C, 1.62 V |
-| swing_hold_high (own row) | 250 uV | 148 uV | swing, ff, 85 C, 1.62 V |
-| swing_hold_low (own row) | 250 uV | 90 uV | swing, ff, 85 C, 1.98 V |
-| supply_ripple (own row) | 250 uV | 432 uV, missed | ripple, ff |
+| swing_step_low (own row) | 0.5 % | 0.190 % | swing, ff, 85 C, 1.62 V |
+| swing_hold_high (own row) | 250 uV | 150 uV | swing, ff, 85 C, 1.62 V |
+| swing_hold_low (own row) | 250 uV | 94 uV | swing, ff, 85 C, 1.98 V |
+| supply_ripple (own row) | 250 uV | 435 uV, missed | ripple, ff |
 | chop_function (own row) | 0.5 % | 0.300 % | chop, ff |
 | chop_sequence (own row) | 1 (state A, then B, after each release) | 1 at every corner | chop_state |
 | chop_offset_trimmed (own row) | 250 uV | 220 uV | chop_trim, ff, eight samples (71 uV at tt, 93 uV at ss) |
 | chop_offset_untrimmed (own row, reported) | none | 1900 uV, largest of eight | chop_trim, ff, eight samples |
 | chop_noise_10 (own row, estimate from .noise) | 60 nV/rtHz | 36.5 nV/rtHz | chop_noise, ff |
 | chop_noise_1k (own row, estimate from .noise, reported) | none | 36.5 nV/rtHz | chop_noise, ff |
-| model_agreement_chop (own row) | 1 % of FS | 0.057 % | model_chop, ff |
+| model_agreement_chop (own row) | 1 % of FS | 0.055 % | model_chop, ff |
 
-The noise bench runs trim codes 0, 16 and 31 and gives the worst. The trim codes of the eight samples are 14, 17, 17, 14, 14, 13, 15 and 16, the same at tt, ss and ff, and 8 or 9 in chopped mode.
+The noise bench runs trim codes 0, 16 and 31 and gives the worst. The trim codes of the eight samples are 17, 13, 15, 12, 16, 17, 16 and 16, the same at tt, ss and ff, and 7 for every sample in chopped mode.
 
-The ripple bench integrates VIN = VREF with 50 mV of ripple on VDD at 10 kHz, 100 kHz, 333 kHz and 500 kHz and gives the largest departure of a step from the ripple-free mean. In the same run it gave 18, 100, 409 and 156 uV at tt, 10, 103, 411 and 103 uV at ss and 19, 112, 432 and 221 uV at ff, against 26, 78, 281 and 171 uV at tt before the chopper switches, whose input switches hold their gates at VDD through CH in state A and couple the ripple into INN. With the pair's well on VDD, as before the OTA's revision for supply rejection, 333 kHz gave 15.7 mV at tt. The steps of that revision and the paths that are left are in doc/design-notes.md (Supply rejection and the settling tail, Chopped mode). The startup bench prints the start-up's margin beside its row: IOTA reached 90 % of its final value at a supply of 1.28 to 1.48 V over the 27 points, and the replica of the start-up's pull-up leg carried 0.005 to 7.6 nA once the core ran (7.6 nA at ff, 85 C, 1.98 V).
+The ripple bench integrates VIN = VREF with 50 mV of ripple on VDD at 10 kHz, 100 kHz, 333 kHz and 500 kHz and gives the largest departure of a step from the ripple-free mean. In the same run it gave 15, 90, 416 and 165 uV at tt, 10, 99, 412 and 104 uV at ss and 11, 107, 435 and 229 uV at ff, against 26, 78, 281 and 171 uV at tt before the chopper switches, whose input switches hold their gates at VDD through CH in state A and couple the ripple into INN. With the pair's well on VDD, as before the OTA's revision for supply rejection, 333 kHz gave 15.7 mV at tt. The steps of that revision and the paths that are left are in doc/design-notes.md (Supply rejection and the settling tail, Chopped mode). The startup bench prints the start-up's margin beside its row: IOTA reached 90 % of its final value at a supply of 1.28 to 1.48 V over the 27 points, and the replica of the start-up's pull-up leg carried 0.005 to 7.6 nA once the core ran (7.6 nA at ff, 85 C, 1.98 V).
 
 The ota bench also prints the gain with VOUT held at each end of the output range. No row judges these figures, and they stay below the 72 dB of dc_gain at 85 C (signoff/pending, ota_gain_ends).
 
@@ -116,7 +116,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electric
 
 ## Chopped mode
 
-CHOP high chops the OTA's first stage with twelve nfet_01v8_lvt switches of 4/0.15 (input, pair drains and mirror), driven by CH and CHB from the clock generator. The trim DAC stays on TRIML and TRIMR outside the choppers, and CHOP high keeps a quarter of its current, a step of about 141 uV a code (model bench at tt). The chopper state is A in reset and through the first phase 2 after the release, and toggles at the rising edge of P1E in every phase 1 after that, so the chopper runs at 500 kHz. VOUT is read in phase 1 after an even number of cycles from the release. CH and CHB cross at 0.90 and 0.82 V at tt (chop_state bench). The chopped mode has its own trim (`make trim SEED=7 CHOP=1`) and its own code.
+CHOP high chops the OTA's first stage with twelve nfet_01v8_lvt switches of 4/0.15 (input, pair drains and mirror), driven by CH and CHB from the clock generator. The trim DAC stays on TRIML and TRIMR outside the choppers, and CHOP high keeps a quarter of its current, a step of about 141 uV a code (model bench at tt). The chopper state is A in reset and through the first phase 2 after the release, and toggles at the rising edge of P1E in every phase 1 after that, so the chopper runs at 500 kHz. VOUT is read in phase 1 after an even number of cycles from the release. CH and CHB cross at 0.95 V from state A to B and at 0.77 V back at tt (chop_state bench). The chopped mode has its own trim (`make trim SEED=7 CHOP=1`) and its own code.
 
 The chopped noise rows are estimates from .noise: the OTA's spectrum in state A folded by the chopper's odd harmonics, plus the toggle charge of the pair's gates (kT Cg, 19.7 uV rms a toggle at tt) as a white density. They give 30.0 to 36.5 nV/rtHz at 10 Hz, where the unchopped OTA gives 293 to 391 nV/rtHz (runhush/chop.py, datasheet). The trimmed chopped offset holds the 250 uV row at every corner with 220 uV at ff, where the margin is smallest, because the DAC's step follows the thermal voltage while the charge that it corrects does not (design notes, Chopped mode). The loop bench gives the margins in both states, 73.4 and 73.4 deg in phase 2 and 61.5 and 61.5 deg in reset at ff, 85 C, 1.62 V.
 
@@ -145,7 +145,7 @@ and the tests pass with
 | `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their low-Vt flavours into gm/ID, fT, gm/gds and Vgs tables in build/size, then the OTA's sizes, its per-device noise table beside ngspice .noise, the mirror pole beside the crossovers, and the macro's sampled noise terms and total from the loop and noise benches at tt |
 | `make sim CORNER=ss TEMP=-40` | the benches at one corner (tt, ss or ff) through `signoff sim`, with an optional TEMP and VDD |
 | `make trim SEED=7` | the production trim at tt on one mismatch sample of the schematic blocks, printing the code and the residual offset; `CHOP=1` trims the chopped mode |
-| `make test` | the tests of the project's Python (sizing, trim, model, merge, records, datasheet) |
+| `make test` | the tests of the project's Python (sizing, trim, model, merge, records, datasheet, the chopped noise estimate) |
 | `make merged` | draws the four leaves into build/layout, extracts each (`signoff extract`) and merges its parallel fingers into build/merged |
 | `make signoff` | `signoff run` on signoff/runhush.toml |
 | `make layout` | draws the OTA, the integrator, the trim DAC and the bias with gdstk into build/layout, then `signoff run signoff/CELL.toml` checks each in KLayout and Magic (DRC), Magic and netgen (LVS) and simulates its row on its extraction |
@@ -157,7 +157,7 @@ and the tests pass with
 | `make ota-range` | the OTA's open-loop gain over the output range at tt, ss and ff (bench/ota_range.sp), into doc/records/ota_gain_range.csv |
 | `make datasheet` | doc/datasheet.md and its curves in doc/, from the last `signoff run` of every configuration (build/signoff, SIGNOFF_RUN sets another) and the records |
 
-The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync, swing, ripple, chop and chop_noise (whose post script runhush/chop.py folds the spectrum). Every bench of the unchopped macro drives CHOP low through a pin resistor, or holds the OTA's choppers in state A where it places the blocks alone. The trim bench is the command `python3 -m runhush.trim --bench` and the chopped one `--bench --chop`, and the model bench the command `python3 -m runhush.model --bench` and the chopped one `--bench --chop --cycles 32 --vin-mv 18.75`.
+The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync, swing, ripple, chop, chop_state and chop_noise (whose post script runhush/chop.py folds the spectrum). Every bench of the unchopped macro drives CHOP low through a pin resistor, or holds the OTA's choppers in state A where it places the blocks alone. The trim bench is the command `python3 -m runhush.trim --bench` and the chopped one `--bench --chop`, and the model bench the command `python3 -m runhush.model --bench` and the chopped one `--bench --chop --cycles 32 --vin-mv 18.75`.
 
 ## Model
 
@@ -175,4 +175,4 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), after the OTA's revision for supply rejection | 1061 s, runhush SIGNOFF OPEN (supply_ripple and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. Each configuration's time is the sum of its checks' times as the run printed them: runhush 902 s (its spec check 640 s, its four faults 262 s), runhush_bias 22 s, runhush_integrator 40 s, runhush_ota 53 s, runhush_trimdac 55 s. The leaves run DRC, LVS and extraction side by side, so these sums add up to a little more than the whole run, set-up, tests, the model testbench and `make merged` included. The specification's 30 minutes on 8 cores are met with about 12 minutes to spare. A second clean-clone run after the last changes to the datasheet generator and comments took 1053 s, with the same verdicts and the same values.csv in every configuration |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), with the chopped mode | 1661 s, runhush SIGNOFF OPEN (supply_ripple, settling_tail and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. Each configuration's time is the sum of its checks' times as the run printed them: runhush 1436 s (its spec check 944 s, its five faults 492 s, of which the model fault's three corners in series set the time), runhush_bias 24 s, runhush_integrator 84 s, runhush_ota 62 s, runhush_trimdac 65 s. The leaves run DRC, LVS and extraction side by side, so these sums add up to a little more than the whole run, set-up, tests, the model testbench and `make merged` included. The specification's 30 minutes on 8 cores are met with about 2 minutes to spare. An earlier clean-clone run of the same tree, with a row of signoff/pending that the run no longer needed, took 1720 s with the same values.csv in every configuration, and one before the last change to the clock generator 1633 s, so the margin is small and the run's time varies by a few per cent |

@@ -52,48 +52,48 @@ The trim stops with an error on a missing or non-finite measurement, on an offse
 
 CHOP high chops the OTA's first stage. Three choppers of four nfet_01v8_lvt switches each sit at the pair's gates, at its drains and at the mirror's drains. They are straight in state A and crossed in state B, which keeps the signal's polarity and reverses the sign of the pair's and the mirror's offset and flicker noise. The trim DAC stays on the first-stage nodes outside the choppers, so it can still null the switches' charge of the integrator, which no chopper acts on. CHOP high also selects a quarter of the DAC's current, so each code moves the chopped offset by about 141 uV a cycle (model bench at tt). CHOP low holds state A, so the switches stay in the path of the unchopped macro.
 
-The state is A while RST holds and through the first phase 2 after the release, and it toggles at the start of every phase 1 after that, after S4 has opened. With a state offset of +Vos in state A and -Vos in state B, VOUT in phase 1 stands at -Vos from its reset level after an odd number of cycles and at 0 after an even number, and a held phase 2 shows +Vos or -2Vos. VOUT must therefore be read in phase 1 after an even number of cycles from the release. Vos was 266 uV at tt without mismatch (model bench), and on a die with mismatch it also carries the pair's and the mirror's offsets.
+The state is A while RST holds and through the first phase 2 after the release, and it toggles at the start of every phase 1 after that, after S4 has opened. With a state offset of +Vos in state A and -Vos in state B, VOUT in phase 1 stands at -Vos from its reset level after an odd number of cycles and at 0 after an even number, and a held phase 2 shows +Vos or -2Vos. VOUT must therefore be read in phase 1 after an even number of cycles from the release. Vos was -19 uV at tt without mismatch (model bench), and on a die with mismatch it also carries the pair's and the mirror's offsets.
 
 The chopped mode is trimmed on its own, with the same search and CHOP high (`make trim SEED=n CHOP=1`, `python3 -m runhush.trim --chop`). The code found with CHOP high is valid with CHOP high only, and the production code with CHOP low only.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run in build/signoff. Each is the worst over the sign-off's corners, its temperature and supply sweeps inside each corner, and its mismatch samples. The macro's configuration (signoff/runhush.toml) ended SIGNOFF OPEN (spec:settling_tail, spec:supply_ripple, spec:chop_offset_trimmed, faults:pair_well_on_vdd open), the drawn OTA's (signoff/runhush_ota.toml) SIGNOFF PASS, the drawn integrator's (signoff/runhush_integrator.toml) SIGNOFF PASS, the drawn trim DAC's (signoff/runhush_trimdac.toml) SIGNOFF PASS, the drawn bias's (signoff/runhush_bias.toml) SIGNOFF PASS, with signoff 1.6c.
+The figures come from the sign-off run in build/signoff. Each is the worst over the sign-off's corners, its temperature and supply sweeps inside each corner, and its mismatch samples. The macro's configuration (signoff/runhush.toml) ended SIGNOFF OPEN (spec:settling_tail, spec:supply_ripple, faults:pair_well_on_vdd open), the drawn OTA's (signoff/runhush_ota.toml) SIGNOFF PASS, the drawn integrator's (signoff/runhush_integrator.toml) SIGNOFF PASS, the drawn trim DAC's (signoff/runhush_trimdac.toml) SIGNOFF PASS, the drawn bias's (signoff/runhush_bias.toml) SIGNOFF PASS, with signoff 1.6c.
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff. Every row of the macro is simulated on the extracted OTA, integrator, trim DAC and bias, schematic clock generator. Each drawn block comes from Magic's extraction (capacitance only) with its parallel fingers of 7 um or more merged in pieces of at most 1000 um (runhush/merge.py), which the sign-off's own table calls schematic. Each drawn block also has a row of its own judged on Magic's extraction of that block alone. A stretch row gates nothing, a reported row has no limit, and an own row is the project's beside the specification's.
 
 | Row | Description | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | Integrator gain error, whole macro on transistors, typical | max 0.5 % | 0.1937 % | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| function | Integrator gain error, whole macro on transistors | max 0.5 % | 0.2134 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| function_typical | Integrator gain error, whole macro on transistors, typical | max 0.5 % | 0.1947 % | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| function | Integrator gain error, whole macro on transistors | max 0.5 % | 0.2103 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | noise_1k | OTA input noise at 1 kHz (.noise) | max 60 nV/rtHz | 37.41 nV/rtHz | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | noise_1k_stretch (stretch) | OTA input noise at 1 kHz, stretch (.noise) | max 40 nV/rtHz | 37.41 nV/rtHz | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | noise_integrated | OTA input noise, 10 Hz to 10 kHz (.noise) | max 8 uVrms | 3.39 uVrms | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_trimmed_typical | Offset after trim at typical and 27 C, eight mismatch samples | max 250 uV | 187.1 uV | tt, 27 C, 1.8 V, sample 3 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_trimmed_corners | Offset at the other corners with the code found at typical, eight mismatch samples | max 1000 uV | 412.7 uV | ss, -40 C, 1.62 V, sample 6 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_untrimmed (reported) | Offset before trim (reported), eight mismatch samples | none | 1284 uV | tt, 27 C, 1.8 V, sample 6 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
+| offset_trimmed_typical | Offset after trim at typical and 27 C, eight mismatch samples | max 250 uV | 190.1 uV | tt, 27 C, 1.8 V, sample 1 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| offset_trimmed_corners | Offset at the other corners with the code found at typical, eight mismatch samples | max 1000 uV | 451.8 uV | ss, -40 C, 1.62 V, sample 4 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| offset_untrimmed (reported) | Offset before trim (reported), eight mismatch samples | none | 1661 uV | tt, 27 C, 1.8 V, sample 4 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
 | trim_span | Trim span at the input, each direction | min 6 mV | 6.34 mV | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | settling | Integrator settling to 0.05 %, transistors | max 400 ns | 251.9 ns | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | dc_gain | OTA DC gain, transistors | min 72 dB | 76.1 dB | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | phase_margin | Phase margin of the integration-phase feedback loop | min 60 deg | 73.4 deg | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | phase_margin_reset | Phase margin of the reset-phase (unity-gain) feedback loop | min 45 deg | 61.47 deg | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| supply_current | Supply current while integrating, typical | max 350 uA | 327.8 uA | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| supply_current | Supply current while integrating, typical | max 350 uA | 327.9 uA | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | startup | Bias start-up after VDD passes 1.62 V on a 100 us ramp | max 20 us | 0 us | tt, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| model_agreement | Model against transistors after 64 cycles, share of full scale | max 1 % | 0.07605 % | ss, -40 C, 1.62 V | model against extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| settling_tail (own row) | Error 300 ns after each 0.4 V step, whole macro on transistors | max 0.05 mV | 0.05445 mV | ss, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
-| first_step (own row) | First step after RST falls 30 ns before a CLK rise, error against 0.4 V (0.5 % of the step) | max 2 mV | 0.9917 mV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_step_high (own row) | Gain error of the last 0.1 V step into VOUT = 1.4 V from reset, whole macro on transistors | max 0.5 % | 0.2537 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_step_low (own row) | Gain error of the last 0.1 V step into VOUT = 0.2 V from reset, whole macro on transistors | max 0.5 % | 0.1877 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_hold_high (own row) | Drift per cycle with VOUT held at 1.4 V and VIN = VREF, less the drift at VREF | max 250 uV | 147.7 uV | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_hold_low (own row) | Drift per cycle with VOUT held at 0.2 V and VIN = VREF, less the drift at VREF | max 250 uV | 90.42 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| supply_ripple (own row) | Largest departure of a step from its ripple-free mean, VIN = VREF, 50 mV of 10 kHz to 500 kHz ripple on VDD | max 250 uV | 432.1 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
-| chop_function (own row) | Gain error in chopped mode, whole macro on transistors, read in phase 1 after an even count | max 0.5 % | 0.3 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| model_agreement | Model against transistors after 64 cycles, share of full scale | max 1 % | 0.07014 % | ss, -40 C, 1.62 V | model against extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| settling_tail (own row) | Error 300 ns after each 0.4 V step, whole macro on transistors | max 0.05 mV | 0.05446 mV | ss, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
+| first_step (own row) | First step after RST falls 30 ns before a CLK rise, error against 0.4 V (0.5 % of the step) | max 2 mV | 0.9887 mV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_step_high (own row) | Gain error of the last 0.1 V step into VOUT = 1.4 V from reset, whole macro on transistors | max 0.5 % | 0.2543 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_step_low (own row) | Gain error of the last 0.1 V step into VOUT = 0.2 V from reset, whole macro on transistors | max 0.5 % | 0.1895 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_hold_high (own row) | Drift per cycle with VOUT held at 1.4 V and VIN = VREF, less the drift at VREF | max 250 uV | 149.8 uV | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_hold_low (own row) | Drift per cycle with VOUT held at 0.2 V and VIN = VREF, less the drift at VREF | max 250 uV | 94.05 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| supply_ripple (own row) | Largest departure of a step from its ripple-free mean, VIN = VREF, 50 mV of 10 kHz to 500 kHz ripple on VDD | max 250 uV | 435.4 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
+| chop_function (own row) | Gain error in chopped mode, whole macro on transistors, read in phase 1 after an even count | max 0.5 % | 0.2995 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | chop_sequence (own row) | Chopper state A in the first phase 2 after a release while CLK is low and one while CLK is high, and B in the second (1 when so) | min 1  | 1  | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| chop_offset_trimmed (own row) | Offset in chopped mode with the code found at typical in chopped mode, eight mismatch samples | max 250 uV | 270.2 uV | ff, 85 C, 1.98 V, sample 5 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
-| chop_offset_untrimmed (reported, own row) | Offset in chopped mode at code 16 (reported), eight mismatch samples | none | 1708 uV | ff, 85 C, 1.98 V, sample 2 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
+| chop_offset_trimmed (own row) | Offset in chopped mode with the code found at typical in chopped mode, eight mismatch samples | max 250 uV | 220.2 uV | ff, 85 C, 1.98 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| chop_offset_untrimmed (reported, own row) | Offset in chopped mode at code 16 (reported), eight mismatch samples | none | 1900 uV | ff, 85 C, 1.98 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
 | chop_noise_10 (own row) | Estimated input noise of the chopped OTA at 10 Hz: .noise in state A folded by the chopper's odd harmonics, plus the toggle charge | max 60 nV/rtHz | 36.52 nV/rtHz | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | chop_noise_1k (reported, own row) | Estimated input noise of the chopped OTA at 1 kHz (reported), as chop_noise_10 | none | 36.52 nV/rtHz | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
-| model_agreement_chop (own row) | Model against transistors in chopped mode after 32 cycles at 18.75 mV, share of full scale | max 1 % | 0.05675 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| model_agreement_chop (own row) | Model against transistors in chopped mode after 32 cycles at 18.75 mV, share of full scale | max 1 % | 0.05511 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | dc_gain (OTA alone) | OTA DC gain, drawn core extracted | min 72 dB | 76.08 dB | ff, 85 C, 1.62 V | extracted OTA, other blocks schematic | met |
 | phase_margin (integrator alone) | Phase margin of the integration-phase feedback loop, drawn integrator extracted | min 60 deg | 75.11 deg | ff, 85 C, 1.62 V | extracted integrator, other blocks schematic | met |
 | trim_span (trim DAC alone) | Trim span at the input, each direction, drawn trim DAC extracted | min 6 mV | 6.382 mV | tt, 27 C, 1.8 V | extracted trim DAC, other blocks schematic | met |
@@ -105,27 +105,27 @@ The offsets are per cycle at the input, as magnitudes. The untrimmed offset is a
 
 | Sample | Code | Untrimmed tt (uV) | Untrimmed ss (uV) | Untrimmed ff (uV) | Trimmed tt (uV) | Trimmed ss (uV) | Trimmed ff (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | 14 | 772 | 896 | 731 | 70 | 234 | 292 |
-| 2 | 17 | 541 | 479 | 548 | 127 | 160 | 42 |
-| 3 | 17 | 235 | 204 | 253 | 187 | 126 | 257 |
-| 4 | 14 | 725 | 811 | 704 | 70 | 207 | 272 |
-| 5 | 14 | 648 | 727 | 614 | 179 | 86 | 388 |
-| 6 | 13 | 1284 | 1354 | 1255 | 57 | 413 | 243 |
-| 7 | 15 | 512 | 577 | 528 | 113 | 286 | 36 |
-| 8 | 16 | 110 | 30 | 135 | 110 | 30 | 135 |
+| 1 | 17 | 596 | 529 | 609 | 190 | 216 | 110 |
+| 2 | 13 | 1300 | 1421 | 1250 | 40 | 437 | 279 |
+| 3 | 15 | 512 | 582 | 469 | 81 | 240 | 50 |
+| 4 | 12 | 1661 | 1735 | 1638 | 2 | 452 | 381 |
+| 5 | 16 | 61 | 133 | 31 | 61 | 133 | 31 |
+| 6 | 17 | 431 | 363 | 448 | 18 | 36 | 55 |
+| 7 | 16 | 84 | 157 | 96 | 84 | 157 | 96 |
+| 8 | 16 | 11 | 103 | 8 | 11 | 103 | 8 |
 
 In chopped mode the code is found with CHOP high on typical models for each sample and applied at each corner with CHOP high.
 
 | Sample | Code | Untrimmed tt (uV) | Untrimmed ss (uV) | Untrimmed ff (uV) | Trimmed tt (uV) | Trimmed ss (uV) | Trimmed ff (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | 9 | 941 | 867 | 1453 | 51 | 153 | 147 |
-| 2 | 8 | 1122 | 896 | 1708 | 2 | 92 | 226 |
-| 3 | 9 | 987 | 831 | 1528 | 17 | 137 | 242 |
-| 4 | 9 | 927 | 844 | 1373 | 32 | 177 | 100 |
-| 5 | 9 | 1007 | 867 | 1571 | 22 | 165 | 270 |
-| 6 | 8 | 1058 | 892 | 1630 | 61 | 90 | 155 |
-| 7 | 9 | 1030 | 890 | 1473 | 49 | 195 | 179 |
-| 8 | 9 | 1007 | 892 | 1484 | 11 | 166 | 172 |
+| 1 | 7 | 1214 | 982 | 1836 | 47 | 79 | 167 |
+| 2 | 7 | 1198 | 976 | 1822 | 71 | 62 | 160 |
+| 3 | 7 | 1242 | 999 | 1849 | 24 | 81 | 180 |
+| 4 | 7 | 1226 | 978 | 1877 | 52 | 65 | 194 |
+| 5 | 7 | 1246 | 982 | 1889 | 19 | 74 | 218 |
+| 6 | 7 | 1207 | 957 | 1840 | 53 | 50 | 178 |
+| 7 | 7 | 1204 | 965 | 1900 | 70 | 42 | 220 |
+| 8 | 7 | 1219 | 999 | 1871 | 37 | 93 | 212 |
 
 ## Noise
 
@@ -200,8 +200,8 @@ Every sign-off run plants the following faults, each in a copy of the project, a
 | Fault | Configuration | Plants | Must fail | Result |
 |---|---|---|---|---|
 | dac_unit_count | runhush | The trim DAC's generator gives bit k 2*k unit sources in place of 2**k. The DAC then has 20 steered units in place of 31 and bit 0 has none, so its span at the input falls to about two thirds and the dac bench must catch it on trim_span. The layout script takes the same counts, so the drawn array follows the fault too. | spec:trim_span | caught by spec:trim_span: 4.09 mV (at least 6) at tt |
-| cf_unit_missing | runhush | Cf is drawn with three of its four MIM units, so Cs/Cf is 4/3. The integrator's gain g, a figure of the model, rises from 1.00 to about 1.33, and the first step after reset must miss its 0.4 V by far more than the first_step row allows. | spec:first_step | caught by spec:first_step: 134.4667 mV (at most 2) at ff; 3 values from 133.63 to 134.47, 3 outside |
-| model_offset_dropped | runhush | The unchopped model's offset term is dropped, so e(code) with CHOP low keeps only the trim DAC's change from code 16 and the model takes no offset from the integrate run. At code 16 the model then misses the switches' charge and the OTA's offset, 64 cycles of which came to 23 mV at tt, 32 mV at ss and 15 mV at ff in the sign-off run with four leaves drawn, against the 12 mV (1 % of full scale) that model_agreement allows, so the row must fail. | spec:model_agreement | caught by spec:model_agreement: 2.6649 % (at most 1) at ss; 3 values from 2.0381 to 2.6649, 3 outside |
+| cf_unit_missing | runhush | Cf is drawn with three of its four MIM units, so Cs/Cf is 4/3. The integrator's gain g, a figure of the model, rises from 1.00 to about 1.33, and the first step after reset must miss its 0.4 V by far more than the first_step row allows. | spec:first_step | caught by spec:first_step: 134.4527 mV (at most 2) at ff; 3 values from 133.62 to 134.45, 3 outside |
+| model_offset_dropped | runhush | The unchopped model's offset term is dropped, so e(code) with CHOP low keeps only the trim DAC's change from code 16 and the model takes no offset from the integrate run. At code 16 the model then misses the switches' charge and the OTA's offset, 64 cycles of which came to 23 mV at tt, 32 mV at ss and 15 mV at ff in the sign-off run with four leaves drawn, against the 12 mV (1 % of full scale) that model_agreement allows, so the row must fail. | spec:model_agreement | caught by spec:model_agreement: 2.663408 % (at most 1) at ss; 3 values from 2.0152 to 2.6634, 3 outside |
 | pair_well_on_vdd | runhush | The input pair's n-well goes back on VDD, in the schematic (every xm1_* and xm2_* bulk on VDD in place of tail) and in the layout (the pair's ring, taps and dummies on VDD, the ring joined to the tail line's). Schematic and layout agree, so LVS must still match. | spec:supply_ripple | not caught: spec:supply_ripple fails without the fault too, so it can catch nothing: list runhush:faults:pair_well_on_vdd as pending until it passes |
 | chop_state_stuck | runhush | The chopper state's master latch takes tbn in place of tb, so the toggle flip-flop reloads its own state at every rising edge of p1e and never toggles. With CHOP high the first stage stays in state A, and the chop_state bench's probe of state B in the second phase 2 after each release must fail. | spec:chop_sequence | caught by spec:chop_sequence: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside |
 | cross_pair_drains | runhush_ota | The crossed pair row swaps its drain map as well as its finger pattern, so in that row the g1 fingers drain to d2 and the g2 fingers to d1. LVS must fail on runhush_ota. | lvs | caught by lvs:runhush_ota: pfet_01v8_lvt: 12 in the layout, 10 in the schematic (parallel ones as one); unmatched nets of the layout: net@(53.5,102.65) (2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt gate), well@(-0.3,98.8) (4 pfet_01v8_lvt body, 5 pfet_01v8_lvt source/drain), net@(53.5,122.67) (2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt gate) and 2 more; unmatched nets of the schematic: d1 (2 nfet_01v8_lvt source/drain, 1 pfet_01v8_lvt source/drain), g1 (2 nfet_01v8_lvt source/drain, 1 pfet_01v8_lvt gate), tail (2 pfet_01v8_lvt body, 3 pfet_01v8_lvt source/drain) and 2 more |

@@ -158,13 +158,13 @@ The figures of this section come from the ripple bench on the schematics of ever
 
 The figures of this section come from schematic runs at one corner (`signoff sim signoff/runhush.toml BENCH --corner C --schematic` on copies of the tree) unless a sign-off run is named.
 
-**Chopper state.** The state is a toggle flip-flop in the clock generator, clocked by the rising edge of P1E (its internal node e1) and held in state A by the release flip-flop's output q (RS) or by CHOP low, through a NOR into both latches. The master is cleared and the slave set during the hold, and because phase 1 is held through every reset, the master's feedback keeps it cleared up to the release, so the state can't toggle on the release edge. The chop bench probes CH in the middle of the first two phase 2s after each release (A, then B) and in the last phase 2 of the first run (B after twelve cycles).
+**Chopper state.** The state is a toggle flip-flop in the clock generator, clocked by the rising edge of P1E (its internal node e1, through the non-overlapping clocks cm and cs) and held in state A by the release flip-flop's output q (RS) or by CHOP low, through a NOR into both latches. The master is cleared and the slave set during the hold, and because phase 1 is held through every reset, the master's feedback keeps it cleared up to the release, so the state can't toggle on the release edge. The chop bench probes CH in the middle of the first two phase 2s after each release (A, then B) and in the last phase 2 of the first run (B after twelve cycles).
 
 **Node clash in the first cut.** The first netlist of the state named its master latch's output m, which is also the master node of the release flip-flop, so the two circuits shared a node. The macro then integrated in phase 2 and fell back in phase 1 (0.651 V, then 0.593 V at tt), and the state never left A. The state's nodes now carry a t prefix (tx, tm, ty, tb, tbn).
 
 **Toggle flip-flop at the crossings.** The chop bench at the crossings (outside CI) found the state in B in the first phase 2 after a release at ff_rc_high, 85 C, 1.98 V and sf, 85 C, 1.98 V, and the chop_state bench failed its probe at ff_rc_high. The flip-flop then clocked its master from r1b and its slave from e1, one inverter apart, and at that crossing the RC delay ahead of r1b makes its rise slow, so the two latches could be open together. The latches are now clocked by cm and cs, a cross-coupled NOR pair on e1 and r1b that is never high in both. The chop bench still failed at the same two crossings, now after the second release, with the master closed: the whole latch flipped within one time step of a few ns, about 4 ns after CLK fell, with no clock moving, and a run of the same deck with a 0.05 ns step kept it. The state's latches had only their devices' capacitance, so the simulator could jump the loop to its other state. The clock generator's estimated wire loads now hold 2 fF on each of them (tx, tm, txf, ty, tbn, tb), the order of a drawn node, and the chop bench then met its probe and its row at ff_rc_high, sf and fs at 85 C and 1.98 V. The drawn clock generator will replace these loads with its extraction.
 
-**Crossing of CH and CHB.** With CH driven from tb and CHB from tbn, CHB moved one small inverter earlier than CH, so the two crossed at 1.01 V from A to B and at 0.69 V from B to A (chop bench at tt). CHB's driver now takes tbn through an always-on pass gate that matches the inverter to tb, and the crossings moved to 0.93 and 0.82 V. The chopped offset at code 16 changed by less than 10 uV, so the skew was not the source of the toggle's offset below.
+**Crossing of CH and CHB.** With CH driven from tb and CHB from tbn, CHB moved one small inverter earlier than CH, so the two crossed at 1.01 V from A to B and at 0.69 V from B to A (chop bench at tt). CHB's driver now takes tbn through an always-on pass gate that matches the inverter to tb, and the crossings moved to 0.93 and 0.82 V. The chopped offset at code 16 changed by less than 10 uV, so the skew was not the source of the toggle's offset below. With the non-overlapping clocks of the toggle flip-flop (above) the crossings are 0.95 and 0.77 V at tt (chop_state bench in the clean-clone CI run).
 
 **Toggle rate.** The state toggles at every phase 1, so the chopper runs at fs/2 = 500 kHz. The .noise spectrum of the OTA in state A reaches its white floor of about 15 nV/rtHz near 30 kHz, far below the chopper's frequency. The toggle charge (one pair gate of Cg near 1.5 pF moving from INP to INN with kT Cg of frozen charge, 19.7 uV rms at the input at 27 C) counts as a white density of sqrt(2 sigma^2 / f_toggle), which is 27.9 nV/rtHz at a toggle each cycle. A divided rate would raise it by the square root of the division, 55.8 nV/rtHz at a toggle every fourth cycle, which with the folded floor would leave no room under the 60 nV/rtHz row, so the fastest rate is kept.
 
@@ -172,7 +172,7 @@ The figures of this section come from schematic runs at one corner (`signoff sim
 
 **Fine DAC range.** CHOP high opens xsw3, so IDAC falls to the quarter from xmo2 alone. The step that the integrator sees in chopped mode is about 1.39 times the follower's (141.5 against 102.1 uV a code at tt, model bench), against 1.01 times unchopped. At every toggle the pair gate that leaves INN takes its charge at INN's voltage, which carries the DAC's constant offset d, and the gate that arrives brings its charge at VREF, so two toggles move 2 Cg d onto Cf and the DAC's share grows by about Cg/Cf (0.375). The pair's own state offset alternates and cancels over an even count.
 
-**Chopped trim window.** The trim's four-cycle window reads the chopped offset at code 16 about 225 uV a cycle above the integrate formula of the chop bench at tt (821 against 596 uV). A run of fourteen cycles from the trim's deck on the mismatch sample of seed 7 showed a steady step of 807 uV a cycle over every pair of cycles, so the window holds no start-up transient. The two decks differ in the VIN source (the VREF pin's net through 100 Ohm in the trim, a source of its own at +50 and -25 mV in the chop bench), in the clock's source resistance and edges, and in the input level. With VIN on a source of its own at VREF the trim's deck read 887 uV a cycle, so the source arrangement moves the figure, but the cause of the whole difference was not traced. The trim and the trimmed-offset rows read the same window, so the code nulls what the row measures.
+**Chopped trim window.** With the first clocks of the toggle flip-flop the trim's four-cycle window read the chopped offset at code 16 about 225 uV a cycle above the integrate formula of the chop bench at tt (821 against 596 uV). A run of fourteen cycles from the trim's deck on the mismatch sample of seed 7 showed a steady step of 807 uV a cycle over every pair of cycles, so the window holds no start-up transient. The two decks differ in the VIN source (the VREF pin's net through 100 Ohm in the trim, a source of its own at +50 and -25 mV in the chop bench), in the clock's source resistance and edges, and in the input level. With VIN on a source of its own at VREF the trim's deck read 887 uV a cycle, so the source arrangement moves the figure, but the cause of the whole difference was not traced. The trim and the trimmed-offset rows read the same window, so the code nulls what the row measures.
 
 **Settling tail with the choppers.** With the twelve switches in the path the sign-off run on the extracted leaves gave 0.0545 mV at ss, 85 C and 0.0496 mV at ss, -40 C against 0.05 mV (0.048 and 0.047 mV before). The error of the down step at ss, 85 C was 330, 136, 54, 31 and 20 uV at 200, 250, 300, 350 and 490 ns and then fell by about 7.7 uV/us until the final read at 3 us, so about 21 uV of the figure is a drift through the bench's 3 us hold that the schematic shows as well (about 8 uV/us, settle at ss, 85 C on the schematics), and the rest is the loop's settling, slowed from 47.5 uV at 300 ns by the input switches' resistance against the pair's gate. Probing the drawn OTA's nets put the OTA's input 14 uV from its final value at 300 ns. Three attempts on copies of the merged extraction at ss, 85 C: the input switches four times wider gave 0.0513 mV, xm9 at 75 uA (the second stage's line) gave 0.0514 mV, and both, with the input switches at w=8, gave 0.0496 mV. None was kept, because the last leaves no margin for the layout and would cost 16 uA of the supply current's 22 uA of room, twice the input switches' charge at each toggle and twice their gate coupling of VDD into INN, so the row is listed in signoff/pending. The source of the hold drift was not traced.
 
