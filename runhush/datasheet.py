@@ -289,16 +289,21 @@ def noise_spectrum(path):
     return curves["scale"], curves["density"]
 
 
-def chop_noise_figures(path):
-    """The chopped noise estimate's figures, each printed once by its post script."""
+def printed_once(path, names):
+    """Figures that a log prints once each, as numbers."""
     text = read_text(path)
     found = {}
-    for name in CHOP_NOISE_FIGURES:
+    for name in names:
         matches = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
         if len(matches) != 1:
             raise DatasheetError(f"{path}: expected one '{name} = ' line, found {len(matches)}")
         found[name] = number(matches[0], f"{path}: {name}")
     return found
+
+
+def chop_noise_figures(path):
+    """The chopped noise estimate's figures from its post script's log."""
+    return printed_once(path, CHOP_NOISE_FIGURES)
 
 
 def chop_noise_curve(path):
@@ -311,14 +316,7 @@ def chop_noise_curve(path):
 
 def chop_model_figures(path):
     """The chopped trim step and state offset that the model bench fitted."""
-    text = read_text(path)
-    found = {}
-    for name in ("trim_step_chop_uv", "state_offset_chop_uv"):
-        matches = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-        if len(matches) != 1:
-            raise DatasheetError(f"{path}: expected one '{name} = ' line, found {len(matches)}")
-        found[name] = number(matches[0], f"{path}: {name}")
-    return found
+    return printed_once(path, ("trim_step_chop_uv", "state_offset_chop_uv"))
 
 
 def loop_curves(path):
@@ -811,27 +809,12 @@ def render(data, sources, pictures):
         out.append(f"{name} is not measured, because {reason}.\n")
 
     out.append("### Trim codes and offsets\n")
-    trim_corners = list(data["trim"])
     out.append("The offsets are per cycle at the input, as magnitudes. The untrimmed offset is at code 16, and the code is "
                "found on typical models for each sample and then applied at each corner.\n")
-    header = ["Sample", "Code"] + [f"Untrimmed {c} (uV)" for c in trim_corners] + [f"Trimmed {c} (uV)" for c in trim_corners]
-    body = []
-    for index, entry in enumerate(data["trim"][trim_corners[0]]):
-        codes = sorted({data["trim"][c][index][1] for c in trim_corners})
-        body.append([entry[0], " or ".join(str(code) for code in codes)]
-                    + [f"{data['trim'][c][index][3]:.0f}" for c in trim_corners]
-                    + [f"{data['trim'][c][index][2]:.0f}" for c in trim_corners])
-    out.append(table(header, body) + "\n")
+    out.append(trim_table(data["trim"]) + "\n")
     out.append("In chopped mode the code is found with CHOP high on typical models for each sample and applied at each "
                "corner with CHOP high.\n")
-    header = ["Sample", "Code"] + [f"Untrimmed {c} (uV)" for c in trim_corners] + [f"Trimmed {c} (uV)" for c in trim_corners]
-    body = []
-    for index, entry in enumerate(data["chop_trim"][trim_corners[0]]):
-        codes = sorted({data["chop_trim"][c][index][1] for c in trim_corners})
-        body.append([entry[0], " or ".join(str(code) for code in codes)]
-                    + [f"{data['chop_trim'][c][index][3]:.0f}" for c in trim_corners]
-                    + [f"{data['chop_trim'][c][index][2]:.0f}" for c in trim_corners])
-    out.append(table(header, body) + "\n")
+    out.append(trim_table(data["chop_trim"]) + "\n")
 
     out.append("## Noise\n")
     noise_by_temp = worst_at_temperature(data, "noise_1k")
@@ -963,6 +946,19 @@ def render(data, sources, pictures):
         out.append(f"{sentence}\n")
         out.append(f"![{title}]({picture})\n")
     return "\n".join(out)
+
+
+def trim_table(trims):
+    """Code and offsets of each sample, untrimmed and trimmed at every corner."""
+    corners = list(trims)
+    header = ["Sample", "Code"] + [f"Untrimmed {c} (uV)" for c in corners] + [f"Trimmed {c} (uV)" for c in corners]
+    body = []
+    for index, entry in enumerate(trims[corners[0]]):
+        codes = sorted({trims[c][index][1] for c in corners})
+        body.append([entry[0], " or ".join(str(code) for code in codes)]
+                    + [f"{trims[c][index][3]:.0f}" for c in corners]
+                    + [f"{trims[c][index][2]:.0f}" for c in corners])
+    return table(header, body)
 
 
 def verdict_of(record):
