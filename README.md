@@ -175,4 +175,4 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), with the chopped mode | 1661 s, runhush SIGNOFF OPEN (supply_ripple, settling_tail and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. Each configuration's time is the sum of its checks' times as the run printed them: runhush 1436 s (its spec check 944 s, its five faults 492 s, of which the model fault's three corners in series set the time), runhush_bias 24 s, runhush_integrator 84 s, runhush_ota 62 s, runhush_trimdac 65 s. The leaves run DRC, LVS and extraction side by side, so these sums add up to a little more than the whole run, set-up, tests, the model testbench and `make merged` included. The specification's 30 minutes on 8 cores are met with about 2 minutes to spare. An earlier clean-clone run of the same tree, with a row of signoff/pending that the run no longer needed, took 1720 s with the same values.csv in every configuration, and one before the last change to the clock generator 1633 s, so the margin is small and the run's time varies by a few per cent |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), with the chopped mode | 1661 s, runhush SIGNOFF OPEN (supply_ripple, settling_tail and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. Each configuration's time is the sum of its checks' times as the run printed them: runhush 1436 s (its spec check 944 s, its five faults 492 s, of which the model fault's three corners in series set the time), runhush_bias 24 s, runhush_integrator 84 s, runhush_ota 62 s, runhush_trimdac 65 s. The leaves run DRC, LVS and extraction side by side, so these sums add up to a little more than the whole run, set-up, tests, the model testbench and `make merged` included. The specification's 30 minutes on 8 cores are met with about 2 minutes to spare. An earlier clean-clone run of the same tree, with a row of signoff/pending that the run no longer needed, took 1720 s with the same values.csv in every configuration, and one before the last change to the clock generator 1633 s, so the margin is small and the run's time varies by a few per cent. A last clean-clone run after the datasheet generator's last change took 1698 s, with the same verdicts and the same values.csv in every configuration |
