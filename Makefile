@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/runhush.toml
 LIMITS := signoff/runhush.limits.toml
 CORNERS := $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("$(LIMITS)", "rb"))["corner"]))')
-BENCHES := integrate ota loop noise settle startup dac rstsync swing ripple chop chop_state chop_noise
+BENCHES := integrate ota loop noise settle startup dac rstsync swing ripple chop chop_state chop_noise powerdown wake bias_switches
 LEAVES := runhush_ota runhush_integrator runhush_trimdac runhush_bias
 MERGED := $(LEAVES:%=build/merged/%.spice)
 CORNER ?= tt

@@ -15,9 +15,13 @@ rt4 t4s t4 1k
 vchop chops 0 {vdd}
 rchop chops chop 1k
 
-xbias chop iota idac vdd vss runhush_bias
-xdac t4 vss vss vss vss triml trimr idac vdd vss runhush_trimdac
-xota inp out out triml trimr iota vdd vss vdd vss runhush_ota
+* EN high: the macro runs
+ven ens 0 {vdd}
+ren ens en 1k
+
+xbias chop en iota idac vdd vss runhush_bias
+xdac t4 vss vss vss vss en triml trimr idac vdd vss runhush_trimdac
+xota inp out out triml trimr iota vdd vss en vdd vss runhush_ota
 
 * rated load
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4

@@ -23,10 +23,14 @@ rt2 s2 t2 1k
 rt1 s1 t1 1k
 rt0 s0 t0 1k
 
+* EN high: the bias and the dac run
+ven ens 0 {vdd}
+ren ens en 1k
+
 * ota as follower with its rated load
-xota inp out out triml trimr iota vdd 0 vdd 0 runhush_ota
-xbias 0 iota idac vdd 0 runhush_bias
-xdac t4 t3 t2 t1 t0 triml trimr idac vdd 0 runhush_trimdac
+xota inp out out triml trimr iota vdd 0 en vdd 0 runhush_ota
+xbias 0 en iota idac vdd 0 runhush_bias
+xdac t4 t3 t2 t1 t0 en triml trimr idac vdd 0 runhush_trimdac
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * top-level wiring between the blocks, estimated until the macro is drawn

@@ -42,10 +42,14 @@ rp2eb vss p2eb 1k
 rrs vss rs 1k
 rrsb hi rsb 1k
 
-xbias 0 iota idac vdd vss runhush_bias
-xdac t4 t3 t2 t1 t0 triml trimr idac vdd vss runhush_trimdac
+* EN high: the bias and the dac run
+ven ens 0 {vdd}
+ren ens en 1k
+
+xbias 0 en iota idac vdd vss runhush_bias
+xdac t4 t3 t2 t1 t0 en triml trimr idac vdd vss runhush_trimdac
 xint vin ref fb out p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss runhush_integrator
-xota ref inn out triml trimr iota ch chb vdd vss runhush_ota
+xota ref inn out triml trimr iota ch chb en vdd vss runhush_ota
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 * dc path across cf, pole near 400 Hz
@@ -68,10 +72,10 @@ rq2eb hi q2eb 1k
 rqs hi qs 1k
 rqsb vss qsb 1k
 
-xbiasr 0 iotar idacr vdd vss runhush_bias
-xdacr t4 t3 t2 t1 t0 trimlr trimrr idacr vdd vss runhush_trimdac
+xbiasr 0 en iotar idacr vdd vss runhush_bias
+xdacr t4 t3 t2 t1 t0 en trimlr trimrr idacr vdd vss runhush_trimdac
 xintr vin ref fbr outr q1 q1b q1e q1eb q2 q2b q2e q2eb qs qsb vdd vss runhush_integrator
-xotar ref innr outr trimlr trimrr iotar ch chb vdd vss runhush_ota
+xotar ref innr outr trimlr trimrr iotar ch chb en vdd vss runhush_ota
 xclr outr vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 rdcr fbr outr 100meg
 

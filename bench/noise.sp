@@ -21,9 +21,13 @@ rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
 
-xbias 0 iota idac vdd vss runhush_bias
-xdac t4 t3 t2 t1 t0 triml trimr idac vdd vss runhush_trimdac
-xota inp out out triml trimr iota vdd 0 vdd vss runhush_ota
+* EN high: the bias and the dac run
+ven ens 0 {vdd}
+ren ens en 1k
+
+xbias 0 en iota idac vdd vss runhush_bias
+xdac t4 t3 t2 t1 t0 en triml trimr idac vdd vss runhush_trimdac
+xota inp out out triml trimr iota vdd 0 en vdd vss runhush_ota
 
 * rated load
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4

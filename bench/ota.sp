@@ -21,9 +21,13 @@ rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
 
-xbias 0 iota idac vdd vss runhush_bias
-xdac t4 t3 t2 t1 t0 triml trimr idac vdd vss runhush_trimdac
-xota inp inn out triml trimr iota vdd 0 vdd vss runhush_ota
+* EN high: the bias and the dac run
+ven ens 0 {vdd}
+ren ens en 1k
+
+xbias 0 en iota idac vdd vss runhush_bias
+xdac t4 t3 t2 t1 t0 en triml trimr idac vdd vss runhush_trimdac
+xota inp inn out triml trimr iota vdd 0 en vdd vss runhush_ota
 
 * dc servo: sets the operating point, open above a nanohertz
 * vshift moves the output operating point to vref + vshift for the gain at the ends of the range

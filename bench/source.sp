@@ -42,7 +42,11 @@ rt0 t0s t0 1k
 vchop chops 0 0
 rchop chops chop 1k
 
-xdut pin ref out clk rst t4 t3 t2 t1 t0 chop vdd vss runhush
+* EN high: the macro runs
+ven ens 0 {vdd}
+ren ens en 1k
+
+xdut pin ref out clk rst t4 t3 t2 t1 t0 chop en vdd vss runhush
 
 * rated load
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4

@@ -9,29 +9,33 @@
 vsupply supply 0 pwl(0 0 100u {vdd})
 rsupply supply vdd 10
 
+* EN high: the bias and the dac run, EN following the supply ramp
+ren supply en 1k
+
 * bias, with ammeters on its outputs and its own supply
 vbias vdd vddbias 0
-xbias 0 iota idac vddbias 0 runhush_bias
+xbias 0 en iota idac vddbias 0 runhush_bias
 viota ibias iota 0
 vidac idacdac idac 0
 
 * ota as follower, dac at code 16
 vref ref 0 0.6
 rref ref inp 1k
-xota inp out out triml trimr ibias vdd 0 vdd 0 runhush_ota
+xota inp out out triml trimr ibias vdd 0 en vdd 0 runhush_ota
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 rt4 vdd t4 1k
 rt3 t3 0 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
-xdac t4 t3 t2 t1 t0 triml trimr idacdac vdd 0 runhush_trimdac
+xdac t4 t3 t2 t1 t0 en triml trimr idacdac vdd 0 runhush_trimdac
 
 * replica of the start-up's pull-up at the bias's own node voltages, buffered so that it loads nothing
 * inside the block: its ammeter reads the current that the pull-up leg still carries once the core runs
 egate leggate 0 xbias.nc 0 1
 ekick legkick 0 xbias.kick 0 1
-xleg4 legpu leggate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xleg6 legpen 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xleg4 legpu leggate legpen vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xleg3 legdrain leggate legpu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 vleg legdrain legkick 0
 

@@ -338,12 +338,16 @@ loses margin or CI time, and *minor* otherwise.
      - In power-down the start-up's pull-up would conduct into the switch that holds its kick
        node low, about 0.3 uA at ff.
      - margin
-     - Not built yet. A PMOS opened by EN low in series with the pull-up, with the power-down
-       mode.
-     - Not built yet (idd_off at every corner).
+     - xms6, a PMOS opened by EN low in series with the pull-up, in the bias's schematic and
+       layout; the leakage budget at ff, 85 C, 1.98 V term by term in doc/design-notes.md.
+     - idd_off on the powerdown bench at every corner with the sign-off's sweeps, with its planted
+       fault start_up_free (the kick neither held nor its pull-up opened).
    * - PD2
      - In power-down a VOUT net held high by another circuit steers the tail's leakage into
        TRIMR, and xm5 then sinks current from the VOUT net.
      - minor
-     - Not built yet. An NMOS holds TRIMR at VSS in power-down, with the power-down mode.
-     - Not built yet (vout_off_leak on the power-down bench).
+     - xpdr holds TRIMR at VSS in power-down. Two more paths into VOUT were found and mended:
+       S5 now opens in power-down, because with it closed a VOUT held high pulled INN above
+       VREF and forward-biased the drain of S4's PMOS into its VREF well, and headers cut xm6 and
+       xmd from VDD, because xm6 off leaked 0.42 uA at ff, 85 C (doc/design-notes.md).
+     - vout_off_leak on the wake bench at every corner with the sign-off's sweeps.

@@ -16,7 +16,8 @@ NC_DIODE = (1.0, 8.0, 1)        # xmnc, in the kick row
 PC_DIODE = (1.0, 4.0, 1)        # xmpp
 KICK = (1.0, 1.0, 1)            # xms1 and xms5
 RELEASE = (2.0, 0.5, 1)         # xms2, and xsw3 in its row
-INVERTER = (0.42, 0.5, 1)       # xchn and xchp, each in a row of its own
+INVERTER = (0.42, 0.5, 1)       # xchn and xenn, xchp and xenp, a row in each well
+SWITCH = (0.42, 1.0, 1)         # xms6 and the power-down holds, in the inverter rows
 PULL_UP = (0.42, 20.0, 1)       # each of the two in series
 RES = (0.69, 28.75)             # w, l of each of two segments in series
 RES_PITCH = 2.0
@@ -84,19 +85,24 @@ def build():
                              (["o3", "o3s"], ["chn"], RELEASE[1]), rail="VSS")
     release = Row("n", RELEASE, islands, ["VSS", "kick", "o3", "o3s"], ["n1", "chn", "VSS"], lvt=False,
                   lengths=lengths)
-    pull_up = Row("p", PULL_UP, with_dummies(["VDD", "pu", "kick"], ["nc", "nc"], "VDD"),
-                  ["VDD", "pu", "kick"], ["nc", "VDD"], lvt=False)
+    pull_up = Row("p", PULL_UP, with_dummies(["pen", "pu", "kick"], ["nc", "nc"], "VDD"),
+                  ["VDD", ("pen", "pu"), "kick"], ["nc", "VDD"], lvt=False)
 
     # idac cascode split like its mirror
     strips, gates = split("IDAC", {"A": "o2", "B": "o3s"}, "nc")
     idac_cascode = Row("n", IDAC_CASCODE, with_dummies(strips, gates, "VSS"), ["VSS", "IDAC", "o2", "o3s"],
                        ["nc", "VSS"], lvt=False)
 
-    # chop inverter, a row in each well
-    inverter_n = Row("n", INVERTER, with_dummies(["VSS", "chn"], ["CHOP"], "VSS"), ["VSS", "chn"], ["CHOP", "VSS"],
-                     lvt=False)
-    inverter_p = Row("p", INVERTER, with_dummies(["VDD", "chn"], ["CHOP"], "VDD"), ["VDD", "chn"], ["CHOP", "VDD"],
-                     lvt=False)
+    # chop and enable inverters, a row in each well, with the power-down holds and xms6 beside them
+    islands, lengths = group((["chn", "VSS", "enb"], ["CHOP", "EN"], INVERTER[1]),
+                             (["n1", "VSS", "kick"], ["enb", "enb"], SWITCH[1]), rail="VSS")
+    inverter_n = Row("n", INVERTER, islands, ["VSS", ("chn", "kick"), ("enb", "n1")], ["CHOP", "EN", "enb", "VSS"],
+                     lvt=False, lengths=lengths)
+    islands, lengths = group((["chn", "VDD", "enb"], ["CHOP", "EN"], INVERTER[1]),
+                             (["pen", "VDD", "p1"], ["enb", "EN"], SWITCH[1]),
+                             (["IOTA", "VDD", "IDAC"], ["EN", "EN"], SWITCH[1]), rail="VDD")
+    inverter_p = Row("p", INVERTER, islands, ["VDD", ("chn", "enb", "pen", "p1", "IOTA", "IDAC")],
+                     ["CHOP", "EN", "enb", "VDD"], lvt=False, lengths=lengths)
 
     # pmos mirror interdigitated as xmp1 xmp2 xmp2 xmp1, then xcp1
     islands, lengths = group((["cp1", "VDD", "p1", "VDD", "cp1"], ["p1"] * 4, PMOS_MIRROR[1]),
@@ -142,15 +148,18 @@ def build():
     def of(net):
         return [track for track in every if track.net == net]
 
+    # enb, pen and EN reuse the slots of o2, rs and c2 above the tops of those trunks. The shared track levels
+    # of the inverter rows and the pull-up row rely on these slots, so a moved trunk can short two nets.
     spans = {}
     for net, slot in (("n1", 0), ("p1", 1), ("kick", -1), ("c2", 3), ("o1", 4), ("o2", -3), ("nc", -4),
-                      ("pc", 5), ("o3", -5), ("o3s", 6), ("chn", -6)):
+                      ("pc", 5), ("o3", -5), ("o3s", 6), ("chn", -6), ("enb", -3), ("pen", -2)):
         x = centre + slot * TRUNK_PITCH
         spans[net] = (x, trunk(canvas, x, of(net)))
     trunk(canvas, x_rs, of("rs"), [y_rs])
     via_stack(canvas, heads[0][0], y_rs, "met3")
     ports = {}
-    for net, slot in (("IOTA", 2), ("IDAC", 2), ("CHOP", 7)):
+    # xpdi takes IOTA up into the start-up region, past the IDAC cascode, so IDAC gets a trunk of its own
+    for net, slot in (("IOTA", 2), ("IDAC", 8), ("CHOP", 7), ("EN", 3)):
         x = centre + slot * TRUNK_PITCH
         ports[net] = (x, trunk(canvas, x, of(net)))
     for net, (x, (_, top)) in ports.items():

@@ -18,6 +18,10 @@ DIODE_N = (7.5, 4.0, 4, 1)      # xm8, in the middle of xm9
 STAGE2_N = (20.0, 2.0, 10, 1)
 STAGE2_P = (20.0, 4.0, 130, 5)
 DIODE_P = (20.0, 2.0, 32, 4)    # xmd, in the middle of the outer xm6 rows
+HEADER = (8.0, 0.25, 40, 1)     # xh6
+HEADER_DIODE = (8.0, 0.25, 20, 1)   # xhd, in the middle of xh6
+INVERTER = (0.42, 0.5, 1, 1)    # xenn and xenp
+HOLD = (0.42, 1.0, 1, 1)        # xpdb, beside xenn
 CC = (46.5, 46.5)               # w, l
 RZ = (1.0, 6.0)                 # w, l
 RC = (1.0, 48.0)                # w, l
@@ -99,19 +103,34 @@ def build():
     stage2_n = Row("n", STAGE2_N, with_dummies(strips, gates, "VSS"), ["VSS", "OUT"], ["TRIMR", "VSS"])
 
     # xmd halves on diffusions of their own for their shorter gate, about one xm6 unit
+    # dummies on s6 save a vdd track in every row, and the s6 track between the out and pb tracks
+    # shields pb from the output
     assert STAGE2_P[0] == DIODE_P[0] and (STAGE2_P[3], DIODE_P[3]) == (5, 4)
     side = "A" * (per_row(STAGE2_P) // 2)
     half = "B" * (per_row(DIODE_P) // 2)
     assert len(side + "A" + side) == per_row(STAGE2_P) and 2 * len(half) == per_row(DIODE_P)
-    stage = units(side, "VDD", {"A": "OUT"}, {"A": "pb"}), STAGE2_P[1]
-    diode = units(half, "VDD", {"B": "pb"}, {"B": "pb"}), DIODE_P[1]
-    middle = units("A", "VDD", {"A": "OUT"}, {"A": "pb"}), STAGE2_P[1]
+    stage = units(side, "s6", {"A": "OUT"}, {"A": "pb"}), STAGE2_P[1]
+    diode = units(half, "sd", {"B": "pb"}, {"B": "pb"}), DIODE_P[1]
+    middle = units("A", "s6", {"A": "OUT"}, {"A": "pb"}), STAGE2_P[1]
     devices = [stage, diode, middle, diode, stage]
     lengths = [STAGE2_P[1]] + [length for _, length in devices for length in (length, STAGE2_P[1])]
-    stage2_outer = Row("p", STAGE2_P, between_dummies([device for device, _ in devices], "VDD"),
-                       ["VDD", "OUT", "pb"], ["pb", "VDD"], lengths=lengths)
-    strips, gates = units("A" * per_row(STAGE2_P), "VDD", {"A": "OUT"}, {"A": "pb"})
-    stage2_inner = Row("p", STAGE2_P, with_dummies(strips, gates, "VDD"), ["VDD", "OUT"], ["pb", "VDD"])
+    stage2_outer = Row("p", STAGE2_P, between_dummies([device for device, _ in devices], "s6"),
+                       ["sd", "OUT", "s6", "pb"], ["pb", "s6"], lengths=lengths)
+    strips, gates = units("A" * per_row(STAGE2_P), "s6", {"A": "OUT"}, {"A": "pb"})
+    stage2_inner = Row("p", STAGE2_P, with_dummies(strips, gates, "s6"), ["s6", "OUT"], ["pb", "s6"])
+
+    # headers between the second stage and the vdd bar, xhd in the middle of xh6
+    assert HEADER[:2] == HEADER_DIODE[:2] and HEADER[3] == HEADER_DIODE[3] == 1
+    side = "A" * (per_row(HEADER) // 2)
+    strips, gates = units(side + "B" * per_row(HEADER_DIODE) + side, "VDD", {"A": "s6", "B": "sd"},
+                          {"A": "enb", "B": "enb"})
+    header = Row("p", HEADER, with_dummies(strips, gates, "VDD"), ["VDD", "s6", "sd"], ["enb", "VDD"],
+                 lvt=False, pads=True)
+
+    # power-down logic: xpdb and xenn share a row, nb at the left end and enb at the right
+    hold_row = Row("n", INVERTER, [(["nb", "VSS"], ["enb"]), (["VSS", "enb"], ["EN"])],
+                   ["VSS", ("nb", "enb")], ["enb", "EN"], lvt=False, lengths=[HOLD[1], INVERTER[1]])
+    pull_up_row = Row("p", INVERTER, [(["VDD", "enb"], ["EN"])], ["VDD", "enb"], ["EN"], lvt=False)
 
     def stack(rows):
         return [(row, index % 2 == 1) for index, row in enumerate(rows)]
@@ -119,7 +138,9 @@ def build():
     nmos = Region("n", stack([line_n] + mirror_rows + [stage2_n, chopper_row]), "VSS")
     pair = Region("p", stack(pair_rows), "tail")
     sources = Region("p", stack([cascode_row] + source_rows), "VDD")
-    second = Region("p", stack([stage2_outer] * 2 + [stage2_inner] + [stage2_outer] * 2), "VDD")
+    second = Region("p", stack([stage2_outer] * 2 + [stage2_inner] + [stage2_outer] * 2 + [header]), "VDD")
+    logic_n = Region("n", [(hold_row, False)], "VSS")
+    logic_p = Region("p", [(pull_up_row, False)], "VDD")
 
     # column of the nmos, the pair's well and the tail line's well
     column = [nmos, pair, sources]
@@ -146,7 +167,19 @@ def build():
     while any(abs(y_res - y) < 0.9 for y in crossing):
         y_res += 0.1
     heads = draw_resistor(canvas, mim_x0 + 1.0, y_res, *RZ)
-    second.draw(canvas, x_out + 1.7, y_res + RZ[0] / 2 + 3.0)
+    second_y0 = y_res + RZ[0] / 2 + 3.0
+    second.draw(canvas, x_out + 1.7, second_y0)
+
+    # power-down logic beside the capacitor, under the second stage, with the enb and en trunks
+    # between its two rings. The inverter's well keeps 1.27 um from the second stage's.
+    logic_n.draw(canvas, mim_x0 + CC[0] + 1.5, second_y0 - 0.8 - logic_n.outer()[1])
+    x_enb = logic_n.x_in1 + TAP + 1.0
+    x_en = x_enb + TRUNK_PITCH
+    logic_p.draw(canvas, x_en + 1.0, second_y0 - 2.0 - logic_p.outer()[1])
+
+    # nb runs left over the capacitor's top edge to its trunk, clear of the resistor's stub
+    nb, = logic_n.track("nb")
+    assert all(abs(nb.y - y) >= 0.9 for y in crossing + [y_res]) and nb.y > mim_y1 + 0.5
 
     # bias resistor above the tail line, bt at its left head over xmbc
     bt, n7, tc = (min(sources.track(net), key=lambda track: track.y) for net in ("bt", "n7", "tc"))
@@ -180,8 +213,22 @@ def build():
     for net, x in (("CH", middle - reach), ("CHB", middle + reach)):
         ports[net] = (x, trunk(canvas, x, nmos.track(net)))
 
+    # power-down nets: enb up through the second stage to the headers' gates, en to its pin
+    ports["EN"] = (x_en, trunk(canvas, x_en, logic_n.track("EN") + logic_p.track("EN")))
+    trunk(canvas, x_enb, logic_n.track("enb") + logic_p.track("enb") + second.track("enb"))
+
+    # s6 and sd on trunks down from the headers' drains through every row, sd over xmd
+    centre = (second.x_in0 + second.x_in1) / 2
+    s6_trunks = [centre + offset for offset in (-80, -60, -40, -20, 20, 40, 60, 80)]
+    assert all(abs(x - x_enb) >= 2 * TRUNK_PITCH for x in s6_trunks)
+    for x in s6_trunks:
+        trunk(canvas, x, second.track("s6"))
+    for x in (centre - 6.0, centre + 6.0):
+        trunk(canvas, x, second.track("sd"))
+
     # channel trunks and their ports
-    every = [track for region in column + [second] for track in region.tracks]
+    logic = [logic_n, logic_p]
+    every = [track for region in column + [second] + logic for track in region.tracks]
 
     def of(net):
         return [track for track in every if track.net == net]
@@ -194,7 +241,7 @@ def build():
     trunk(canvas, x_pb, of("pb"))
     for net, (x, (_, top)) in ports.items():
         canvas.pin("met3", net, x - TRUNK / 2, top - 0.6, x + TRUNK / 2, top)
-    draw_tracks(canvas, column + [second])
+    draw_tracks(canvas, column + [second] + logic)
 
     # nulling resistor: trimr at the left head, the top plate at the right
     canvas.square("via2", x_trimr, y_res, 0.2)
@@ -213,6 +260,13 @@ def build():
     high = min(sources.y_in1, second.y_in1) - 1.0
     for y in (low, (low + high) / 2, high):
         canvas.rect("met1", sources.right, y - 0.5, second.left, y + 0.5)
+
+    # the logic's vss along the bottom bar from the nmos ring, its vdd up to the second stage's ring
+    bottom = nmos.y_in0 - TAP / 2
+    canvas.rect("met1", nmos.right, bottom - 0.2, logic_n.left + 0.2, bottom + 0.2)
+    canvas.rect("met1", logic_n.left - 0.2, bottom - 0.2, logic_n.left + 0.2, logic_n.y_in0)
+    for x in (logic_p.left, logic_p.right):
+        canvas.rect("met1", x - 0.2, logic_p.y_in1, x + 0.2, second.y_in0)
     ring_pins(canvas, second, "VDD", nmos, "VSS")
     return library
 

@@ -12,6 +12,7 @@ from trimdac import BITS, REFERENCE_UNITS, unit_count  # noqa: E402
 SOURCE = (0.55, 20.0)       # each device of the stacked pair
 SWITCH = (0.55, 1.0)
 BUFFER = (0.42, 0.5)
+HOLD = (0.42, 1.0)          # TRIMR switch
 COLUMNS = 3
 CELL_PITCH = (46.0, 12.0)   # x, y, for the spread order only
 CHANNEL_PITCH = 1.2
@@ -81,6 +82,7 @@ def array_row(cells, tag, balanced=False):
     return Row("p", SOURCE, islands, strips, gates, lengths=lengths, bare=["mid"])
 
 
+# bit buffers, the enable inverter and, in the n row, the TRIMR switch nearest the channel
 def buffer_row(kind, rail):
     islands = [([rail, rail], [rail])]
     strips, gates = [rail], []
@@ -88,8 +90,18 @@ def buffer_row(kind, rail):
         islands.append(([f"sl{bit}", rail, f"sr{bit}"], [f"T{bit}", f"sl{bit}"]))
         strips += [f"sl{bit}", f"sr{bit}"]
         gates += [f"T{bit}", f"sl{bit}"]
+    islands.append((["enb", rail], ["EN"]))
+    strips.append("enb")
+    gates.append("EN")
+    lengths = [BUFFER[1]] * len(islands)
+    if kind == "n":
+        islands.append(([rail, "TRIMR"], ["enb"]))
+        lengths.append(HOLD[1])
+        strips.append("TRIMR")
+        gates.append("enb")
     islands.append(([rail, rail], [rail]))
-    return Row(kind, BUFFER, islands, strips, gates + [rail], lvt=False)
+    lengths.append(BUFFER[1])
+    return Row(kind, BUFFER, islands, strips, gates + [rail], lvt=False, lengths=lengths)
 
 
 def build():
@@ -107,7 +119,7 @@ def build():
     stack.append((dummy, True))
     array = Region("p", stack, "VDD")
 
-    # bit buffers below the array's right end
+    # buffers and the TRIMR switch below the array's right end
     nmos = Region("n", [(buffer_row("n", "VSS"), False)], "VSS")
     pmos = Region("p", [(buffer_row("p", "VDD"), False)], "VDD")
     width = array.outer()[0]
@@ -116,19 +128,21 @@ def build():
     pmos.draw(canvas, width - pmos.outer()[0], pmos_y)
     array.draw(canvas, 0, pmos_y + pmos.outer()[1] + REGION_GAP)
 
-    # channel trunks and their ports
-    nets = ["TRIML", "TRIMR", "IDAC"]
+    # channel trunks and their ports; enb and EN reach only the buffers, so they share
+    # the columns of TRIML and IDAC, whose trunks end at the array's bottom row
+    columns = [("TRIML", "enb"), ("TRIMR",), ("IDAC", "EN")]
     for bit in range(BITS - 1, -1, -1):
-        nets += [f"sl{bit}", f"sr{bit}"]
-    nets += [f"T{bit}" for bit in range(BITS - 1, -1, -1)]
+        columns += [(f"sl{bit}",), (f"sr{bit}",)]
+    columns += [(f"T{bit}",) for bit in range(BITS - 1, -1, -1)]
     x = width + 2.0
-    for net in nets:
-        tracks = array.track(net) + pmos.track(net) + nmos.track(net)
-        low, high = trunk(canvas, x, tracks)
-        if net in ("TRIML", "TRIMR", "IDAC"):
-            canvas.pin("met3", net, x - TRUNK / 2, high - 0.6, x + TRUNK / 2, high)
-        elif net.startswith("T"):
-            canvas.pin("met3", net, x - TRUNK / 2, low, x + TRUNK / 2, low + 0.6)
+    for column in columns:
+        for net in column:
+            tracks = array.track(net) + pmos.track(net) + nmos.track(net)
+            low, high = trunk(canvas, x, tracks)
+            if net in ("TRIML", "TRIMR", "IDAC"):
+                canvas.pin("met3", net, x - TRUNK / 2, high - 0.6, x + TRUNK / 2, high)
+            elif net == "EN" or net.startswith("T"):
+                canvas.pin("met3", net, x - TRUNK / 2, low, x + TRUNK / 2, low + 0.6)
         x += CHANNEL_PITCH
     draw_tracks(canvas, [array, pmos, nmos])
 

@@ -29,7 +29,8 @@ module runhush #(
   input logic CLK,
   input logic RST,
   input logic TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
-  input logic CHOP
+  input logic CHOP,
+  input logic EN
 );
 
   localparam real NAN = 0.0 / 0.0;
@@ -45,6 +46,7 @@ module runhush #(
   bit released = 0;
   logic clock_was = 1'bx;
   logic chop_was = 1'bx;
+  logic en_was = 1'bx;
   bit [63:0] state = SEED;
 
   // chopper state, +1 in A and -1 in B, and the charge on cf as VOUT less that state's offset
@@ -52,7 +54,7 @@ module runhush #(
   real charge = 0.0;
 
   // Icarus 13 returns 1 for $isunknown of a concatenation, so the reduction is used instead
-  function automatic bit unknown(input logic [7:0] pins);
+  function automatic bit unknown(input logic [8:0] pins);
     return (^pins) === 1'bx;
   endfunction
 
@@ -126,10 +128,17 @@ module runhush #(
 
   // evaluate once before the first wait, so pins driven at time zero are seen whatever the order
   always begin
-    if (unknown({CLK, RST, CHOP, code})) begin
+    if (unknown({CLK, RST, CHOP, EN, code})) begin
       charge = NAN;
       VOUT = NAN;
-    end else if (RST) begin
+    end else if (!EN) begin
+      // powered down: VOUT is not driven, and the macro is held in reset
+      released = 0;
+      chopper = 1;
+      charge = NAN;
+      VOUT = NAN;
+    end else if (RST || en_was === 1'b0) begin
+      // a rising EN ends a reset as a falling RST does, so the release waits for the next CLK rise
       released = 0;
       chopper = 1;
       VOUT = reset_level(code, VREF);
@@ -152,7 +161,8 @@ module runhush #(
     end
     clock_was = CLK;
     chop_was = CHOP;
-    @(CLK, RST, CHOP, code, VREF);
+    en_was = EN;
+    @(CLK, RST, CHOP, EN, code, VREF);
   end
 
 endmodule

@@ -45,7 +45,7 @@ module runhush_run;
     .SAMPLE_RATE(SAMPLE_RATE), .NOISE(NOISE), .SEED(SEED)
   ) dut (
     .VIN(vin), .VREF(vref), .VOUT(vout), .CLK(clk), .RST(rst),
-    .TRIM4(TRIM[4]), .TRIM3(TRIM[3]), .TRIM2(TRIM[2]), .TRIM1(TRIM[1]), .TRIM0(TRIM[0]), .CHOP(CHOPPED)
+    .TRIM4(TRIM[4]), .TRIM3(TRIM[3]), .TRIM2(TRIM[2]), .TRIM1(TRIM[1]), .TRIM0(TRIM[0]), .CHOP(CHOPPED), .EN(1'b1)
   );
 
   // clock high from 0.5 us in each period

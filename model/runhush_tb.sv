@@ -38,11 +38,14 @@ module runhush_tb;
   logic probe_clk = 1'b0;
   logic chop = 1'b1;
   logic probe_chop = 1'b1;
+  logic en = 1'b1;
+  logic probe_en = 1'b1;
 
   real unit_out, typed_out, narrow_out, leaky_out;
   real noisy_out, noisy_again_out, noisy_other_out, quiet_out;
   real trim_probe_out, rst_probe_out, clk_probe_out;
   real chopped_out, unchopped_out, chop_probe_out;
+  real powered_out, en_probe_out;
   int compared = 0;
   int unequal = 0;
 
@@ -52,63 +55,63 @@ module runhush_tb;
   // instances
   runhush unit (
     .VIN(vin), .VREF(vref), .VOUT(unit_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
             .FOLLOWER_STEP(FOLLOWER_STEP)) typed (
     .VIN(vin), .VREF(vref), .VOUT(typed_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.VOUT_MIN(NARROW_MIN), .VOUT_MAX(NARROW_MAX)) narrow (
     .VIN(vin), .VREF(vref), .VOUT(narrow_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.OTA_GAIN_LOW(GAIN_AT_LOW), .OTA_GAIN_REF(GAIN_AT_REF), .OTA_GAIN_HIGH(GAIN_AT_HIGH)) leaky (
     .VIN(vin), .VREF(vref), .VOUT(leaky_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.GAIN(GAIN), .RESET_STEP(RESET_STEP), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
             .SAMPLE_RATE(SAMPLE_RATE), .NOISE(1), .SEED(11)) noisy (
     .VIN(vin), .VREF(vref), .VOUT(noisy_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.GAIN(GAIN), .RESET_STEP(RESET_STEP), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
             .SAMPLE_RATE(SAMPLE_RATE), .NOISE(1), .SEED(11)) noisy_again (
     .VIN(vin), .VREF(vref), .VOUT(noisy_again_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.GAIN(GAIN), .RESET_STEP(RESET_STEP), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
             .SAMPLE_RATE(SAMPLE_RATE), .NOISE(1), .SEED(12)) noisy_other (
     .VIN(vin), .VREF(vref), .VOUT(noisy_other_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.GAIN(GAIN), .RESET_STEP(RESET_STEP), .NOISE_DENSITY(NOISE_DENSITY), .KTC_RMS(KTC_RMS),
             .SAMPLE_RATE(SAMPLE_RATE), .NOISE(0), .SEED(11)) quiet (
     .VIN(vin), .VREF(vref), .VOUT(quiet_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.RESET_STEP(RESET_STEP)) trim_probe (
     .VIN(vin), .VREF(vref), .VOUT(trim_probe_out), .CLK(clk), .RST(rst),
     .TRIM4(probe_code[4]), .TRIM3(probe_code[3]), .TRIM2(probe_code[2]), .TRIM1(probe_code[1]),
-    .TRIM0(probe_code[0]), .CHOP(1'b0)
+    .TRIM0(probe_code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.RESET_STEP(RESET_STEP)) rst_probe (
     .VIN(vin), .VREF(vref), .VOUT(rst_probe_out), .CLK(clk), .RST(probe_rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.RESET_STEP(RESET_STEP)) clk_probe (
     .VIN(vin), .VREF(vref), .VOUT(clk_probe_out), .CLK(probe_clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
@@ -116,7 +119,7 @@ module runhush_tb;
             .TRIM_STEP_CHOP(TRIM_STEP_CHOP), .RESET_STEP_CHOP(RESET_STEP_CHOP),
             .FOLLOWER_STEP_CHOP(FOLLOWER_STEP_CHOP), .STATE_OFFSET_CHOP(STATE_OFFSET_CHOP)) chopped (
     .VIN(vin), .VREF(vref), .VOUT(chopped_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(chop)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(chop), .EN(1'b1)
   );
 
   runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
@@ -124,12 +127,23 @@ module runhush_tb;
             .TRIM_STEP_CHOP(TRIM_STEP_CHOP), .RESET_STEP_CHOP(RESET_STEP_CHOP),
             .FOLLOWER_STEP_CHOP(FOLLOWER_STEP_CHOP), .STATE_OFFSET_CHOP(STATE_OFFSET_CHOP)) unchopped (
     .VIN(vin), .VREF(vref), .VOUT(unchopped_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(1'b1)
   );
 
   runhush #(.RESET_STEP_CHOP(RESET_STEP_CHOP), .STATE_OFFSET_CHOP(STATE_OFFSET_CHOP)) chop_probe (
     .VIN(vin), .VREF(vref), .VOUT(chop_probe_out), .CLK(clk), .RST(rst),
-    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(probe_chop)
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(probe_chop), .EN(1'b1)
+  );
+
+  runhush #(.GAIN(GAIN), .OFFSET(OFFSET), .TRIM_STEP(TRIM_STEP), .RESET_STEP(RESET_STEP),
+            .FOLLOWER_STEP(FOLLOWER_STEP)) powered (
+    .VIN(vin), .VREF(vref), .VOUT(powered_out), .CLK(clk), .RST(rst),
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(en)
+  );
+
+  runhush #(.RESET_STEP(RESET_STEP)) en_probe (
+    .VIN(vin), .VREF(vref), .VOUT(en_probe_out), .CLK(clk), .RST(rst),
+    .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]), .CHOP(1'b0), .EN(probe_en)
   );
 
   // clock high from 0.5 us in each period
@@ -236,23 +250,29 @@ module runhush_tb;
     probe_rst = 1'bz;
     probe_clk = 1'bx;
     probe_chop = 1'bx;
+    probe_en = 1'bx;
     #50;
     check_nan("reset unknown TRIM2", trim_probe_out);
     check_nan("reset floating RST", rst_probe_out);
     check_nan("reset unknown CLK", clk_probe_out);
     check_nan("reset unknown CHOP", chop_probe_out);
+    check_nan("reset unknown EN", en_probe_out);
     probe_chop = 1'bz;
+    probe_en = 1'bz;
     #10;
     check_nan("reset floating CHOP", chop_probe_out);
+    check_nan("reset floating EN", en_probe_out);
     probe_code = 5'd16;
     probe_rst = 1'b1;
     probe_clk = 1'b0;
     probe_chop = 1'b1;
+    probe_en = 1'b1;
     #50;
     check_value("reset known TRIM again", trim_probe_out, VREF + RESET_STEP, EXACT);
     check_value("reset known RST again", rst_probe_out, VREF + RESET_STEP, EXACT);
     check_value("reset known CLK again", clk_probe_out, VREF + RESET_STEP, EXACT);
     check_value("reset known CHOP again", chop_probe_out, VREF + RESET_STEP_CHOP, EXACT);
+    check_value("reset known EN again", en_probe_out, VREF + RESET_STEP, EXACT);
 
     // release while CLK is low
     wait_until(2200);
@@ -385,6 +405,45 @@ module runhush_tb;
     #1;
     check_value("chopped reset after a change of mode", chopped_out, start, EXACT);
     rst = 1'b0;
+
+    // power cycle: EN low in reset, EN high with RST high, then released as after any reset
+    vin = VREF + VIN_DIFF;
+    code = 5'd16;
+    restart();
+    rise = GAIN * VIN_DIFF + OFFSET;
+    rst = 1'b1;
+    @(negedge clk);
+    #100 en = 1'b0;
+    #10;
+    check_nan("power-down in reset, VOUT not driven", powered_out);
+    steps(3);
+    check_nan("power-down with CLK running, VOUT not driven", powered_out);
+    en = 1'b1;
+    #10;
+    check_value("EN rises with RST high, reset level", powered_out, VREF + RESET_STEP, EXACT);
+    @(negedge clk);
+    #200 rst = 1'b0;
+    #10;
+    check_value("released after a power cycle, no step yet", powered_out, VREF + RESET_STEP, EXACT);
+    steps(12);
+    check_value("twelve steps after a power cycle", powered_out, VREF + RESET_STEP + 12 * rise, EXACT);
+
+    // EN falls in the middle of an integration, and the rise that follows is a reset with RST low
+    @(negedge clk);
+    #600 en = 1'b0;
+    #10;
+    check_nan("EN falls in phase 1, VOUT not driven", powered_out);
+    steps(2);
+    check_nan("EN low through two clocks, still not driven", powered_out);
+    @(negedge clk);
+    #200 en = 1'b1;
+    #10;
+    check_value("EN rises with RST low, reset level", powered_out, VREF + RESET_STEP, EXACT);
+    wait_until($realtime + 270);
+    check_value("EN rises with RST low, no step before the next CLK rise", powered_out, VREF + RESET_STEP, EXACT);
+    steps(4);
+    check_value("four steps after the release that EN's rise waited for", powered_out,
+                VREF + RESET_STEP + 4 * rise, EXACT);
 
     // noise
     vin = VREF;

@@ -1,4 +1,4 @@
-.subckt runhush_bias CHOP IOTA IDAC VDD VSS
+.subckt runhush_bias CHOP EN IOTA IDAC VDD VSS
 
 * pmos mirror, cascoded on the side whose drain would follow vdd
 xmp1 cp1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long: small mirror error
@@ -36,5 +36,16 @@ xms1 p1 kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xms5 pc kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and the pmos cascode's gate, which waits for n1
 xms2 kick n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases kick once the core runs
 xms3 kick nc pu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, off once nc rises
-xms4 pu nc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms4 pu nc pen VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms6 pen enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-up with EN low, when nc at vss would turn it fully on into the kick's hold (design review PD1); a few kOhm beside the pull-up's 0.42/20 pair
+
+* power-down (EN low): the core, its gate lines and both outputs held off, so no mirror multiplies a leakage current
+* every switch is standard vt at l=1: off with EN high it leaks pA onto lines that carry uA, and its drain adds under 1 fF
+xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: low leakage, static input
+xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdn n1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ n1 at vss: the nmos pair and every output mirror off
+xpdp p1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ p1 at vdd: the pmos mirror off
+xpdk kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick held low, so xms1 and xms5 can't fight the holds
+xpdi IOTA EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the ota's bias line at vdd: its tail and second-stage lines off, not mirroring xco1's leakage
+xpdd IDAC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the dac's reference at vdd: its units off
 .ends runhush_bias

@@ -1,4 +1,4 @@
-.subckt runhush_ota INP INN OUT TRIML TRIMR IBIAS CH CHB VDD VSS
+.subckt runhush_ota INP INN OUT TRIML TRIMR IBIAS CH CHB EN VDD VSS
 
 * input pair, in a well of its own on its common source; in state A g1 is INN, d1 feeds TRIML
 xm1_0 d1 g1 tail tail sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 20 fingers a side, 500 um^2: pair flicker, well on tail: no gate-to-well path from vdd
@@ -78,14 +78,22 @@ xm7 n7 bt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.
 xm7c nb IBIAS n7 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of xmbc
 xm8 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ l=4: mirror accuracy against xm9's drain swing
 xm9 pb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=210 l=4 ad=60.9 as=60.9 pd=420.58 ps=420.58 $ 7 times xm8: 70 uA, so xmd's gm takes back the output's kick on pb inside 300 ns
-xmd pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 $ l=2: a quarter of xm6's gate area per amp, so pb carries less capacitance
+xmd pb pb sd VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 $ l=2: a quarter of xm6's gate area per amp, so pb carries less capacitance
 
 * second stage
 xm5 OUT TRIMR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ current density of xm4 at 150 uA
-xm6_0 OUT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58 $ four units: about 160 uA, l=4 for second-stage gain
-xm6_1 OUT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58 $ the output kicks pb through the gate-drain capacitance and about 0.24 pF of drawn wiring
-xm6_2 OUT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
-xm6_3 OUT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
+xm6_0 OUT pb s6 VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58 $ four units: about 160 uA, l=4 for second-stage gain
+xm6_1 OUT pb s6 VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58 $ the output kicks pb through the gate-drain capacitance and about 0.24 pF of drawn wiring
+xm6_2 OUT pb s6 VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
+xm6_3 OUT pb s6 VDD sky130_fd_pr__pfet_01v8_lvt w=650 l=4 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
+
+* power-down (EN low): the second stage's load and its diode cut from vdd, and their line held off
+* xm6 off at a gate-source voltage of zero still leaks 0.42 uA into VOUT at ff, 85 C, 1.98 V
+xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: low leakage, static input
+xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh6 s6 enb VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.25 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ l=0.25: off 4.7 pA/um at ff, 85 C; 21 Ohm on at ss, -40 C, 1.62 V, 3 mV at 140 uA
+xhd sd enb VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.25 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ half of xh6 for half its current: the same drop, so xm6 still mirrors xm9
+xpdb nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nb at vss: xm9 off, not mirroring the line's leakage up by seven
 
 * miller compensation
 xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=46.5 l=46.5 $ 4.3 pF: gbw near 15 MHz at tt, slew 14 V/us

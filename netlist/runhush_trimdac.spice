@@ -10,7 +10,7 @@ xsl LEFT SL d VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68
 xsr RIGHT SR d VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 .ends runhush_trimdac_unit
 
-.subckt runhush_trimdac T4 T3 T2 T1 T0 TRIML TRIMR IDAC VDD VSS
+.subckt runhush_trimdac T4 T3 T2 T1 T0 EN TRIML TRIMR IDAC VDD VSS
 
 * bit buffers; the switch gates are sl and sr, since spice ignores case and t4 would be the port T4
 xi4n sl4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: low leakage, static inputs
@@ -33,6 +33,11 @@ xi0n sl0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 xi0p sl0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xb0n sr0 sl0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xb0p sr0 sl0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down (EN low): TRIMR, the second stage's gate, held at vss, so VOUT is high impedance (design review PD2)
+xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: low leakage, static input
+xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdr TRIMR enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard vt, l=1: off with EN high it leaks pA beside a unit's 86 nA
 
 * reference diode, 32 units
 xref0 IDAC IDAC VDD runhush_trimdac_source

@@ -138,3 +138,22 @@ def ota_gain_range(curves, limit_db):
     axes.grid(True, alpha=0.3)
     axes.legend()
     return _png(figure)
+
+
+def power_cycle(wave, t_wake_us):
+    """wave: dict of scale (s), en, rst, out (V) and idd (A, into the supply's + terminal) of the wake bench."""
+    time = [value * 1e6 for value in wave["scale"]]
+    figure, (levels, supply) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    levels.plot(time, wave["en"], color="tab:green", label="EN")
+    levels.plot(time, wave["rst"], color="tab:purple", label="RST")
+    levels.plot(time, wave["out"], color="tab:blue", label="VOUT")
+    rise = next(t for t, level, was in zip(time[1:], wave["en"][1:], wave["en"]) if was < 0.9 and level >= 0.9)
+    levels.axvspan(rise, rise + t_wake_us, color="tab:gray", alpha=0.2, label=f"t_wake, {t_wake_us:.2g} us")
+    levels.set_ylabel("V")
+    levels.grid(True, alpha=0.3)
+    levels.legend(fontsize=7, loc="upper right")
+    supply.semilogy(time, [max(-value * 1e6, 1e-4) for value in wave["idd"]], color="tab:red")
+    supply.set_xlabel("time (us)")
+    supply.set_ylabel("supply current (uA)")
+    supply.grid(True, which="both", alpha=0.3)
+    return _png(figure)

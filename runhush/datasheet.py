@@ -314,6 +314,11 @@ def chop_noise_curve(path):
     return frequency, chopped
 
 
+def wake_wave(path):
+    """EN, RST, VOUT and the supply current over the wake bench's power cycle."""
+    return read_scaled(path, ["en", "rst", "out", "idd", "iota"])
+
+
 def chop_model_figures(path):
     """The chopped trim step and state offset that the model bench fitted."""
     return printed_once(path, ("trim_step_chop_uv", "state_offset_chop_uv"))
@@ -580,12 +585,14 @@ def collect(sources):
     data["settle"] = {name: settle_steps(sources.curve("settle", point_folder(c, vdd=False), "settle.dat"))
                       for name, c in corners.items()}
     data["dac"] = {"tt": dac_transfer(sources.curve("dac", "tt", "dac_transfer.dat"))}
+    data["wake"] = wake_wave(sources.curve("wake", point_folder(corners["tt"]), "wake_wave.dat"))
     data["curve_points"] = {
         "noise": [sources.curve("noise", point_folder(c), "noise_spectrum.dat") for c in corners.values()],
         "loop": [sources.curve("loop", point_folder(c), "loop_gain.dat") for c in corners.values()],
         "settle": [sources.curve("settle", point_folder(c, vdd=False), "settle.dat") for c in corners.values()],
         "dac": [sources.curve("dac", "tt", "dac_transfer.dat")],
         "chop_noise": [sources.curve("chop_noise", name, "chop_noise_estimate.dat") for name in corners],
+        "wake": [sources.curve("wake", point_folder(corners["tt"]), "wake_wave.dat")],
     }
 
     data["source_command"], data["source"] = read_record(sources.records / "source_impedance.csv", SOURCE_HEADER,
@@ -697,8 +704,8 @@ DIAGRAM = """\
                                     VREF -- INP |+/   |
                         INN --+-- Cf --+--------------+
                               +-S5(RS)-+
- CLK, RST, CHOP --> clkgen --> P1 P1E P2 P2E RS CH (and complements)
- CHOP --> bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
+ CLK, RST, CHOP, EN --> clkgen --> P1 P1E P2 P2E RS CH (and complements)
+ CHOP, EN --> bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
  TRIM4..TRIM0 --> trimdac --> TRIML, TRIMR (first-stage nodes of the OTA)"""
 
 def pins(temps, supplies):
@@ -708,6 +715,7 @@ def pins(temps, supplies):
         ["RST", "in", "CMOS, high shorts Cf (VOUT = VREF) and holds phase 1"],
         ["TRIM4..TRIM0", "in", "static offset trim code, 16 by default"],
         ["CHOP", "in", "static CMOS, high chops the OTA's first stage and selects the DAC's fine range"],
+        ["EN", "in", "static CMOS, high runs the macro, low powers it down"],
         ["VREF", "in", "0.60 V reference, virtual ground of the integrator"],
         ["VIN", "in", "sensor voltage, VREF - 0.4 V to VREF + 0.4 V"],
         ["VOUT", "out", "0.2 V to 1.4 V (full scale FS = 1.2 V), rated load 2 pF"],
@@ -789,6 +797,42 @@ def render(data, sources, pictures):
     out.append("The chopped mode is trimmed on its own, with the same search and CHOP high (`make trim SEED=n CHOP=1`, "
                "`python3 -m runhush.trim --chop`). The code found with CHOP high is valid with CHOP high only, and the "
                "production code with CHOP low only.\n")
+
+    worst_of = {name: worst(row_named(macro_rows, name), data["macro_values"][name])
+                for name in ("idd_off", "vout_off_leak", "t_wake", "wake_function")}
+    wake_row = row_named(macro_rows, "t_wake")
+    out.append("### Power-down\n")
+    out.append("EN low powers the macro down for the MCU's sleep modes, and EN high runs it as described above. With EN "
+               "low the bias holds its core and both outputs off, the OTA cuts its second stage from VDD and holds its "
+               "driver off, and the clock generator sees a reset that acts as RST does (phase 1 held, chopper state A) "
+               "except that S5 opens, so VOUT is not driven. CLK enters the clock generator through a gate with EN, so a "
+               "running clock toggles nothing inside. The supply current with EN low was at most "
+               f"{figure_text(worst_of['idd_off'].value)} uA ({place(worst_of['idd_off'].where, corners)}), and the "
+               "leakage is largest at ff, 85 C and 1.98 V.\n")
+    out.append(table(["Pin", "With EN low"], [
+        ["EN", "low"],
+        ["CLK", "may keep running at 1 MHz, or stop at either level"],
+        ["RST", "either level, the macro is held in reset by EN"],
+        ["TRIM4..TRIM0, CHOP", "any static level"],
+        ["VIN, VREF", "within their ranges (phase 1 is held, so S1 and S3 connect Cs between them), leakage only"],
+        ["VOUT", "not driven, at most "
+                 f"{figure_text(worst_of['vout_off_leak'].value)} uA into a source holding it between 0.2 and 1.4 V "
+                 f"({place(worst_of['vout_off_leak'].where, corners)})"],
+        ["VDD", f"at most {figure_text(worst_of['idd_off'].value)} uA"],
+    ]) + "\n")
+    out.append("The power-down sequence is as follows.\n")
+    out.append("1. EN falls, at any time. An integration in progress is lost, and VOUT is left where it was.\n"
+               "2. RST is set high, before or with EN's rise.\n"
+               f"3. EN rises, and RST is held high for t_wake (at most {wake_row.maximum:g} us). In that time the start-up "
+               "kicks the bias, IOTA reaches its value and the OTA, a follower in reset, brings VOUT to VREF. The wake "
+               f"took at most {figure_text(worst_of['t_wake'].value)} us ({place(worst_of['t_wake'].where, corners)}).\n"
+               "4. RST falls, and the release waits for the first CLK rise as after any reset. The first twelve steps "
+               f"after a power cycle kept a gain error of at most {figure_text(worst_of['wake_function'].value)} % "
+               f"({place(worst_of['wake_function'].where, corners)}).\n")
+    out.append("If RST is released before t_wake, the first cycles integrate with the OTA not yet biased, and VOUT is "
+               "wrong until the next reset. Nothing latches and no current is left flowing, so a reset after t_wake "
+               "recovers. An EN rise with RST low acts as a reset that ends at once: S5 closes, and the release waits "
+               "for the next CLK rise, so at least the OTA's wake must still pass before VOUT is valid.\n")
 
     out.append("## Electrical characteristics\n")
     out.append(f"The figures come from the sign-off run in {run_name(sources)}. Each is the worst over the sign-off's "
@@ -933,6 +977,11 @@ def render(data, sources, pictures):
         ("Offsets of the mismatch samples", "offsets.png",
          f"The bars come from the trim runs in {relative(sources.macro / 'spec/trim')}, on the {netlist}. "
          "The dashed lines are the limits of the trimmed rows."),
+        ("Power cycle", "power_cycle.png",
+         curve_sentence(data["curve_points"]["wake"], "wake", netlist)
+         + " EN is low from 1 to 21 us, with VOUT held through 1 kOhm at 0.2 V and then 1.4 V from 4 to 10 us. RST "
+         "falls at 31.2 us, and the macro then steps six times at +50 mV and six times at -25 mV. The shaded band is "
+         "t_wake from EN's rise."),
         ("OTA gain over the output range", "ota_gain_range.png",
          f"The curve comes from the record of the OTA's gain over the output range ({data['gain_command']}), on the "
          f"{record_netlist(data['gain_command'])}. "
@@ -1052,6 +1101,8 @@ def pictures_of(data):
         "loop_gain.png": curves.loop_gain(data["loop"], row_named(data["macro_rows"], "phase_margin").minimum),
         "settling.png": curves.settling(data["settle"], SETTLE_BAND_V, row_named(data["macro_rows"], "settling").maximum),
         "dac_transfer.png": curves.dac_transfer(data["dac"]),
+        "power_cycle.png": curves.power_cycle(data["wake"], point_figure(
+            data, "t_wake", f"tt temp={data['corners']['tt'].temp:g} vdd={data['corners']['tt'].vdd:g}").value),
         "offsets.png": curves.offsets(data["trim"], limits_uv),
         "ota_gain_range.png": curves.ota_gain_range(gains, row_named(data["leaves"][OTA]["rows"], "dc_gain").minimum),
     }

@@ -184,7 +184,9 @@ rref refs ref 50
 {trim}
 vchop chops 0 {vdd if chop else 0}
 rchop chops chop 1k
-xdut in ref out clk rst t4 t3 t2 t1 t0 chop vdd vss runhush
+ven ens 0 {vdd}
+ren ens en 1k
+xdut in ref out clk rst t4 t3 t2 t1 t0 chop en vdd vss runhush
 
 * rated load, listed after the macro like the other benches
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4

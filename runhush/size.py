@@ -349,7 +349,8 @@ def role(name):
     for prefix, label in (("xm1_", "pair"), ("xm2_", "pair"), ("xm3", "load"), ("xm4", "load"),
                           ("xm5", "stage2"), ("xm6_", "stage2 load"), ("xmt_", "tail"),
                           ("xmb", "bias diode"), ("xcc", "cc"), ("xrz", "rz"),
-                          ("xci", "chopper"), ("xcd", "chopper"), ("xcm", "chopper")):
+                          ("xci", "chopper"), ("xcd", "chopper"), ("xcm", "chopper"),
+                          ("xen", "power-down"), ("xh6", "power-down"), ("xhd", "power-down"), ("xpd", "power-down")):
         if name.startswith(prefix):
             return label
     return "other"
@@ -370,8 +371,8 @@ def group_sizes(devices):
 def ota_deck(devices):
     lines = ["* ota noise at 1 khz", spice_header(), f".include {OTA_NETLIST}", f".include {BIAS_NETLIST}",
              "vdd vdd 0 1.8", "vref refs 0 dc 0.6 ac 1", "rref refs inp 50",
-             "xbias 0 iota idac vdd 0 runhush_bias", "vidac vdd idac 0.6",
-             "xota inp out out triml trimr iota vdd 0 vdd 0 runhush_ota",
+             "xbias 0 vdd iota idac vdd 0 runhush_bias", "vidac vdd idac 0.6",
+             "xota inp out out triml trimr iota vdd 0 vdd vdd 0 runhush_ota",
              "xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4", ".control", control_prelude().strip(), "op"]
     for device in devices:
         if not device["model"].startswith(("nfet", "pfet")):
@@ -465,9 +466,9 @@ def bench_noise_runs(folder=BUILD):
 
 def predicted_contributions(devices, tables, currents):
     points = {}
-    # the chopper switches carry no current or sit off, outside the tables' sweep
+    # the chopper and power-down switches sit off or in triode, outside the tables' sweep
     for device in devices:
-        if device["name"] in currents and role(device["name"]) != "chopper":
+        if device["name"] in currents and role(device["name"]) not in ("chopper", "power-down"):
             points[device["name"]] = tables[device["model"]].at(device["l"], device["w"], currents[device["name"]])
     gm1 = sum(point["gm"] for name, point in points.items() if name.startswith("xm2_"))
     gds_first = sum(point["gds"] for name, point in points.items() if name.startswith("xm2_")) + points["xm4"]["gds"]

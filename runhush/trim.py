@@ -196,7 +196,9 @@ rrst rsts rst 100
 {trim_sources}
 vchop chops 0 {vdd if chop else 0}
 rchop chops chop 1k
-xdut vin vref vout clk rst t4 t3 t2 t1 t0 chop vdd 0 runhush
+ven ens 0 {vdd}
+ren ens en 1k
+xdut vin vref vout clk rst t4 t3 t2 t1 t0 chop en vdd 0 runhush
 
 * rated load, listed after the macro because the kit's capacitor takes random draws and would shift the die
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4

@@ -113,7 +113,7 @@ def test_bench_deck_takes_the_run_header(tmp_path):
     assert ".param vdd=1.62" in lines and "* cells" in lines
     assert not any(line.startswith(".include") for line in lines)
     assert ".param vdd=1.8" not in lines
-    assert ".subckt runhush VIN VREF VOUT CLK RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CHOP VDD VSS" in text
+    assert ".subckt runhush VIN VREF VOUT CLK RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CHOP EN VDD VSS" in text
 
 
 def test_macro_deck_ends_after_64_cycles():

@@ -179,3 +179,25 @@ The figures of this section come from schematic runs at one corner (`signoff sim
 **Chopped trimmed offset at the corners.** The chopped offset at code 16 is mostly charge that no chopper acts on (the integrator's S3 and S4, the input switches at each toggle), and it does not follow the thermal voltage, while the DAC's step does. A code found at tt therefore corrects about 22 % too little at ss and 19 % too much at ff, on a correction near 1 mV. With the first clocks of the toggle flip-flop and the input switches at w=4 the chop_trim bench on the merged extraction gave trimmed offsets up to 61 uV at tt, 195 uV at ss and 270 uV at ff (eight samples, 250 uV row). Narrower input switches on copies of the extraction moved the miss to ss: at w=2 the worst was 261 uV at ss (218 uV at ff), and at w=1 287 uV at ss (152 uV at ff), because a smaller toggle charge lowers the offset at ff more than at tt and ss. With the non-overlapping clocks cm and cs, which move each toggle two small gates later (Toggle flip-flop at the crossings), the clean-clone CI run gave 19 to 71 uV at tt, 42 to 93 uV at ss and 160 to 220 uV at ff, with untrimmed offsets of 1198 to 1246, 957 to 999 and 1822 to 1900 uV, so the row is met with w=4. Its margin at ff is 30 uV, and it rests on the ratio of the offsets at ff and tt, which the toggle's timing moves.
 
 **Simulation time.** With the chopper switches in the drawn OTA every transient of the macro became slower, although the CHOP-low benches switch nothing in the choppers: summed over each bench's run folders (from the first to the last file a folder holds), trim took 2611 s against 1921 s in the clean-clone run before the choppers, swing 1389 s against 928 s and model 805 s against 523 s (local sign-off run with the chop_trim row at tt alone). The macro's spec check took 1110 s and its faults 502 s, which with the chopped trim at three corners would leave little of the 30 minutes. The trim command now simulates a deck once for every run of one sign-off that holds the same deck, with comment lines left out of the comparison: the search at typical of a sample is the same at every corner, so the runs at ss and ff read the decks of the first run that simulated them, under a lock, and simulate only their two decks at their own corner. The chopped trim at ss and ff over eight samples then took 177 s on 8 cores. The chopped state's row has a short bench of its own (chop_state, 8.6 us), so its planted fault reruns that bench alone.
+
+## Power-down
+
+The figures of this section come from schematic runs (`signoff sim signoff/runhush.toml BENCH --corner C --schematic`, or the same on a copy of the tree) unless a sign-off run is named.
+
+**The circuit.** With EN low the bias holds n1 at VSS and p1 at VDD, holds the start-up's kick low and opens its pull-up with xms6 in series (PD1), and pulls IOTA and IDAC to VDD. The trim DAC holds TRIMR at VSS (PD2). The clock generator's internal reset is RST or not EN and holds phase 1 and chopper state A as RST does, and CLK enters through a NAND with EN. A rising EN reaches the clock buffer two stages before it ends the reset, so a CLK that is already high is not taken as the release's rising edge. Three paths found on the way changed the plan's circuit, each below with its figure.
+
+**S5 and the VREF well.** With S5 closed in power-down, as RST closes it, a VOUT held at 1.4 V pulled INN to 1.24 V through S5, and the drain of S4's PMOS, which sits in a well on VREF for the ripple row, conducted into that well: 2.33 uA through S5 at tt, 85 C, 1.8 V (operating point with EN low, device currents), and vout_off_leak read 1.85 uA at 1.8 V and 12.3 uA at 1.98 V at tt, 85 C on the power-down bench of the first cut. RS is now NOR(qb, enb), so S5 opens in power-down, and with it open the path is gone. Otherwise the internal reset acts exactly as RST.
+
+**The clock generator's held gates.** With EN low about half the clock generator's gates hold their output low, with their PMOS off and the full supply across it. At ff, 85 C, 1.98 V a pfet_01v8 of l=0.15 leaks 52 nA/um off (lone device), and the clock generator drew 1425 nA (operating point with a supply ammeter on each block), so idd_off read 1.92 uA at ff, 85 C, 1.98 V. The plan estimated 0.13 uA for 40 um of off PMOS. The kit's pfet_01v8_hvt of the same length leaks 0.07 nA/um there and gives 68 % of the current at ss, -40 C, 1.62 V, so every short PMOS of the clock generator is now high Vt and 1.45 times wider, as in the kit's standard cells. The clock generator then drew 1.8 nA and idd_off read 0.495 uA at that point.
+
+**The second stage's load.** The rest of those 0.495 uA and the whole of vout_off_leak came from the OTA's second stage. With IBIAS at VDD xm7 and xm7c still leaked 16 nA into xm8's diode, which set nb near 0.17 V, so xm9 carried 143 nA and xmd and xm6 mirrored it up. A unit of xm6 (650/4, low Vt) with its gate at its source also leaks 104 nA at ff, 85 C with 1.78 V across it (lone device), 0.42 uA for the four, which no gate voltage up to VDD can stop. A VOUT held at 0.2 V took 1.16 uA from the OTA at ff, 85 C, 1.98 V, against the 0.1 uA row. The OTA therefore gains EN: xh6 (320/0.25) and xhd (160/0.25), standard-Vt PMOS headers in the sources of xm6 and xmd, sized for equal drops so that xm6 still mirrors xm9, and xpdb, which holds nb at VSS. At l=0.25 a header leaks 4.7 pA/um off at ff, 85 C, and on at ss, -40 C, 1.62 V xh6 is 21 Ohm, 3 mV at 140 uA. With them vout_off_leak read 0.039 uA and idd_off 0.130 uA at ff, 85 C, and at ff, 85 C, 1.62 V the phase margin moved from 75.32 to 75.30 deg and the swing rows by less than 7 uV and 0.003 %. The plan had kept the OTA unchanged and counted xm6's leakage at about 90 nA.
+
+**The supply current's tail.** Before xpdb, nb had only xm8's diode to fall through, and a diode-connected node with no other path discharges as C nVt / t. With nb's 8 pF the supply current fell as 1/t, from 4.9 uA 2 us after EN fell to 1.26 uA 8 us after it at tt, 85 C, 1.98 V, so no short bench could have read the leakage. With nb held the current settles within 2 us, and the powerdown bench averages from 3 to 8 us after EN falls.
+
+**Leakage budget at ff, 85 C, 1.98 V.** The leakage bench (bench/leakage.sp, the macro's wiring with a supply ammeter on each block, EN low, averaged from 3 to 8 us after EN falls, `signoff sim bench/records.toml leakage --corner ff --at temp=85 --at vdd=1.98 --schematic`) gave 129.5 nA in all: the OTA 122.3 nA, the bias 4.9 nA, the clock generator 1.8 nA, the trim DAC 0.6 nA and the integrator 0.01 nA. Inside the OTA (operating point with EN low, device currents) the tail leaks alone as the plan expected: its six units at 15.7 nA each, 94 nA through xtc and the pair into xm3, since S5 no longer closes the loop but the pair's drains still reach the mirror. xm7 and xm7c leak 16 nA into xpdb, and xm6 is cut by its header. The plan's three terms of 0.1 to 0.15 uA each are then the tail (94 nA), the clock generator's held gates (1.8 nA with high-Vt PMOS, 1425 nA without) and the bias's own switches and core (4.9 nA), with xm6 no longer one of them. The sign-off run's figure at the same point on the extracted leaves is given in the README.
+
+**Switches on the bias's lines.** With EN high every switch of the bias that opens in power-down is off on a gate line or an output, and xms6 is on in series with the pull-up. The bias_switches row compares IOTA and IDAC (CHOP low and high) with the same netlist, the extraction when drawn, with the off switches deleted and the series ones shorted (runhush/switches.py): the shift was at most 0.0003 % at tt on the schematic, against the 0.5 % row.
+
+**The wake.** t_wake is read with RST high from EN's rise until IOTA (through a replica of the OTA's bias diode held at the line's voltage) stays within 5 % of its value and VOUT within 1 mV of VREF. VOUT starts from 1.4 V, where the power-down bench's source left it. On the schematics the wake took 1.46 to 2.68 us at ff, with IOTA the later of the two, and the reset level sat 0.44 to 0.52 mV from VREF.
+
+**Simulation time.** The power cycle of wake_function (EN low 20 us, RST released 10 us after EN rises, twelve steps) takes about 55 s a run on one core, 13 us of it integrating at about 2.2 s/us, and runs at 27 points. The power-down bench that idd_off and its planted fault use is 9 us long and takes about 5 s. The sign-off starts runs in the order of the rows, so the rows of signoff/runhush.toml begin with the longest runs, and CI runs the leaves' configurations beside the macro's.
