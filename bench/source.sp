@@ -51,6 +51,7 @@ xdut pin ref out clk rst t4 t3 t2 t1 t0 chop en vdd vss runhush
 * rated load
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
+.options klu
 .control
 set num_threads=1
 save v(out) i(vpin)

@@ -42,10 +42,10 @@ xdut in ref out clk rst t4 t3 t2 t1 t0 chop en vdd vss runhush
 * rated load
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
-* a source holding VOUT through 1 kOhm while EN is low, from 4 to 10 us: 0.2 V, then 1.4 V from 7 us
+* a source holding VOUT through 1 kOhm while EN is low, from 2 to 20 us: 0.2 V, then 1.4 V from 11 us
 * (hc is 1 while it is connected); after it VOUT floats at 1.4 V, far from where the wake must bring it
-vhold hold 0 pwl(0 0.2 7u 0.2 7.01u 1.4)
-vhc hc 0 pwl(0 0 4u 0 4.001u 1 10u 1 10.001u 0)
+vhold hold 0 pwl(0 0.2 11u 0.2 11.01u 1.4)
+vhc hc 0 pwl(0 0 2u 0 2.001u 1 20u 1 20.001u 0)
 bhold out 0 i = v(hc)*(v(out) - v(hold))/1k
 
 * IOTA read by a replica of the ota's bias diode (xmb, xmbc, xrc) held at the bias line's voltage:
@@ -56,15 +56,17 @@ xrb rbd rbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=19
 xrbc rbt iotam rbd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xrrc rbt iotam vss sky130_fd_pr__res_high_po w=1 l=48
 
+.options klu
 .control
 set num_threads=1
 save v(out) v(ref) v(en) v(rst) v(hold) v(hc) i(vdd) i(viota)
-tran 5n 44u 0 10n
+tran 50n 44u 0 50n
 
-* the current into the holding source over the last microsecond at each level
+* the current into the holding source over the last microsecond at each level; each step of VOUT moves the
+* floating INN through Cf, and INN's return through the junctions at its node takes a few us
 let iout = v(hc)*(v(out) - v(hold))/1e3
-meas tran ilow avg iout from=6u to=7u
-meas tran ihigh avg iout from=9u to=10u
+meas tran ilow avg iout from=10u to=11u
+meas tran ihigh avg iout from=19u to=20u
 let vout_off_leak_ua = abs(ilow)*1e6
 if abs(ihigh) gt abs(ilow)
   let vout_off_leak_ua = abs(ihigh)*1e6
@@ -98,6 +100,7 @@ let i_iota_ua = -iota_end*1e6
 print t_wake_us t_wake_iota_us t_wake_vout_us i_iota_ua
 
 * phase 1 ends 10 ns before each CLK fall; the offset cancels between the two signs, as in the integrate bench
+* (the 50 ns step limit moved the gain error by 0.01 % against 10 ns at tt, for a fifth less time)
 meas tran v0 find v(out) at=31.99u
 meas tran v6 find v(out) at=37.99u
 meas tran v12 find v(out) at=43.99u

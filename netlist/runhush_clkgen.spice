@@ -193,10 +193,10 @@ xtd1 tbn VDD tbnd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xtd2 tbn VSS tbnd VDD sky130_fd_pr__pfet_01v8_hvt w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 
 * chopper drivers: CH = not tb, CHB = not tbnd, whose pass gate matches the inverter to tb, so they cross near mid-supply
-xdch1 CH tb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six switch gates of 4/0.15 and their wiring: edges near 0.2 ns
-xdch2 CH tb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xdchb1 CHB tbnd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdchb2 CHB tbnd VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xdch1 CH tb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the drive of the first cut: edges near 0.4 ns into six switch gates, which lowered the trimmed chopped offset at ff
+xdch2 CH tb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xdchb1 CHB tbnd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdchb2 CHB tbnd VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 
 * estimated wire loads; without those of the state's latches a step of a few ns let the simulator flip them
 cw_p1 P1 VSS 20f

@@ -979,7 +979,7 @@ def render(data, sources, pictures):
          "The dashed lines are the limits of the trimmed rows."),
         ("Power cycle", "power_cycle.png",
          curve_sentence(data["curve_points"]["wake"], "wake", netlist)
-         + " EN is low from 1 to 21 us, with VOUT held through 1 kOhm at 0.2 V and then 1.4 V from 4 to 10 us. RST "
+         + " EN is low from 1 to 21 us, with VOUT held through 1 kOhm at 0.2 V from 2 us and at 1.4 V from 11 to 20 us. RST "
          "falls at 31.2 us, and the macro then steps six times at +50 mV and six times at -25 mV. The shaded band is "
          "t_wake from EN's rise."),
         ("OTA gain over the output range", "ota_gain_range.png",

@@ -203,6 +203,7 @@ xdut vin vref vout clk rst t4 t3 t2 t1 t0 chop en vdd 0 runhush
 * rated load, listed after the macro because the kit's capacitor takes random draws and would shift the die
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
+.options klu
 .control
 set num_threads=1
 save v(vout){" v(xdut.ch)" if chop else ""}

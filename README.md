@@ -1,6 +1,6 @@
 # Runhush
 
-Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor charge amplifier on SKY130 that reads off-chip capacitive and piezo sensors. A non-inverting, parasitic-insensitive integrator samples VIN on Cs in phase 1 and dumps the charge onto Cf in phase 2, so VOUT steps by (Cs/Cf)(VIN - VREF) on every 1 MHz clock. Its OTA is a two-stage Miller amplifier whose PMOS input pair is sized for flicker noise, with 60 nV/rtHz at 1 kHz at its input as the headline figure. Production trims the offset through a five-bit code on pins. With CHOP high the OTA's first stage is chopped at half the clock rate, so the pair's and the mirror's offset and flicker noise leave the signal band.
+Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor charge amplifier on SKY130 that reads off-chip capacitive and piezo sensors. A non-inverting, parasitic-insensitive integrator samples VIN on Cs in phase 1 and dumps the charge onto Cf in phase 2, so VOUT steps by (Cs/Cf)(VIN - VREF) on every 1 MHz clock. Its OTA is a two-stage Miller amplifier whose PMOS input pair is sized for flicker noise, with 60 nV/rtHz at 1 kHz at its input as the headline figure. Production trims the offset through a five-bit code on pins. With CHOP high the OTA's first stage is chopped at half the clock rate, so the pair's and the mirror's offset and flicker noise leave the signal band. With EN low the macro is powered down for the MCU's sleep modes and draws leakage only.
 
 ```
  VIN --S1(P1)--+-- Cs --+--S4(P2E)--+-- INN --|-\
@@ -8,8 +8,8 @@ Runhush is a hard macro for a microcontroller: a low-noise switched-capacitor ch
                                     VREF -- INP |+/   |
                         INN --+-- Cf --+--------------+
                               +-S5(RS)-+
- CLK, RST, CHOP --> clkgen --> P1 P1E P2 P2E RS CH (and complements)
- CHOP --> bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
+ CLK, RST, CHOP, EN --> clkgen --> P1 P1E P2 P2E RS CH (and complements)
+ CHOP, EN --> bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
  TRIM4..TRIM0 --> trimdac --> TRIML, TRIMR (first-stage nodes of the OTA)
 ```
 
@@ -17,11 +17,11 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 | Block | Content | Drawn |
 |---|---|---|
-| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, in an n-well of its own on its common source), nfet_01v8_lvt mirror load of 120/6, cascoded 60 uA tail on its own cascoded diode, 150 uA second stage at low current density for headroom at both ends of the output range, its PMOS load biased from a line of its own that the output can't kick, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor, and twelve nfet_01v8_lvt chopper switches (4/0.15) at the pair's gates, its drains and the mirror's drains | layout/runhush_ota.py: pair in a crossed common-centroid pair of rows in the well on its source, mirror interdigitated, the chopper switches in one row between the mirror and the pair with each group of four symmetric about the nodes it swaps, tail and its bias in a VDD well, the second stage's diode at the centre of its load |
+| runhush_ota | PMOS pair of pfet_01v8_lvt (500 um^2 a side, in an n-well of its own on its common source), nfet_01v8_lvt mirror load of 120/6, cascoded 60 uA tail on its own cascoded diode, 150 uA second stage at low current density for headroom at both ends of the output range, its PMOS load biased from a line of its own that the output can't kick, 4.3 pF Miller MIM capacitor with a 2.3 kOhm res_high_po nulling resistor, twelve nfet_01v8_lvt chopper switches (4/0.15) at the pair's gates, its drains and the mirror's drains, and for power-down two pfet_01v8 headers (320/0.25 and 160/0.25) in the sources of the second stage's load and its diode and a hold on their line | layout/runhush_ota.py: pair in a crossed common-centroid pair of rows in the well on its source, mirror interdigitated, the chopper switches in one row between the mirror and the pair with each group of four symmetric about the nodes it swaps, tail and its bias in a VDD well, the second stage's diode at the centre of its load, the headers in a row between it and the VDD bar |
 | runhush_integrator | four low-Vt transmission gates (the PMOS halves of S3 and S4 in a well on VREF), an NMOS reset switch with its half-size dummy, Cs and Cf of four 22.2 um MIM units each | layout/runhush_integrator.py: Cs and Cf in a 2 x 4 common-centroid array inside a ring of 16 dummy units, switches beside it |
-| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop, RSB's high level clamped near 1 V, the chopper state (a toggle flip-flop on the rising edge of P1E, held in state A by RS or CHOP low) with CH and CHB drivers | not drawn yet |
-| runhush_bias | cascoded beta multiplier with res_high_po (2.5 uA core), start-up that turns off, cascoded outputs of 10 uA IOTA and 2.75 uA IDAC, of which CHOP high keeps a quarter for the DAC's fine range | layout/runhush_bias.py: xmn1 and the eight units of xmn2 in a 3 x 3 common-centroid array, PMOS mirror interdigitated with its cascode, resistor in two straight segments |
-| runhush_trimdac | 31 steered unit sources (each two stacked pfet_01v8_lvt), typed out by netlist/trimdac.py | layout/runhush_trimdac.py: steered and reference units in one array with dummy rows, each bit's units about the centre |
+| runhush_clkgen | input buffers, non-overlap NAND pair with RC delays, early and late phases, reset release flip-flop, RSB's high level clamped near 1 V, the chopper state (a toggle flip-flop on the rising edge of P1E, held in state A by RS or CHOP low) with CH and CHB drivers, the internal reset RST or not EN with S5 opened in power-down, CLK through a NAND with EN, every short PMOS high Vt for its leakage | not drawn yet |
+| runhush_bias | cascoded beta multiplier with res_high_po (2.5 uA core), start-up that turns off, cascoded outputs of 10 uA IOTA and 2.75 uA IDAC, of which CHOP high keeps a quarter for the DAC's fine range, and the power-down switches (n1 and the kick held low, p1, IOTA and IDAC high, the start-up's pull-up opened) | layout/runhush_bias.py: xmn1 and the eight units of xmn2 in a 3 x 3 common-centroid array, PMOS mirror interdigitated with its cascode, resistor in two straight segments, the power-down switches in the rows of the CHOP inverter |
+| runhush_trimdac | 31 steered unit sources (each two stacked pfet_01v8_lvt), typed out by netlist/trimdac.py, and the hold of TRIMR at VSS in power-down | layout/runhush_trimdac.py: steered and reference units in one array with dummy rows, each bit's units about the centre |
 
 ## Pins
 
@@ -32,6 +32,7 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 | RST | in | high shorts Cf (VOUT = VREF) and holds phase 1 at once; the release waits for the first CLK rising edge after RST falls, so a full phase 1 and phase 2 follow |
 | TRIM4..TRIM0 | in | static offset trim code |
 | CHOP | in | static CMOS; high chops the OTA's first stage and selects the trim DAC's fine range, low is the unchopped macro with every chopper straight |
+| EN | in | static CMOS; high runs the macro, low powers it down (Power-down below) |
 | VREF | in | 0.60 V reference, virtual ground of the integrator |
 | VIN | in | sensor voltage, VREF - 0.4 V to VREF + 0.4 V |
 | VOUT | out | 0.2 V to 1.4 V, rated load 2 pF |
@@ -145,7 +146,7 @@ and the tests pass with
 | `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their low-Vt flavours into gm/ID, fT, gm/gds and Vgs tables in build/size, then the OTA's sizes, its per-device noise table beside ngspice .noise, the mirror pole beside the crossovers, and the macro's sampled noise terms and total from the loop and noise benches at tt |
 | `make sim CORNER=ss TEMP=-40` | the benches at one corner (tt, ss or ff) through `signoff sim`, with an optional TEMP and VDD |
 | `make trim SEED=7` | the production trim at tt on one mismatch sample of the schematic blocks, printing the code and the residual offset; `CHOP=1` trims the chopped mode |
-| `make test` | the tests of the project's Python (sizing, trim, model, merge, records, datasheet, the chopped noise estimate) |
+| `make test` | the tests of the project's Python (sizing, trim, model, merge, records, datasheet, the chopped noise estimate, the bias's switches) |
 | `make merged` | draws the four leaves into build/layout, extracts each (`signoff extract`) and merges its parallel fingers into build/merged |
 | `make signoff` | `signoff run` on signoff/runhush.toml |
 | `make layout` | draws the OTA, the integrator, the trim DAC and the bias with gdstk into build/layout, then `signoff run signoff/CELL.toml` checks each in KLayout and Magic (DRC), Magic and netgen (LVS) and simulates its row on its extraction |
@@ -157,11 +158,11 @@ and the tests pass with
 | `make ota-range` | the OTA's open-loop gain over the output range at tt, ss and ff (bench/ota_range.sp), into doc/records/ota_gain_range.csv |
 | `make datasheet` | doc/datasheet.md and its curves in doc/, from the last `signoff run` of every configuration (build/signoff, SIGNOFF_RUN sets another) and the records |
 
-The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync, swing, ripple, chop, chop_state and chop_noise (whose post script runhush/chop.py folds the spectrum). Every bench of the unchopped macro drives CHOP low through a pin resistor, or holds the OTA's choppers in state A where it places the blocks alone. The trim bench is the command `python3 -m runhush.trim --bench` and the chopped one `--bench --chop`, and the model bench the command `python3 -m runhush.model --bench` and the chopped one `--bench --chop --cycles 32 --vin-mv 18.75`.
+The benches are plain ngspice decks in bench/: integrate, ota, loop, noise, settle, startup, dac, rstsync, swing, ripple, chop, chop_state and chop_noise (whose post script runhush/chop.py folds the spectrum). Every bench of the unchopped macro drives CHOP low through a pin resistor, or holds the OTA's choppers in state A where it places the blocks alone, and every bench but the power-down ones drives EN high through a pin resistor (the startup bench from its supply ramp). The power-down benches are powerdown (EN falls from a running macro, 9 us) and wake (a power cycle with VOUT held high and low while EN is low, the wake with RST high and twelve steps after it, 44 us). The bias_switches bench is the command `python3 -m runhush.switches --bench`, which compares the bias's outputs with EN high against the same netlist with its power-down switches taken out. The trim bench is the command `python3 -m runhush.trim --bench` and the chopped one `--bench --chop`, and the model bench the command `python3 -m runhush.model --bench` and the chopped one `--bench --chop --cycles 32 --vin-mv 18.75`.
 
 ## Model
 
-model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST and TRIM4..TRIM0 as logic). At each phase 2 it adds g (VIN - VREF) + e(code) - (g/A)(VOUT - VREF) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. The last term is the charge that the OTA's finite gain A leaves on the summing node. A(VOUT) runs straight in ln A between its values at 0.2 V, VREF and 1.4 V. e(code) = e(16) + (code - 16) times the integrator's trim step. In reset the OTA is a follower, so RST sets VOUT at once to VREF plus the reset step plus (code - 16) times the follower's step, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST, trim bit or CHOP makes VOUT NaN. With CHOP high the model keeps a chopper state, A in reset and through the first phase 2 after the release and toggled at every CLK rise after that: each phase 2 adds g (VIN - VREF) + e(code) + s g Vos with s = +1 in state A and -1 in state B, and VOUT carries the present state's s Vos in both phases, with the chopped mode's own g, e(code), trim step, reset level and Vos. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
+model/runhush.sv models the macro with its pins (VIN, VREF and VOUT as reals, CLK, RST, TRIM4..TRIM0, CHOP and EN as logic). At each phase 2 it adds g (VIN - VREF) + e(code) - (g/A)(VOUT - VREF) to VOUT, with VIN as sampled at the end of phase 1, and limits VOUT to 0.2 to 1.4 V. The last term is the charge that the OTA's finite gain A leaves on the summing node. A(VOUT) runs straight in ln A between its values at 0.2 V, VREF and 1.4 V. e(code) = e(16) + (code - 16) times the integrator's trim step. In reset the OTA is a follower, so RST sets VOUT at once to VREF plus the reset step plus (code - 16) times the follower's step, and the release waits for the first CLK rise after RST falls. An unknown CLK, RST, trim bit, CHOP or EN makes VOUT NaN. EN low leaves VOUT undriven (NaN) and holds the macro in reset, and a rising EN ends that reset as a falling RST does, so the release waits for the next CLK rise. The testbench checks a power cycle, an EN fall in the middle of an integration and an unknown EN. With CHOP high the model keeps a chopper state, A in reset and through the first phase 2 after the release and toggled at every CLK rise after that: each phase 2 adds g (VIN - VREF) + e(code) + s g Vos with s = +1 in state A and -1 in state B, and VOUT carries the present state's s Vos in both phases, with the chopped mode's own g, e(code), trim step, reset level and Vos. The noise term, one seeded normal draw a phase 2 of rms g sqrt(kT/C^2 + Sn fs/2) from the OTA's .noise density Sn and the sampled kT/C estimate, is an estimate and is off in the comparison with the transistors.
 
 The model bench runs, at its corner, the ota deck for A at the three points, the integrate deck for g, e(16) and the reset step (fitted with the leak on the model's own path), four-cycle runs at codes 0 and 31 for the integrator's own trim step, the dac deck for the follower's step (printed beside it), the noise deck for the density, and the whole macro for 64 cycles from reset at VIN - VREF = 9.375 mV (VOUT ends near 1.2 V). It then runs the model in Icarus with those figures and prints error_pct_fs = 100 |VOUT model - VOUT transistors| / 1.2 V with every parameter that it used. With `--cycles`, `--vin-mv` and `--code` it runs other comparisons. In doc/records/model_comparison.md (`make model-comparison`, the four leaves drawn and the OTA revised for supply rejection) the model ends 0.162 % of full scale from the transistors after 300 cycles at tt, and 0.004 % and 0.011 % at codes 0 and 31 after 32 cycles, where it missed by 0.521 % before its reset level carried the code's offset.
 

@@ -201,3 +201,7 @@ The figures of this section come from schematic runs (`signoff sim signoff/runhu
 **The wake.** t_wake is read with RST high from EN's rise until IOTA (through a replica of the OTA's bias diode held at the line's voltage) stays within 5 % of its value and VOUT within 1 mV of VREF. VOUT starts from 1.4 V, where the power-down bench's source left it. On the schematics the wake took 1.46 to 2.68 us at ff, with IOTA the later of the two, and the reset level sat 0.44 to 0.52 mV from VREF.
 
 **Simulation time.** The power cycle of wake_function (EN low 20 us, RST released 10 us after EN rises, twelve steps) takes about 55 s a run on one core, 13 us of it integrating at about 2.2 s/us, and runs at 27 points. The power-down bench that idd_off and its planted fault use is 9 us long and takes about 5 s. The sign-off starts runs in the order of the rows, so the rows of signoff/runhush.toml begin with the longest runs, and CI runs the leaves' configurations beside the macro's.
+
+**Chopped trimmed offset after the change.** With the clock generator's PMOS high Vt and the OTA's headers, the clean-clone CI run gave a trimmed chopped offset of 252.65 uV at ff (sample 1) against the 250 uV row, with untrimmed offsets of 1012 to 1158 uV at tt and 1528 to 1701 uV at ff. chop_trim at ff on copies of the tree (eight samples, clock generator on its schematic, the rest extracted and merged): the PMOS that are on in power-down returned to pfet_01v8 gave 280.5 uV, every PMOS returned to pfet_01v8 374.6 uV, and the CH and CHB drivers at twice their drive 285.0 uV, while the drivers at half their drive gave 187.7 uV at ff and 205.7 uV at ss (tt and ss, eight samples each), with chop_function, chop_sequence and model_agreement_chop met at every corner. Slower chopper edges let more of the switches' channel charge return to the low-impedance side, which lowers the chopped offset most at ff, where the DAC's step overcorrects it. The drivers are kept at half their first drive.
+
+**Solver.** The decks of the macro's transients (and the trim and model commands' transients) ask for ngspice's KLU solver, which ran them about a fifth faster than the default one (swing and wake at ff, 85 C, 1.62 V on a loaded machine: 194 against 224 s and 125 against 160 s) with figures equal to their numerical error (swing_step_high 0.2524 against 0.2528 %, integrate's gain error at tt 0.2026 against 0.1957 %). ngspice's noise analysis can't use KLU, so the noise deck keeps the default solver.
