@@ -805,10 +805,11 @@ def render(data, sources, pictures):
     out.append("EN low powers the macro down for the MCU's sleep modes, and EN high runs it as described above. With EN "
                "low the bias holds its core and both outputs off, the OTA cuts its second stage from VDD and holds its "
                "driver off, and the clock generator sees a reset that acts as RST does (phase 1 held, chopper state A) "
-               "except that S5 opens, so VOUT is not driven. CLK enters the clock generator through a gate with EN, so a "
+               "except that S5 opens, so VOUT is not driven. CLK enters the clock generator through a NAND with EN, so a "
                "running clock toggles nothing inside. The supply current with EN low was at most "
-               f"{figure_text(worst_of['idd_off'].value)} uA ({place(worst_of['idd_off'].where, corners)}), and the "
-               "leakage is largest at ff, 85 C and 1.98 V.\n")
+               f"{figure_text(worst_of['idd_off'].value)} uA ({place(worst_of['idd_off'].where, corners)}). Outside the "
+               "sign-off's points the crossing fs, 85 C, 1.98 V leaks more (doc/crossings.md, With the power-down "
+               "mode).\n")
     out.append(table(["Pin", "With EN low"], [
         ["EN", "low"],
         ["CLK", "may keep running at 1 MHz, or stop at either level"],
@@ -831,8 +832,9 @@ def render(data, sources, pictures):
                f"({place(worst_of['wake_function'].where, corners)}).\n")
     out.append("If RST is released before t_wake, the first cycles integrate with the OTA not yet biased, and VOUT is "
                "wrong until the next reset. Nothing latches and no current is left flowing, so a reset after t_wake "
-               "recovers. An EN rise with RST low acts as a reset that ends at once: S5 closes, and the release waits "
-               "for the next CLK rise, so at least the OTA's wake must still pass before VOUT is valid.\n")
+               "recovers. An EN rise with RST low is a reset that ends at once: S5 closes until the next CLK rise, where "
+               "the release comes, so the macro integrates before the OTA is biased and VOUT is wrong until the next "
+               "reset, as above.\n")
 
     out.append("## Electrical characteristics\n")
     out.append(f"The figures come from the sign-off run in {run_name(sources)}. Each is the worst over the sign-off's "

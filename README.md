@@ -39,40 +39,45 @@ Cs = Cf = 4 pF (cap_mim_m3_1). The circuit is five hand-written SPICE blocks in 
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree, the clean-clone CI run of the CI section (`make merged`, then `signoff run` of each file), from whose build/signoff `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors, and the chopped noise rows are estimates from .noise (Chopped mode below). The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple and settling_tail are missed after three recorded attempts each and the fault that guards supply_ripple can't be judged while it is missed (signoff/pending). Every bench of the unchopped macro ran with CHOP low and the chopper switches in the path.
+Every figure below comes from one `signoff run` of each configuration in signoff/ on this tree, the clean-clone CI run of the CI section (`make merged`, then `signoff run` of each file), from whose build/signoff `make datasheet` wrote doc/datasheet.md. It ran each bench at the corners tt, ss and ff with the sign-off's own temperature and supply sweeps and eight mismatch samples for the offset rows, and the worst value over those runs is given. The macro's rows are simulated with the OTA, the integrator, the trim DAC and the bias from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the clock generator from its schematic. The sign-off's own table calls these figures schematic, because one block is not drawn (signoff/pending, netlist_label). Noise is from .noise on transistors, and the chopped noise rows are estimates from .noise (Chopped mode below). The four leaf configurations ended SIGNOFF PASS. The macro's configuration ended SIGNOFF OPEN, because supply_ripple and settling_tail are missed after three recorded attempts each and the fault that guards supply_ripple can't be judged while it is missed (signoff/pending). Every bench of the unchopped macro ran with CHOP low and the chopper switches in the path, and every bench but the power-down ones with EN high and the power-down switches in place.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (gain error) | 0.5 % | 0.195 % | integrate, tt |
+| function_typical (gain error) | 0.5 % | 0.203 % | integrate, tt |
 | function | 0.5 % | 0.210 % | integrate, ff |
-| supply_current | 350 uA | 328 uA | integrate, tt |
+| supply_current | 350 uA | 327 uA | integrate, tt |
 | noise_1k | 60 nV/rtHz | 37.4 nV/rtHz (code 0) | noise, ff, 85 C, 1.62 V |
 | noise_1k_stretch | 40 nV/rtHz | 37.4 nV/rtHz | noise, ff, 85 C, 1.62 V |
 | noise_integrated | 8 uVrms | 3.39 uVrms (code 0) | noise, ff, 85 C, 1.62 V |
-| dc_gain | 72 dB | 76.1 dB | ota, ff, 85 C, 1.62 V |
+| dc_gain | 72 dB | 76.2 dB | ota, ff, 85 C, 1.62 V |
 | phase_margin | 60 deg | 73.4 deg | loop, ff, 85 C, 1.62 V, worse of states A and B |
-| phase_margin_reset | 45 deg | 61.5 deg | loop, ff, 85 C, 1.62 V, worse of states A and B |
-| settling | 400 ns | 252 ns | settle, ss, -40 C |
+| phase_margin_reset | 45 deg | 61.4 deg | loop, ff, 85 C, 1.62 V, worse of states A and B |
+| settling | 400 ns | 254 ns | settle, ss, -40 C |
 | startup | 20 us | 0 us | startup, every point (IOTA is up before VDD reaches 1.62 V) |
 | trim_span | 6 mV | 6.34 mV | dac, tt |
-| offset_trimmed_typical | 250 uV | 190 uV | trim, tt, eight samples |
-| offset_trimmed_corners | 1000 uV | 452 uV | trim, ss, eight samples |
-| offset_untrimmed (reported) | none | 1661 uV, largest of eight | trim, tt, eight samples |
-| model_agreement | 1 % of FS | 0.070 % | model, ss |
-| settling_tail (own row) | 0.05 mV | 0.0545 mV, missed | settle, ss, 85 C |
-| first_step (own row) | 2 mV | 0.99 mV | rstsync, ff |
+| offset_trimmed_typical | 250 uV | 170 uV | trim, tt, eight samples |
+| offset_trimmed_corners | 1000 uV | 474 uV | trim, ss, eight samples |
+| offset_untrimmed (reported) | none | 1342 uV, largest of eight | trim, tt, eight samples |
+| model_agreement | 1 % of FS | 0.059 % | model, ss |
+| settling_tail (own row) | 0.05 mV | 0.0552 mV, missed | settle, ss, 85 C |
+| first_step (own row) | 2 mV | 0.96 mV | rstsync, ff |
 | swing_step_high (own row) | 0.5 % | 0.254 % | swing, ff, 85 C, 1.62 V |
 | swing_step_low (own row) | 0.5 % | 0.190 % | swing, ff, 85 C, 1.62 V |
-| swing_hold_high (own row) | 250 uV | 150 uV | swing, ff, 85 C, 1.62 V |
-| swing_hold_low (own row) | 250 uV | 94 uV | swing, ff, 85 C, 1.98 V |
-| supply_ripple (own row) | 250 uV | 435 uV, missed | ripple, ff |
-| chop_function (own row) | 0.5 % | 0.300 % | chop, ff |
+| swing_hold_high (own row) | 250 uV | 147 uV | swing, ff, 85 C, 1.62 V |
+| swing_hold_low (own row) | 250 uV | 90 uV | swing, ff, 85 C, 1.98 V |
+| supply_ripple (own row) | 250 uV | 443 uV, missed | ripple, ff |
+| chop_function (own row) | 0.5 % | 0.293 % | chop, ff |
 | chop_sequence (own row) | 1 (state A, then B, after each release) | 1 at every corner | chop_state |
-| chop_offset_trimmed (own row) | 250 uV | 220 uV | chop_trim, ff, eight samples (71 uV at tt, 93 uV at ss) |
-| chop_offset_untrimmed (own row, reported) | none | 1900 uV, largest of eight | chop_trim, ff, eight samples |
+| chop_offset_trimmed (own row) | 250 uV | 210 uV | chop_trim, ss, eight samples (63 uV at tt, 188 uV at ff) |
+| chop_offset_untrimmed (own row, reported) | none | 1580 uV, largest of eight | chop_trim, ff, eight samples |
 | chop_noise_10 (own row, estimate from .noise) | 60 nV/rtHz | 36.5 nV/rtHz | chop_noise, ff |
 | chop_noise_1k (own row, estimate from .noise, reported) | none | 36.5 nV/rtHz | chop_noise, ff |
 | model_agreement_chop (own row) | 1 % of FS | 0.055 % | model_chop, ff |
+| idd_off (own row) | 1 uA | 0.171 uA | powerdown, ff, 85 C, 1.98 V |
+| vout_off_leak (own row) | 0.1 uA | 0.027 uA | wake, ff, 85 C, 1.98 V |
+| t_wake (own row) | 10 us | 4.84 us | wake, ss, -40 C, 1.62 V |
+| wake_function (own row) | 0.5 % | 0.108 % | wake, ff, -40 C, 1.62 V |
+| bias_switches (own row) | 0.5 % | 0.0004 % | bias_switches, ss, 85 C, 1.62 V |
 
 The noise bench runs trim codes 0, 16 and 31 and gives the worst. The trim codes of the eight samples are 17, 13, 15, 12, 16, 17, 16 and 16, the same at tt, ss and ff, and 7 for every sample in chopped mode.
 
@@ -83,17 +88,17 @@ The ota bench also prints the gain with VOUT held at each end of the output rang
 | Figure | Worst | Where | At -40 C, worst |
 |---|---|---|---|
 | gain_low_db (VOUT = 0.2 V) | 66.0 dB | ff, 85 C, 1.98 V | 72.3 dB |
-| gain_high_db (VOUT = 1.4 V) | 63.8 dB | ff, 85 C, 1.62 V | 71.0 dB |
+| gain_high_db (VOUT = 1.4 V) | 63.7 dB | ff, 85 C, 1.62 V | 71.1 dB |
 | pair_vsd_mv (pair and its drain switch, source to TRIML) | 461 mV | ff, 85 C, 1.98 V | |
 
 Each drawn block has a configuration of kind analog that lists it alone. Each has no DRC error in KLayout's deck or Magic's full rules, matches its schematic in LVS, and meets its row on Magic's extraction of that block alone, with the other blocks as schematics:
 
 | Block | Area | Wiring capacitance | Row on its own extraction | Picture |
 |---|---|---|---|---|
-| runhush_ota | 71,275 um^2 | 6,558 fF | dc_gain 76.1 dB (ff, 85 C, 1.62 V) | doc/runhush_ota_layout.png |
+| runhush_ota | 71,275 um^2 | 7,744 fF | dc_gain 76.2 dB (ff, 85 C, 1.62 V) | doc/runhush_ota_layout.png |
 | runhush_integrator | 23,601 um^2 | 701 fF | phase_margin 75.1 deg (ff, 85 C, 1.62 V) | doc/runhush_integrator_layout.png |
-| runhush_trimdac | 54,045 um^2 | 7,317 fF | trim_span 6.38 mV (tt) | doc/runhush_trimdac_layout.png |
-| runhush_bias | 17,390 um^2 | 1,009 fF | startup 0 us (every point) | doc/runhush_bias_layout.png |
+| runhush_trimdac | 54,949 um^2 | 7,372 fF | trim_span 6.38 mV (tt) | doc/runhush_trimdac_layout.png |
+| runhush_bias | 17,921 um^2 | 1,068 fF | startup 0 us (every point) | doc/runhush_bias_layout.png |
 
 The areas are runhush_*.area_um2 and the wiring capacitances runhush_*.wiring_fF of the sign-off. Most of the wiring capacitance is n-well junction between VDD and VSS. The pictures are written by layout/plot.py.
 
@@ -101,11 +106,12 @@ The planted faults of the same run:
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| the trim DAC generator giving bit k 2*k units, in the netlist and the drawn array alike (tests/faults/dac_unit_count.patch) | circuit | trim_span, 4.10 mV at tt |
-| Cf with three of its four MIM units, in the netlist and the drawn array alike, so g rises to 1.33 (tests/faults/cf_unit_missing.patch) | circuit, a figure of the model | first_step, 134.5 mV at ff |
-| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.66 % at ss, 2.04 % or more at the others |
+| the trim DAC generator giving bit k 2*k units, in the netlist and the drawn array alike (tests/faults/dac_unit_count.patch) | circuit | trim_span, 4.09 mV at tt |
+| Cf with three of its four MIM units, in the netlist and the drawn array alike, so g rises to 1.33 (tests/faults/cf_unit_missing.patch) | circuit, a figure of the model | first_step, 134.4 mV at ff |
+| the model's offset term dropped (tests/faults/model_offset_dropped.patch) | model | model_agreement, 2.67 % at ss, 1.92 % or more at the others |
 | the input pair's well back on VDD, in the netlist and the drawn OTA alike (tests/faults/pair_well_on_vdd.patch) | circuit | not judged: supply_ripple fails without it (signoff/pending) |
 | the chopper state's master latch fed from tbn in place of tb, so the state never toggles (tests/faults/chop_state_stuck.patch) | circuit | chop_sequence, 0 at every corner on the chop_state bench |
+| the start-up left out of the power-down: its kick's hold and the PMOS in series with its pull-up drawn shorted, in the netlist and the drawn bias alike (tests/faults/start_up_free.patch) | circuit | idd_off, 25 to 178 uA at every point on the powerdown bench |
 | a pair row of the OTA with its drains crossed (tests/faults/cross_pair_drains.patch) | layout | LVS of runhush_ota |
 | a Cs unit's top plate joined to INN in the integrator's array (tests/faults/cs_top_to_inn.patch) | layout | LVS of runhush_integrator |
 
@@ -117,9 +123,15 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electric
 
 ## Chopped mode
 
-CHOP high chops the OTA's first stage with twelve nfet_01v8_lvt switches of 4/0.15 (input, pair drains and mirror), driven by CH and CHB from the clock generator. The trim DAC stays on TRIML and TRIMR outside the choppers, and CHOP high keeps a quarter of its current, a step of about 141 uV a code (model bench at tt). The chopper state is A in reset and through the first phase 2 after the release, and toggles at the rising edge of P1E in every phase 1 after that, so the chopper runs at 500 kHz. VOUT is read in phase 1 after an even number of cycles from the release. CH and CHB cross at 0.95 V from state A to B and at 0.77 V back at tt (chop_state bench). The chopped mode has its own trim (`make trim SEED=7 CHOP=1`) and its own code.
+CHOP high chops the OTA's first stage with twelve nfet_01v8_lvt switches of 4/0.15 (input, pair drains and mirror), driven by CH and CHB from the clock generator. The trim DAC stays on TRIML and TRIMR outside the choppers, and CHOP high keeps a quarter of its current, a step of about 141 uV a code (model bench at tt). The chopper state is A in reset and through the first phase 2 after the release, and toggles at the rising edge of P1E in every phase 1 after that, so the chopper runs at 500 kHz. VOUT is read in phase 1 after an even number of cycles from the release. CH and CHB cross at 0.95 V from state A to B and at 0.86 V back at tt (chop_state bench). The chopped mode has its own trim (`make trim SEED=7 CHOP=1`) and its own code.
 
-The chopped noise rows are estimates from .noise: the OTA's spectrum in state A folded by the chopper's odd harmonics, plus the toggle charge of the pair's gates (kT Cg, 19.7 uV rms a toggle at tt) as a white density. They give 30.0 to 36.5 nV/rtHz at 10 Hz, where the unchopped OTA gives 293 to 391 nV/rtHz (runhush/chop.py, datasheet). The trimmed chopped offset holds the 250 uV row at every corner with 220 uV at ff, where the margin is smallest, because the DAC's step follows the thermal voltage while the charge that it corrects does not (design notes, Chopped mode). The loop bench gives the margins in both states, 73.4 and 73.4 deg in phase 2 and 61.5 and 61.5 deg in reset at ff, 85 C, 1.62 V.
+The chopped noise rows are estimates from .noise: the OTA's spectrum in state A folded by the chopper's odd harmonics, plus the toggle charge of the pair's gates (kT Cg, 19.7 uV rms a toggle at tt) as a white density. They give 30.0 to 36.5 nV/rtHz at 10 Hz, where the unchopped OTA gives 293 to 391 nV/rtHz (runhush/chop.py, datasheet). The trimmed chopped offset holds the 250 uV row at every corner with 210 uV at ss and 188 uV at ff, because the DAC's step follows the thermal voltage while the charge that it corrects does not (design notes, Chopped mode). The loop bench gives the margins in both states, 73.4 and 73.4 deg in phase 2 and 61.4 and 61.4 deg in reset at ff, 85 C, 1.62 V.
+
+## Power-down
+
+EN low powers the macro down for the MCU's sleep modes. The bias holds n1 at VSS and p1 at VDD, holds the start-up's kick low and opens its pull-up with a PMOS in series, and pulls IOTA and IDAC to VDD. The OTA opens two headers in the sources of its second stage's load and diode and holds their line low, and the trim DAC holds TRIMR at VSS, so both devices of the second stage are off. The clock generator's internal reset is RST or not EN and acts as RST does except that S5 opens, so VOUT is not driven, and CLK enters through a NAND with EN. Every short PMOS of the clock generator is pfet_01v8_hvt for its leakage. The firmware's sequence is EN low, then RST high and EN high, RST held for t_wake, and RST released, and the datasheet gives the pins' states in power-down and what an early release does.
+
+In the sign-off run above, idd_off was at most 0.171 uA and vout_off_leak 0.027 uA (ff, 85 C, 1.98 V), t_wake at most 4.84 us (ss, -40 C, 1.62 V) and the gain error of the first twelve steps after a power cycle at most 0.108 %. The powerdown bench (9 us) serves idd_off and its planted fault, and the wake bench (44 us) the other three rows. With EN high the bias's outputs moved by at most 0.0004 % from the same extracted netlist with its power-down switches taken out (runhush/switches.py). The leakage budget at ff, 85 C, 1.98 V, term by term, and the three paths that changed the plan's circuit (S5 and the VREF well, the clock generator's standard-Vt PMOS, xm6's own leakage) are in the design notes (Power-down). At the crossings (doc/crossings.md) every power-down row is met, and fs at 85 C and 1.98 V leaks most, 0.451 uA.
 
 ## Noise of the macro
 
@@ -127,7 +139,7 @@ The OTA's .noise density is the headline, but the macro's own input noise is lar
 
 ## Merged extraction
 
-Magic writes each drawn finger as its own device. `make merged` extracts each drawn leaf (`signoff extract`) and runs runhush/merge.py, which sums parallel fingers of 7 um or more with the same terminals, flavour, width and length in pieces of at most 1000 um, so that each stays in the kit's widest model bin, keeps every capacitor and every narrower finger, leaves out dummies with every terminal on one net, and never uses m. signoff/runhush.toml hands the result to the sign-off as each drawn cell's extracted netlist, and the sign-off checks it against the schematic. The OTA with its choppers goes from 425 devices to 29 (its twelve switches of 4 um stay as drawn) and the DAC from 369 to its 208. On the tree with only the OTA drawn, at tt, the integrate bench took 37 s in place of 95 s and the 64-cycle transient 81 s in place of 181 s, and every figure moved by less than its numerical error (design notes, Merged extraction).
+Magic writes each drawn finger as its own device. `make merged` extracts each drawn leaf (`signoff extract`) and runs runhush/merge.py, which sums parallel fingers of 7 um or more with the same terminals, flavour, width and length in pieces of at most 1000 um, so that each stays in the kit's widest model bin, keeps every capacitor and every narrower finger, leaves out dummies with every terminal on one net, and never uses m. signoff/runhush.toml hands the result to the sign-off as each drawn cell's extracted netlist, and the sign-off checks it against the schematic. The OTA with its choppers and headers goes from 487 devices to 35 (its twelve switches of 4 um stay as drawn) and the DAC from 372 to its 211. On the tree with only the OTA drawn, at tt, the integrate bench took 37 s in place of 95 s and the 64-cycle transient 81 s in place of 181 s, and every figure moved by less than its numerical error (design notes, Merged extraction).
 
 ## Use
 
@@ -172,8 +184,8 @@ After reset the macro integrates VIN = VREF for four cycles, and the drift of VO
 
 ## CI
 
-`.ci/run` runs `make setup test`, checks that signoff, ngspice, Magic, netgen, KLayout and Icarus are installed, runs `make model`, draws and extracts the four drawn leaves (`make merged`), runs `signoff run` whole on every configuration in signoff/ (runhush.toml of kind models, and runhush_ota, runhush_integrator, runhush_trimdac and runhush_bias of kind analog), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR in any of them.
+`.ci/run` runs `make setup test`, checks that signoff, ngspice, Magic, netgen, KLayout and Icarus are installed, runs `make model`, draws and extracts the four drawn leaves (`make merged`), runs `signoff run` whole on every configuration in signoff/ (runhush.toml of kind models, and runhush_ota, runhush_integrator, runhush_trimdac and runhush_bias of kind analog), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR in any of them. The leaves' configurations run one after another beside the macro's at the lowest priority (nice 19), on the cores that the macro's runs leave idle, and their logs are printed after the macro's.
 
 | Measured | Time |
 |---|---|
-| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), with the chopped mode | 1661 s, runhush SIGNOFF OPEN (supply_ripple, settling_tail and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. Each configuration's time is the sum of its checks' times as the run printed them: runhush 1436 s (its spec check 944 s, its five faults 492 s, of which the model fault's three corners in series set the time), runhush_bias 24 s, runhush_integrator 84 s, runhush_ota 62 s, runhush_trimdac 65 s. The leaves run DRC, LVS and extraction side by side, so these sums add up to a little more than the whole run, set-up, tests, the model testbench and `make merged` included. The specification's 30 minutes on 8 cores are met with about 2 minutes to spare. An earlier clean-clone run of the same tree, with a row of signoff/pending that the run no longer needed, took 1720 s with the same values.csv in every configuration, and one before the last change to the clock generator 1633 s, so the margin is small and the run's time varies by a few per cent. A last clean-clone run after the datasheet generator's last change took 1698 s, with the same verdicts and the same values.csv in every configuration |
+| whole CI run on 8 cores (`.ci/run` on a clean clone, empty HOME, with a copy of shared/ beside it), with the power-down mode | 1488 s, runhush SIGNOFF OPEN (supply_ripple, settling_tail and the pair_well_on_vdd fault on signoff/pending) and the four leaves SIGNOFF PASS. The macro's configuration took 1439 s, its spec check 989 s and its six faults 450 s, of which the model fault's three corners in series set the time. The leaves' times are those of runs that mostly waited for idle cores, each ending before the macro's: runhush_bias 1040 s, runhush_integrator 222 s, runhush_ota 147 s, runhush_trimdac 39 s. The specification's 30 minutes on 8 cores are met with about 5 minutes to spare. The first clean-clone run with the power-down mode, with the leaves beside the macro at normal priority and ngspice's default solver on every deck, took 2107 s, and the macro's spec check alone 1478 s (design notes, Power-down, Simulation time) |

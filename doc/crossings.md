@@ -146,6 +146,31 @@ The chopper switches were added to the OTA after the run above, with the chopper
 
 Every chop run met chop_function, and the chopper state was A in the first phase 2 after both releases and B in the second. settling_tail is missed at ss, 85 C, 1.62 V, a point of the locked corner ss, with 0.054 mV (signoff/pending), and at ff_rc_high, 85 C, 1.98 V with 0.062 mV as before the choppers. The ss, -40 C, 1.62 V point meets it with 0.0496 mV.
 
+## With the power-down mode
+
+The powerdown and wake benches were run once at every crossing after the power-down mode was built, with the four leaves extracted and merged and the clock generator on its schematic, by `signoff sim bench/crossings.toml powerdown wake --corner CORNER --at temp=T --at vdd=V -j 2`, four crossings at a time, outside CI. The last line is the locked corner ff's own point, which the plan names as the leakage corner.
+
+| Crossing | idd_off_ua (max 1) | vout_off_leak_ua (max 0.1) | t_wake_us (max 10) | wake gain_error_pct (max 0.5) | Rows |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 0.044 | 0.018 | 4.84 | 0.089 | met |
+| ss, -40 C, 1.98 V | 0.044 | 0.018 | 2.13 | 0.079 | met |
+| ff, 85 C, 1.62 V | 0.166 | 0.026 | 2.15 | 0.107 | met |
+| ss, 85 C, 1.62 V | 0.069 | 0.025 | 2.82 | 0.092 | met |
+| ff, -40 C, 1.98 V | 0.041 | 0.016 | 1.72 | 0.096 | met |
+| ss_rc_low, -40 C, 1.62 V | 0.042 | 0.017 | 4.63 | 0.100 | met |
+| ff_rc_high, 85 C, 1.98 V | 0.173 | 0.027 | 1.90 | 0.083 | met |
+| sf, -40 C, 1.62 V | 0.044 | 0.018 | 4.61 | 0.088 | met |
+| sf, -40 C, 1.98 V | 0.044 | 0.018 | 1.94 | 0.090 | met |
+| sf, 85 C, 1.62 V | 0.069 | 0.024 | 2.47 | 0.094 | met |
+| sf, 85 C, 1.98 V | 0.070 | 0.024 | 1.82 | 0.086 | met |
+| fs, -40 C, 1.62 V | 0.042 | 0.016 | 4.05 | 0.104 | met |
+| fs, -40 C, 1.98 V | 0.042 | 0.016 | 1.94 | 0.091 | met |
+| fs, 85 C, 1.62 V | 0.437 | 0.028 | 2.54 | 0.106 | met |
+| fs, 85 C, 1.98 V | 0.451 | 0.029 | 1.85 | 0.089 | met |
+| ff, 85 C, 1.98 V (leakage corner) | 0.171 | 0.027 | 1.64 | 0.096 | met |
+
+Every row is met at every crossing. The supply current with EN low is largest at fs, 85 C, 1.98 V, with 0.451 uA against 0.171 uA at the leakage corner. The leakage bench there (bench/leakage.sp, a supply ammeter on each block) put 438 nA in the OTA: with S5 open INN floats in power-down, the fast NMOS junctions on it pull it to about 0.07 V, one side of the pair then conducts, and the tail's off sources leak with their whole supply across them into the mirror. The wake is slowest at -40 C and 1.62 V, 4.84 us at ss, where the start-up is slowest.
+
 ## Commands
 
 `make crossings JOBS=3` runs the following for each crossing, with CORNER, T and V from the tables above, and writes the sign-off's output to build/crossings/CORNER_TC_VV.log. It ends with an error that lists the crossings with a missed row.

@@ -9,8 +9,8 @@ Runhush is a hard macro for a microcontroller, a low-noise switched-capacitor ch
                                     VREF -- INP |+/   |
                         INN --+-- Cf --+--------------+
                               +-S5(RS)-+
- CLK, RST, CHOP --> clkgen --> P1 P1E P2 P2E RS CH (and complements)
- CHOP --> bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
+ CLK, RST, CHOP, EN --> clkgen --> P1 P1E P2 P2E RS CH (and complements)
+ CHOP, EN --> bias (beta multiplier with start-up) --> IOTA --> OTA, IDAC --> trimdac
  TRIM4..TRIM0 --> trimdac --> TRIML, TRIMR (first-stage nodes of the OTA)
 ```
 
@@ -23,6 +23,7 @@ Runhush is a hard macro for a microcontroller, a low-noise switched-capacitor ch
 | RST | in | CMOS, high shorts Cf (VOUT = VREF) and holds phase 1 |
 | TRIM4..TRIM0 | in | static offset trim code, 16 by default |
 | CHOP | in | static CMOS, high chops the OTA's first stage and selects the DAC's fine range |
+| EN | in | static CMOS, high runs the macro, low powers it down |
 | VREF | in | 0.60 V reference, virtual ground of the integrator |
 | VIN | in | sensor voltage, VREF - 0.4 V to VREF + 0.4 V |
 | VOUT | out | 0.2 V to 1.4 V (full scale FS = 1.2 V), rated load 2 pF |
@@ -50,52 +51,80 @@ The trim stops with an error on a missing or non-finite measurement, on an offse
 
 ### Chopped mode
 
-CHOP high chops the OTA's first stage. Three choppers of four nfet_01v8_lvt switches each sit at the pair's gates, at its drains and at the mirror's drains. They are straight in state A and crossed in state B, which keeps the signal's polarity and reverses the sign of the pair's and the mirror's offset and flicker noise. The trim DAC stays on the first-stage nodes outside the choppers, so it can still null the switches' charge of the integrator, which no chopper acts on. CHOP high also selects a quarter of the DAC's current, so each code moves the chopped offset by about 141 uV a cycle (model bench at tt). CHOP low holds state A, so the switches stay in the path of the unchopped macro.
+CHOP high chops the OTA's first stage. Three choppers of four nfet_01v8_lvt switches each sit at the pair's gates, at its drains and at the mirror's drains. They are straight in state A and crossed in state B, which keeps the signal's polarity and reverses the sign of the pair's and the mirror's offset and flicker noise. The trim DAC stays on the first-stage nodes outside the choppers, so it can still null the switches' charge of the integrator, which no chopper acts on. CHOP high also selects a quarter of the DAC's current, so each code moves the chopped offset by about 142 uV a cycle (model bench at tt). CHOP low holds state A, so the switches stay in the path of the unchopped macro.
 
-The state is A while RST holds and through the first phase 2 after the release, and it toggles at the start of every phase 1 after that, after S4 has opened. With a state offset of +Vos in state A and -Vos in state B, VOUT in phase 1 stands at -Vos from its reset level after an odd number of cycles and at 0 after an even number, and a held phase 2 shows +Vos or -2Vos. VOUT must therefore be read in phase 1 after an even number of cycles from the release. Vos was -19 uV at tt without mismatch (model bench), and on a die with mismatch it also carries the pair's and the mirror's offsets.
+The state is A while RST holds and through the first phase 2 after the release, and it toggles at the start of every phase 1 after that, after S4 has opened. With a state offset of +Vos in state A and -Vos in state B, VOUT in phase 1 stands at -Vos from its reset level after an odd number of cycles and at 0 after an even number, and a held phase 2 shows +Vos or -2Vos. VOUT must therefore be read in phase 1 after an even number of cycles from the release. Vos was -26 uV at tt without mismatch (model bench), and on a die with mismatch it also carries the pair's and the mirror's offsets.
 
 The chopped mode is trimmed on its own, with the same search and CHOP high (`make trim SEED=n CHOP=1`, `python3 -m runhush.trim --chop`). The code found with CHOP high is valid with CHOP high only, and the production code with CHOP low only.
 
+### Power-down
+
+EN low powers the macro down for the MCU's sleep modes, and EN high runs it as described above. With EN low the bias holds its core and both outputs off, the OTA cuts its second stage from VDD and holds its driver off, and the clock generator sees a reset that acts as RST does (phase 1 held, chopper state A) except that S5 opens, so VOUT is not driven. CLK enters the clock generator through a NAND with EN, so a running clock toggles nothing inside. The supply current with EN low was at most 0.1711 uA (ff, 85 C, 1.98 V). Outside the sign-off's points the crossing fs, 85 C, 1.98 V leaks more (doc/crossings.md, With the power-down mode).
+
+| Pin | With EN low |
+|---|---|
+| EN | low |
+| CLK | may keep running at 1 MHz, or stop at either level |
+| RST | either level, the macro is held in reset by EN |
+| TRIM4..TRIM0, CHOP | any static level |
+| VIN, VREF | within their ranges (phase 1 is held, so S1 and S3 connect Cs between them), leakage only |
+| VOUT | not driven, at most 0.02655 uA into a source holding it between 0.2 and 1.4 V (ff, 85 C, 1.98 V) |
+| VDD | at most 0.1711 uA |
+
+The power-down sequence is as follows.
+
+1. EN falls, at any time. An integration in progress is lost, and VOUT is left where it was.
+2. RST is set high, before or with EN's rise.
+3. EN rises, and RST is held high for t_wake (at most 10 us). In that time the start-up kicks the bias, IOTA reaches its value and the OTA, a follower in reset, brings VOUT to VREF. The wake took at most 4.841 us (ss, -40 C, 1.62 V).
+4. RST falls, and the release waits for the first CLK rise as after any reset. The first twelve steps after a power cycle kept a gain error of at most 0.1079 % (ff, -40 C, 1.62 V).
+
+If RST is released before t_wake, the first cycles integrate with the OTA not yet biased, and VOUT is wrong until the next reset. Nothing latches and no current is left flowing, so a reset after t_wake recovers. An EN rise with RST low is a reset that ends at once: S5 closes until the next CLK rise, where the release comes, so the macro integrates before the OTA is biased and VOUT is wrong until the next reset, as above.
+
 ## Electrical characteristics
 
-The figures come from the sign-off run in build/signoff. Each is the worst over the sign-off's corners, its temperature and supply sweeps inside each corner, and its mismatch samples. The macro's configuration (signoff/runhush.toml) ended SIGNOFF OPEN (spec:settling_tail, spec:supply_ripple, faults:pair_well_on_vdd open), the drawn OTA's (signoff/runhush_ota.toml) SIGNOFF PASS, the drawn integrator's (signoff/runhush_integrator.toml) SIGNOFF PASS, the drawn trim DAC's (signoff/runhush_trimdac.toml) SIGNOFF PASS, the drawn bias's (signoff/runhush_bias.toml) SIGNOFF PASS, with signoff 1.6c.
+The figures come from the sign-off run in build/signoff. Each is the worst over the sign-off's corners, its temperature and supply sweeps inside each corner, and its mismatch samples. The macro's configuration (signoff/runhush.toml) ended SIGNOFF OPEN (spec:supply_ripple, spec:settling_tail, faults:pair_well_on_vdd open), the drawn OTA's (signoff/runhush_ota.toml) SIGNOFF PASS, the drawn integrator's (signoff/runhush_integrator.toml) SIGNOFF PASS, the drawn trim DAC's (signoff/runhush_trimdac.toml) SIGNOFF PASS, the drawn bias's (signoff/runhush_bias.toml) SIGNOFF PASS, with signoff 1.6c.
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff. Every row of the macro is simulated on the extracted OTA, integrator, trim DAC and bias, schematic clock generator. Each drawn block comes from Magic's extraction (capacitance only) with its parallel fingers of 7 um or more merged in pieces of at most 1000 um (runhush/merge.py), which the sign-off's own table calls schematic. Each drawn block also has a row of its own judged on Magic's extraction of that block alone. A stretch row gates nothing, a reported row has no limit, and an own row is the project's beside the specification's.
 
 | Row | Description | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | Integrator gain error, whole macro on transistors, typical | max 0.5 % | 0.1947 % | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| function | Integrator gain error, whole macro on transistors | max 0.5 % | 0.2103 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| function_typical | Integrator gain error, whole macro on transistors, typical | max 0.5 % | 0.2026 % | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| function | Integrator gain error, whole macro on transistors | max 0.5 % | 0.2098 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | noise_1k | OTA input noise at 1 kHz (.noise) | max 60 nV/rtHz | 37.41 nV/rtHz | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | noise_1k_stretch (stretch) | OTA input noise at 1 kHz, stretch (.noise) | max 40 nV/rtHz | 37.41 nV/rtHz | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | noise_integrated | OTA input noise, 10 Hz to 10 kHz (.noise) | max 8 uVrms | 3.39 uVrms | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_trimmed_typical | Offset after trim at typical and 27 C, eight mismatch samples | max 250 uV | 190.1 uV | tt, 27 C, 1.8 V, sample 1 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_trimmed_corners | Offset at the other corners with the code found at typical, eight mismatch samples | max 1000 uV | 451.8 uV | ss, -40 C, 1.62 V, sample 4 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| offset_untrimmed (reported) | Offset before trim (reported), eight mismatch samples | none | 1661 uV | tt, 27 C, 1.8 V, sample 4 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
+| offset_trimmed_typical | Offset after trim at typical and 27 C, eight mismatch samples | max 250 uV | 169.6 uV | tt, 27 C, 1.8 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| offset_trimmed_corners | Offset at the other corners with the code found at typical, eight mismatch samples | max 1000 uV | 474.5 uV | ss, -40 C, 1.62 V, sample 1 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| offset_untrimmed (reported) | Offset before trim (reported), eight mismatch samples | none | 1342 uV | tt, 27 C, 1.8 V, sample 1 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
 | trim_span | Trim span at the input, each direction | min 6 mV | 6.34 mV | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| settling | Integrator settling to 0.05 %, transistors | max 400 ns | 251.9 ns | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| dc_gain | OTA DC gain, transistors | min 72 dB | 76.1 dB | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| phase_margin | Phase margin of the integration-phase feedback loop | min 60 deg | 73.4 deg | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| phase_margin_reset | Phase margin of the reset-phase (unity-gain) feedback loop | min 45 deg | 61.47 deg | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| supply_current | Supply current while integrating, typical | max 350 uA | 327.9 uA | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| settling | Integrator settling to 0.05 %, transistors | max 400 ns | 254.3 ns | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| dc_gain | OTA DC gain, transistors | min 72 dB | 76.21 dB | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| phase_margin | Phase margin of the integration-phase feedback loop | min 60 deg | 73.36 deg | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| phase_margin_reset | Phase margin of the reset-phase (unity-gain) feedback loop | min 45 deg | 61.36 deg | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| supply_current | Supply current while integrating, typical | max 350 uA | 327.3 uA | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | startup | Bias start-up after VDD passes 1.62 V on a 100 us ramp | max 20 us | 0 us | tt, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| model_agreement | Model against transistors after 64 cycles, share of full scale | max 1 % | 0.07014 % | ss, -40 C, 1.62 V | model against extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| settling_tail (own row) | Error 300 ns after each 0.4 V step, whole macro on transistors | max 0.05 mV | 0.05446 mV | ss, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
-| first_step (own row) | First step after RST falls 30 ns before a CLK rise, error against 0.4 V (0.5 % of the step) | max 2 mV | 0.9887 mV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_step_high (own row) | Gain error of the last 0.1 V step into VOUT = 1.4 V from reset, whole macro on transistors | max 0.5 % | 0.2543 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_step_low (own row) | Gain error of the last 0.1 V step into VOUT = 0.2 V from reset, whole macro on transistors | max 0.5 % | 0.1895 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_hold_high (own row) | Drift per cycle with VOUT held at 1.4 V and VIN = VREF, less the drift at VREF | max 250 uV | 149.8 uV | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| swing_hold_low (own row) | Drift per cycle with VOUT held at 0.2 V and VIN = VREF, less the drift at VREF | max 250 uV | 94.05 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| supply_ripple (own row) | Largest departure of a step from its ripple-free mean, VIN = VREF, 50 mV of 10 kHz to 500 kHz ripple on VDD | max 250 uV | 435.4 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
-| chop_function (own row) | Gain error in chopped mode, whole macro on transistors, read in phase 1 after an even count | max 0.5 % | 0.2995 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| model_agreement | Model against transistors after 64 cycles, share of full scale | max 1 % | 0.05938 % | ss, -40 C, 1.62 V | model against extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_step_high (own row) | Gain error of the last 0.1 V step into VOUT = 1.4 V from reset, whole macro on transistors | max 0.5 % | 0.2539 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_step_low (own row) | Gain error of the last 0.1 V step into VOUT = 0.2 V from reset, whole macro on transistors | max 0.5 % | 0.1905 % | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_hold_high (own row) | Drift per cycle with VOUT held at 1.4 V and VIN = VREF, less the drift at VREF | max 250 uV | 146.9 uV | ff, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| swing_hold_low (own row) | Drift per cycle with VOUT held at 0.2 V and VIN = VREF, less the drift at VREF | max 250 uV | 90.3 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| model_agreement_chop (own row) | Model against transistors in chopped mode after 32 cycles at 18.75 mV, share of full scale | max 1 % | 0.05542 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| supply_ripple (own row) | Largest departure of a step from its ripple-free mean, VIN = VREF, 50 mV of 10 kHz to 500 kHz ripple on VDD | max 250 uV | 443.3 uV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
+| chop_function (own row) | Gain error in chopped mode, whole macro on transistors, read in phase 1 after an even count | max 0.5 % | 0.2928 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| wake_function (own row) | Gain error of the first twelve steps after a power cycle (EN low 20 us, RST released 10 us after EN rises), six at +50 mV and six at -25 mV | max 0.5 % | 0.1079 % | ff, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| vout_off_leak (own row) | Current into a source holding VOUT at 0.2 V and at 1.4 V through 1 kOhm with EN low, the larger | max 0.1 uA | 0.02655 uA | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| t_wake (own row) | From EN rising with RST high to IOTA within 5 % of its final value and VOUT within 1 mV of VREF, the later | max 10 us | 4.841 us | ss, -40 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| chop_offset_trimmed (own row) | Offset in chopped mode with the code found at typical in chopped mode, eight mismatch samples | max 250 uV | 209.6 uV | ss, -40 C, 1.62 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| chop_offset_untrimmed (reported, own row) | Offset in chopped mode at code 16 (reported), eight mismatch samples | none | 1580 uV | ff, 85 C, 1.98 V, sample 4 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
+| settling_tail (own row) | Error 300 ns after each 0.4 V step, whole macro on transistors | max 0.05 mV | 0.05521 mV | ss, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | missed (signoff/pending) |
+| first_step (own row) | First step after RST falls 30 ns before a CLK rise, error against 0.4 V (0.5 % of the step) | max 2 mV | 0.9624 mV | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | chop_sequence (own row) | Chopper state A in the first phase 2 after a release while CLK is low and one while CLK is high, and B in the second (1 when so) | min 1  | 1  | tt, 27 C, 1.8 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| chop_offset_trimmed (own row) | Offset in chopped mode with the code found at typical in chopped mode, eight mismatch samples | max 250 uV | 220.2 uV | ff, 85 C, 1.98 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| chop_offset_untrimmed (reported, own row) | Offset in chopped mode at code 16 (reported), eight mismatch samples | none | 1900 uV | ff, 85 C, 1.98 V, sample 7 | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
 | chop_noise_10 (own row) | Estimated input noise of the chopped OTA at 10 Hz: .noise in state A folded by the chopper's odd harmonics, plus the toggle charge | max 60 nV/rtHz | 36.52 nV/rtHz | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
 | chop_noise_1k (reported, own row) | Estimated input noise of the chopped OTA at 1 kHz (reported), as chop_noise_10 | none | 36.52 nV/rtHz | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | measured |
-| model_agreement_chop (own row) | Model against transistors in chopped mode after 32 cycles at 18.75 mV, share of full scale | max 1 % | 0.05511 % | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
-| dc_gain (OTA alone) | OTA DC gain, drawn core extracted | min 72 dB | 76.08 dB | ff, 85 C, 1.62 V | extracted OTA, other blocks schematic | met |
-| phase_margin (integrator alone) | Phase margin of the integration-phase feedback loop, drawn integrator extracted | min 60 deg | 75.11 deg | ff, 85 C, 1.62 V | extracted integrator, other blocks schematic | met |
+| idd_off (own row) | Supply current with EN low, CLK running at 1 MHz, RST high, CHOP low, code 16, VIN at VREF, averaged over 5 us from 3 us after EN falls, VOUT unloaded | max 1 uA | 0.1711 uA | ff, 85 C, 1.98 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| bias_switches (own row) | Largest shift of IOTA and IDAC (CHOP low and high) with EN high from the same bias netlist with its power-down switches taken out | max 0.5 % | 0.0003737 % | ss, 85 C, 1.62 V | extracted OTA, integrator, trim DAC and bias, schematic clock generator | met |
+| dc_gain (OTA alone) | OTA DC gain, drawn core extracted | min 72 dB | 76.19 dB | ff, 85 C, 1.62 V | extracted OTA, other blocks schematic | met |
+| phase_margin (integrator alone) | Phase margin of the integration-phase feedback loop, drawn integrator extracted | min 60 deg | 75.1 deg | ff, 85 C, 1.62 V | extracted integrator, other blocks schematic | met |
 | trim_span (trim DAC alone) | Trim span at the input, each direction, drawn trim DAC extracted | min 6 mV | 6.382 mV | tt, 27 C, 1.8 V | extracted trim DAC, other blocks schematic | met |
 | startup (bias alone) | Bias start-up after VDD passes 1.62 V on a 100 us ramp, drawn bias extracted | max 20 us | 0 us | tt, -40 C, 1.62 V | extracted bias, other blocks schematic | met |
 
@@ -105,27 +134,27 @@ The offsets are per cycle at the input, as magnitudes. The untrimmed offset is a
 
 | Sample | Code | Untrimmed tt (uV) | Untrimmed ss (uV) | Untrimmed ff (uV) | Trimmed tt (uV) | Trimmed ss (uV) | Trimmed ff (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | 17 | 596 | 529 | 609 | 190 | 216 | 110 |
-| 2 | 13 | 1300 | 1421 | 1250 | 40 | 437 | 279 |
-| 3 | 15 | 512 | 582 | 469 | 81 | 240 | 50 |
-| 4 | 12 | 1661 | 1735 | 1638 | 2 | 452 | 381 |
-| 5 | 16 | 61 | 133 | 31 | 61 | 133 | 31 |
-| 6 | 17 | 431 | 363 | 448 | 18 | 36 | 55 |
-| 7 | 16 | 84 | 157 | 96 | 84 | 157 | 96 |
-| 8 | 16 | 11 | 103 | 8 | 11 | 103 | 8 |
+| 1 | 13 | 1342 | 1420 | 1285 | 121 | 474 | 198 |
+| 2 | 15 | 290 | 378 | 255 | 141 | 24 | 268 |
+| 3 | 16 | 146 | 62 | 180 | 146 | 62 | 180 |
+| 4 | 17 | 389 | 315 | 428 | 19 | 0 | 68 |
+| 5 | 17 | 477 | 380 | 533 | 62 | 62 | 29 |
+| 6 | 18 | 810 | 710 | 847 | 20 | 61 | 168 |
+| 7 | 16 | 170 | 46 | 203 | 170 | 46 | 203 |
+| 8 | 16 | 4 | 94 | 42 | 4 | 94 | 42 |
 
 In chopped mode the code is found with CHOP high on typical models for each sample and applied at each corner with CHOP high.
 
 | Sample | Code | Untrimmed tt (uV) | Untrimmed ss (uV) | Untrimmed ff (uV) | Trimmed tt (uV) | Trimmed ss (uV) | Trimmed ff (uV) |
 |---|---|---|---|---|---|---|---|
-| 1 | 7 | 1214 | 982 | 1836 | 47 | 79 | 167 |
-| 2 | 7 | 1198 | 976 | 1822 | 71 | 62 | 160 |
-| 3 | 7 | 1242 | 999 | 1849 | 24 | 81 | 180 |
-| 4 | 7 | 1226 | 978 | 1877 | 52 | 65 | 194 |
-| 5 | 7 | 1246 | 982 | 1889 | 19 | 74 | 218 |
-| 6 | 7 | 1207 | 957 | 1840 | 53 | 50 | 178 |
-| 7 | 7 | 1204 | 965 | 1900 | 70 | 42 | 220 |
-| 8 | 7 | 1219 | 999 | 1871 | 37 | 93 | 212 |
+| 1 | 9 | 964 | 808 | 1409 | 4 | 123 | 132 |
+| 2 | 9 | 1020 | 859 | 1475 | 6 | 133 | 137 |
+| 3 | 8 | 1102 | 940 | 1550 | 0 | 153 | 90 |
+| 4 | 8 | 1108 | 930 | 1580 | 20 | 116 | 94 |
+| 5 | 9 | 1045 | 910 | 1475 | 63 | 205 | 180 |
+| 6 | 9 | 1050 | 896 | 1518 | 35 | 163 | 188 |
+| 7 | 9 | 996 | 892 | 1448 | 31 | 210 | 170 |
+| 8 | 8 | 1119 | 951 | 1570 | 31 | 132 | 67 |
 
 ## Noise
 
@@ -141,9 +170,9 @@ The integrator reads VOUT once a cycle and sums every sample, so a sampled term 
 
 | Where | kT/C rms a sample (uV) | kT/C white equivalent (nV/rtHz) | OTA floor (nV/rtHz) | Phase-2 noise bandwidth (MHz) | OTA sampled rms (uV) | OTA sampled white equivalent (nV/rtHz) | OTA .noise at 1 kHz, headline (nV/rtHz) | Macro total at 1 kHz, estimate (nV/rtHz) | OTA .noise 10 Hz to 10 kHz (uVrms) | Macro total 10 Hz to 10 kHz, estimate (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 45.5 | 64.4 | 15.6 | 10.21 | 49.8 | 70.4 | 34.4 | 100.2 | 3.09 | 9.90 |
-| ss, -40 C, 1.62 V | 40.1 | 56.7 | 14.0 | 8.53 | 40.9 | 57.9 | 30.8 | 85.6 | 2.74 | 8.44 |
-| ff, 85 C, 1.98 V | 49.7 | 70.3 | 16.4 | 12.46 | 57.9 | 81.9 | 37.3 | 113.0 | 3.38 | 11.19 |
+| tt, 27 C, 1.8 V | 45.5 | 64.4 | 15.6 | 10.22 | 49.8 | 70.4 | 34.4 | 100.2 | 3.09 | 9.90 |
+| ss, -40 C, 1.62 V | 40.1 | 56.7 | 14.0 | 8.54 | 41.0 | 57.9 | 30.8 | 85.6 | 2.74 | 8.44 |
+| ff, 85 C, 1.98 V | 49.7 | 70.3 | 16.4 | 12.48 | 57.9 | 81.9 | 37.3 | 113.1 | 3.38 | 11.19 |
 
 In chopped mode the estimate starts from the OTA's .noise spectrum in state A (switches on, code 16, the DAC's fine range), folded by the chopper's odd harmonics at 500 kHz with the weight (2/(n pi))^2, and harmonics past the end of the spectrum (100 MHz) taken at its last density. It adds the toggle charge, which .noise can't see: at each toggle one pair gate moves from INP to INN with kT Cg of frozen charge, which lands on Cf, so it counts as a white density of sqrt(2 sigma^2 / 1 MHz) at the input. Cg is the gate capacitance of one side of the pair, from an AC run of a lone device of its size at 30 uA and at VREF. Every figure of this table is an estimate from .noise, from the chop_noise bench runs of the sign-off.
 
@@ -199,11 +228,12 @@ Every sign-off run plants the following faults, each in a copy of the project, a
 
 | Fault | Configuration | Plants | Must fail | Result |
 |---|---|---|---|---|
-| dac_unit_count | runhush | The trim DAC's generator gives bit k 2*k unit sources in place of 2**k. The DAC then has 20 steered units in place of 31 and bit 0 has none, so its span at the input falls to about two thirds and the dac bench must catch it on trim_span. The layout script takes the same counts, so the drawn array follows the fault too. | spec:trim_span | caught by spec:trim_span: 4.09 mV (at least 6) at tt |
-| cf_unit_missing | runhush | Cf is drawn with three of its four MIM units, so Cs/Cf is 4/3. The integrator's gain g, a figure of the model, rises from 1.00 to about 1.33, and the first step after reset must miss its 0.4 V by far more than the first_step row allows. | spec:first_step | caught by spec:first_step: 134.4527 mV (at most 2) at ff; 3 values from 133.62 to 134.45, 3 outside |
-| model_offset_dropped | runhush | The unchopped model's offset term is dropped, so e(code) with CHOP low keeps only the trim DAC's change from code 16 and the model takes no offset from the integrate run. At code 16 the model then misses the switches' charge and the OTA's offset, 64 cycles of which came to 23 mV at tt, 32 mV at ss and 15 mV at ff in the sign-off run with four leaves drawn, against the 12 mV (1 % of full scale) that model_agreement allows, so the row must fail. | spec:model_agreement | caught by spec:model_agreement: 2.663408 % (at most 1) at ss; 3 values from 2.0152 to 2.6634, 3 outside |
+| dac_unit_count | runhush | The trim DAC's generator gives bit k 2*k unit sources in place of 2**k. The DAC then has 20 steered units in place of 31 and bit 0 has none, so its span at the input falls to about two thirds and the dac bench must catch it on trim_span. The layout script takes the same counts, so the drawn array follows the fault too. | spec:trim_span | caught by spec:trim_span: 4.0895 mV (at least 6) at tt |
+| cf_unit_missing | runhush | Cf is drawn with three of its four MIM units, so Cs/Cf is 4/3. The integrator's gain g, a figure of the model, rises from 1.00 to about 1.33, and the first step after reset must miss its 0.4 V by far more than the first_step row allows. | spec:first_step | caught by spec:first_step: 134.4344 mV (at most 2) at ff; 3 values from 133.64 to 134.43, 3 outside |
+| model_offset_dropped | runhush | The unchopped model's offset term is dropped, so e(code) with CHOP low keeps only the trim DAC's change from code 16 and the model takes no offset from the integrate run. At code 16 the model then misses the switches' charge and the OTA's offset, 64 cycles of which came to 23 mV at tt, 32 mV at ss and 15 mV at ff in the sign-off run with four leaves drawn, against the 12 mV (1 % of full scale) that model_agreement allows, so the row must fail. | spec:model_agreement | caught by spec:model_agreement: 2.666131 % (at most 1) at ss; 3 values from 1.9238 to 2.6661, 3 outside |
 | pair_well_on_vdd | runhush | The input pair's n-well goes back on VDD, in the schematic (every xm1_* and xm2_* bulk on VDD in place of tail) and in the layout (the pair's ring, taps and dummies on VDD, the ring joined to the tail line's). Schematic and layout agree, so LVS must still match. | spec:supply_ripple | not caught: spec:supply_ripple fails without the fault too, so it can catch nothing: list runhush:faults:pair_well_on_vdd as pending until it passes |
 | chop_state_stuck | runhush | The chopper state's master latch takes tbn in place of tb, so the toggle flip-flop reloads its own state at every rising edge of p1e and never toggles. With CHOP high the first stage stays in state A, and the chop_state bench's probe of state B in the second phase 2 after each release must fail. | spec:chop_sequence | caught by spec:chop_sequence: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside |
+| start_up_free | runhush | The start-up is left out of the power-down. The hold on its kick node is drawn with its drain on VSS and its series PMOS with its drain on VDD, so with EN low the pull-up, whose gates sit on nc at VSS, drives kick high, and xms1 and xms5 then fight the holds on p1 and pc. With EN high the start-up works as before. | spec:idd_off | caught by spec:idd_off: 178.1744 uA (at most 1) at ff temp=-40 vdd=1.98; 27 values from 25.227 to 178.17, 27 outside |
 | cross_pair_drains | runhush_ota | The crossed pair row swaps its drain map as well as its finger pattern, so in that row the g1 fingers drain to d2 and the g2 fingers to d1. LVS must fail on runhush_ota. | lvs | caught by lvs:runhush_ota: pfet_01v8_lvt: 12 in the layout, 10 in the schematic (parallel ones as one); unmatched nets of the layout: net@(53.5,102.65) (2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt gate), well@(-0.3,98.8) (4 pfet_01v8_lvt body, 5 pfet_01v8_lvt source/drain), net@(53.5,122.67) (2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt gate) and 2 more; unmatched nets of the schematic: d1 (2 nfet_01v8_lvt source/drain, 1 pfet_01v8_lvt source/drain), g1 (2 nfet_01v8_lvt source/drain, 1 pfet_01v8_lvt gate), tail (2 pfet_01v8_lvt body, 3 pfet_01v8_lvt source/drain) and 2 more |
 | cs_top_to_inn | runhush_integrator | The Cs unit at the right end of the upper inner row of the array has its top plate wired to INN in place of b, so the layout holds a MIM unit from INN to a and Cs has three units on b. LVS must fail on runhush_integrator. | lvs | caught by lvs:runhush_integrator: cap_mim_m3_1: 3 in the layout, 2 in the schematic (parallel ones as one); in the layout, port INN also has 1 cap_mim_m3_1 top plate; unmatched nets of the layout: net@(165.575,92.45) (2 cap_mim_m3_1 bottom plate, 2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt source/drain); unmatched nets of the schematic: a (1 cap_mim_m3_1 bottom plate, 2 nfet_01v8_lvt source/drain, 2 pfet_01v8_lvt source/drain) |
 
@@ -215,10 +245,10 @@ Each drawn block is a short gdstk script in layout/ with the matching it needs. 
 
 | Block | Area (um^2) | Wiring capacitance (fF) | DRC | LVS |
 |---|---|---|---|---|
-| OTA | 71,275 | 6,558 | pass | pass |
+| OTA | 71,275 | 7,744 | pass | pass |
 | integrator | 23,601 | 701 | pass | pass |
-| trim DAC | 54,045 | 7,317 | pass | pass |
-| bias | 17,390 | 1,009 | pass | pass |
+| trim DAC | 54,949 | 7,372 | pass | pass |
+| bias | 17,921 | 1,068 | pass | pass |
 
 ## Curves
 
@@ -257,6 +287,12 @@ The curve comes from the dac bench runs in build/signoff/runhush/spec/dac/tt, on
 The bars come from the trim runs in build/signoff/runhush/spec/trim, on the extracted OTA, integrator, trim DAC and bias, schematic clock generator. The dashed lines are the limits of the trimmed rows.
 
 ![Offsets of the mismatch samples](offsets.png)
+
+### Power cycle
+
+The curve comes from the wake bench runs in build/signoff/runhush/spec/wake/tt_temp_27_vdd_1.8, on the extracted OTA, integrator, trim DAC and bias, schematic clock generator. EN is low from 1 to 21 us, with VOUT held through 1 kOhm at 0.2 V from 2 us and at 1.4 V from 11 to 20 us. RST falls at 31.2 us, and the macro then steps six times at +50 mV and six times at -25 mV. The shaded band is t_wake from EN's rise.
+
+![Power cycle](power_cycle.png)
 
 ### OTA gain over the output range
 

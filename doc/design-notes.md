@@ -194,14 +194,16 @@ The figures of this section come from schematic runs (`signoff sim signoff/runhu
 
 **The supply current's tail.** Before xpdb, nb had only xm8's diode to fall through, and a diode-connected node with no other path discharges as C nVt / t. With nb's 8 pF the supply current fell as 1/t, from 4.9 uA 2 us after EN fell to 1.26 uA 8 us after it at tt, 85 C, 1.98 V, so no short bench could have read the leakage. With nb held the current settles within 2 us, and the powerdown bench averages from 3 to 8 us after EN falls.
 
-**Leakage budget at ff, 85 C, 1.98 V.** The leakage bench (bench/leakage.sp, the macro's wiring with a supply ammeter on each block, EN low, averaged from 3 to 8 us after EN falls, `signoff sim bench/records.toml leakage --corner ff --at temp=85 --at vdd=1.98 --schematic`) gave 129.5 nA in all: the OTA 122.3 nA, the bias 4.9 nA, the clock generator 1.8 nA, the trim DAC 0.6 nA and the integrator 0.01 nA. Inside the OTA (operating point with EN low, device currents) the tail leaks alone as the plan expected: its six units at 15.7 nA each, 94 nA through xtc and the pair into xm3, since S5 no longer closes the loop but the pair's drains still reach the mirror. xm7 and xm7c leak 16 nA into xpdb, and xm6 is cut by its header. The plan's three terms of 0.1 to 0.15 uA each are then the tail (94 nA), the clock generator's held gates (1.8 nA with high-Vt PMOS, 1425 nA without) and the bias's own switches and core (4.9 nA), with xm6 no longer one of them. The sign-off run's figure at the same point on the extracted leaves is given in the README.
+**Leakage budget at ff, 85 C, 1.98 V.** The leakage bench (bench/leakage.sp, the macro's wiring with a supply ammeter on each block, EN low, averaged from 3 to 8 us after EN falls, `signoff sim bench/records.toml leakage --corner ff --at temp=85 --at vdd=1.98 --schematic`) gave 129.5 nA in all: the OTA 122.3 nA, the bias 4.9 nA, the clock generator 1.8 nA, the trim DAC 0.6 nA and the integrator 0.01 nA. Inside the OTA (operating point with EN low, device currents) the tail leaks alone as the plan expected: its six units at 15.7 nA each, 94 nA through xtc and the pair into xm3, since S5 no longer closes the loop but the pair's drains still reach the mirror. xm7 and xm7c leak 16 nA into xpdb, and xm6 is cut by its header. The plan's three terms of 0.1 to 0.15 uA each are then the tail (94 nA), the clock generator's held gates (1.8 nA with high-Vt PMOS, 1425 nA without) and the bias's own switches and core (4.9 nA), with xm6 no longer one of them. On the extracted leaves (the same bench through bench/crossings.toml at ff, 85 C, 1.98 V, with the clock generator's final drivers) the total was 171.1 nA: the OTA 161.0 nA, the bias 6.0 nA, the trim DAC 2.3 nA and the clock generator 1.8 nA, and the powerdown bench of the clean-clone CI run read idd_off = 0.171 uA at that point, the worst of its 27. At fs, 85 C, 1.98 V, a crossing outside the sign-off's points, the same bench gave 451.1 nA with 438.4 nA in the OTA. With S5 open INN floats in power-down, and there the fast NMOS junctions on it pulled it to about 0.07 V (operating point with EN low), so one side of the pair conducts and the tail's off sources leak with nearly the whole supply across them. INN is left floating, because the row is met there with half its room, and a hold on INN would be one more switch on the summing node.
 
-**Switches on the bias's lines.** With EN high every switch of the bias that opens in power-down is off on a gate line or an output, and xms6 is on in series with the pull-up. The bias_switches row compares IOTA and IDAC (CHOP low and high) with the same netlist, the extraction when drawn, with the off switches deleted and the series ones shorted (runhush/switches.py): the shift was at most 0.0003 % at tt on the schematic, against the 0.5 % row.
+**Switches on the bias's lines.** With EN high every switch of the bias that opens in power-down is off on a gate line or an output, and xms6 is on in series with the pull-up. The bias_switches row compares IOTA and IDAC (CHOP low and high) with the same netlist, the extraction when drawn, with the off switches deleted and the series ones shorted (runhush/switches.py): the shift was at most 0.0003 % at tt on the schematic, and 0.0004 % (ss, 85 C, 1.62 V) on the extracted bias in the clean-clone CI run, against the 0.5 % row. The start-up's margin moved little: the supply at which IOTA reaches 90 % was at most 1.49 V (ff, -40 C, 1.98 V) against 1.48 V before the switches, and the pull-up leg keeps 7.6 nA.
 
-**The wake.** t_wake is read with RST high from EN's rise until IOTA (through a replica of the OTA's bias diode held at the line's voltage) stays within 5 % of its value and VOUT within 1 mV of VREF. VOUT starts from 1.4 V, where the power-down bench's source left it. On the schematics the wake took 1.46 to 2.68 us at ff, with IOTA the later of the two, and the reset level sat 0.44 to 0.52 mV from VREF.
+**The wake.** t_wake is read with RST high from EN's rise until IOTA (through a replica of the OTA's bias diode held at the line's voltage) stays within 5 % of its value and VOUT within 1 mV of VREF. VOUT starts from 1.4 V, where the wake bench's source left it. In the clean-clone CI run the wake took 1.64 to 4.84 us, longest at ss, -40 C, 1.62 V, with IOTA the later of the two, and the reset level sat within 0.7 mV of VREF at every point.
 
-**Simulation time.** The power cycle of wake_function (EN low 20 us, RST released 10 us after EN rises, twelve steps) takes about 55 s a run on one core, 13 us of it integrating at about 2.2 s/us, and runs at 27 points. The power-down bench that idd_off and its planted fault use is 9 us long and takes about 5 s. The sign-off starts runs in the order of the rows, so the rows of signoff/runhush.toml begin with the longest runs, and CI runs the leaves' configurations beside the macro's.
+**VOUT's leakage window.** In the first clean-clone CI run the wake bench read the current into the source holding VOUT 2 to 3 us after each level was set, and read 0.130 uA at tt, 85 C, 1.8 V against the 0.1 uA row. Each step of VOUT moves the floating INN through Cf, and INN returns through the junctions on its node, so Cf carries a current that decayed with a time constant near 1.7 us there. The holding source now stays 9 us at each level and the bench reads its last microsecond, where the decay has ended, and the same run gave at most 0.027 uA.
 
-**Chopped trimmed offset after the change.** With the clock generator's PMOS high Vt and the OTA's headers, the clean-clone CI run gave a trimmed chopped offset of 252.65 uV at ff (sample 1) against the 250 uV row, with untrimmed offsets of 1012 to 1158 uV at tt and 1528 to 1701 uV at ff. chop_trim at ff on copies of the tree (eight samples, clock generator on its schematic, the rest extracted and merged): the PMOS that are on in power-down returned to pfet_01v8 gave 280.5 uV, every PMOS returned to pfet_01v8 374.6 uV, and the CH and CHB drivers at twice their drive 285.0 uV, while the drivers at half their drive gave 187.7 uV at ff and 205.7 uV at ss (tt and ss, eight samples each), with chop_function, chop_sequence and model_agreement_chop met at every corner. Slower chopper edges let more of the switches' channel charge return to the low-impedance side, which lowers the chopped offset most at ff, where the DAC's step overcorrects it. The drivers are kept at half their first drive.
+**Simulation time.** The power cycle of wake_function (EN low 20 us, RST released 10 us after EN rises, twelve steps) took about 55 s a run on one core, 13 us of it integrating at about 2.2 s/us, and runs at 27 points. The power-down bench that idd_off and its planted fault use is 9 us long and takes about 5 s, so the fault's 27 runs in series take about 2.5 minutes. The first clean-clone CI run with the power-down mode took 2107 s against the 30 minutes: the macro's spec check took 1478 s, because its runs summed to 11,751 s of core time against 7,171 s before, of which the wake bench took 1,660 s, and most benches ran 30 to 70 % longer while the leaves' configurations (KLayout, Magic and their own benches) ran beside them at normal priority. Three changes brought it to 1488 s: the leaves now run at the lowest priority, the wake bench limits its step to 50 ns in place of 10 ns (gain error 0.089 against 0.099 % at tt, a fifth less time), and the macro's transients use the KLU solver (Solver, below). The sign-off starts runs in the order of the rows, so the rows of signoff/runhush.toml begin with the longest runs.
 
-**Solver.** The decks of the macro's transients (and the trim and model commands' transients) ask for ngspice's KLU solver, which ran them about a fifth faster than the default one (swing and wake at ff, 85 C, 1.62 V on a loaded machine: 194 against 224 s and 125 against 160 s) with figures equal to their numerical error (swing_step_high 0.2524 against 0.2528 %, integrate's gain error at tt 0.2026 against 0.1957 %). ngspice's noise analysis can't use KLU, so the noise deck keeps the default solver.
+**Chopped trimmed offset after the change.** With the clock generator's PMOS high Vt and the OTA's headers, the clean-clone CI run gave a trimmed chopped offset of 252.65 uV at ff (sample 1) against the 250 uV row, with untrimmed offsets of 1012 to 1158 uV at tt and 1528 to 1701 uV at ff. chop_trim at ff on copies of the tree (eight samples, clock generator on its schematic, the rest extracted and merged): the PMOS that are on in power-down returned to pfet_01v8 gave 280.5 uV, every PMOS returned to pfet_01v8 374.6 uV, and the CH and CHB drivers at twice their drive 285.0 uV, while the drivers at half their drive gave 187.7 uV at ff and 205.7 uV at ss (tt and ss, eight samples each), with chop_function, chop_sequence and model_agreement_chop met at every corner. The slower chopper edges lowered the untrimmed chopped offset at ff more than at tt, which is what the residual at ff needs, because the DAC's step overcorrects there. Which part of the switches' charge they move was not traced. The drivers are kept at half their first drive, and the second clean-clone CI run gave trimmed chopped offsets up to 63, 210 and 188 uV at tt, ss and ff, with untrimmed offsets of 964 to 1119, 808 to 951 and 1409 to 1580 uV.
+
+**Solver.** The decks of the macro's transients (and the trim and model commands' transients) ask for ngspice's KLU solver, which ran them about a fifth faster than the default one (swing and wake at ff, 85 C, 1.62 V on a loaded machine: 194 against 224 s and 125 against 160 s) with figures equal to their numerical error (swing_step_high 0.2524 against 0.2528 %, integrate's gain error at tt 0.2026 against 0.1957 %), and the trim codes and residuals move by that error too. ngspice's noise analysis can't use KLU, so the noise deck keeps the default solver.
