@@ -27,7 +27,7 @@ class SwitchError(Exception):
 
 
 def cell_lines(text, cell):
-    """Index range of a subcircuit's body, and its port line."""
+    """The netlist's lines, with the indexes of a subcircuit's .subckt line and of its .ends."""
     lines = text.splitlines()
     start = next((i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {cell.lower()} ")), None)
     if start is None:
