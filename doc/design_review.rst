@@ -9,7 +9,8 @@ each and at the crossings outside the locked corners, which added the cases RC1 
 The review of the macro as signed off with its OTA drawn, and of the plan for the chopped
 mode and the drawn macro, added RX1 to RX6 and CM1 to CM5. The review of the macro with
 four leaves drawn, and of the plan for the power-down mode and the hard macro's views, added
-RY1 to RY4, CM6, CM7, PD1 and PD2. A row marked not built yet names the work that will cover it.
+RY1 to RY4, CM6, CM7, PD1 and PD2. Runs of the chopped trim away from the corners' own
+supply and temperature added CM8. A row marked not built yet names the work that will cover it.
 Severity is *blocking* where a row of the specification would fail, *margin* where a row
 loses margin or CI time, and *minor* otherwise.
 
@@ -351,3 +352,9 @@ loses margin or CI time, and *minor* otherwise.
        VREF and forward-biased the drain of S4's PMOS into its VREF well, and headers cut xm6 and
        xmd from VDD, because xm6 off leaked 0.42 uA at ff, 85 C (doc/design-notes.md).
      - vout_off_leak on the wake bench at every corner with the sign-off's sweeps.
+   * - CM8
+     - The chopped trimmed offset fails its row at 1.98 V and -40 C and at ss, 1.62 V and
+       85 C, outside the corners' own points.
+     - margin
+     - The README and the datasheet state where it holds.
+     - signoff/pending (chop_offset_trimmed_crossing).

@@ -778,6 +778,8 @@ def render(data, sources, pictures):
                "The code found at 1.8 V and 27 C is kept at every supply and temperature.\n")
 
     model_chop = chop_model_figures(sources.macro / "spec/model_chop/tt/command.log")
+    chop_row = row_named(macro_rows, "chop_offset_trimmed")
+    chop_limit = f"{chop_row.maximum:g} {chop_row.unit}"
     out.append("### Chopped mode\n")
     out.append("CHOP high chops the OTA's first stage. Three choppers of four nfet_01v8_lvt switches each sit at the "
                "pair's gates, at its drains and at the mirror's drains. They are straight in state A and crossed in state "
@@ -795,8 +797,9 @@ def render(data, sources, pictures):
                f"{model_chop['state_offset_chop_uv']:.0f} uV at tt without mismatch (model bench), and on a die with "
                "mismatch it also carries the pair's and the mirror's offsets.\n")
     out.append("The chopped mode is trimmed on its own, with the same search and CHOP high (`make trim SEED=n CHOP=1`, "
-               "`python3 -m runhush.trim --chop`). The code found with CHOP high is valid with CHOP high only, and the "
-               "production code with CHOP low only.\n")
+               f"`python3 -m runhush.trim --chop`). Its trimmed offset holds the {chop_limit} row at the tt, ss and ff "
+               "corners' own supply and temperature, and fails it at 1.98 V and -40 C and at ss, 1.62 V and 85 C. The code "
+               "found with CHOP high is valid with CHOP high only, and the production code with CHOP low only.\n")
 
     worst_of = {name: worst(row_named(macro_rows, name), data["macro_values"][name])
                 for name in ("idd_off", "vout_off_leak", "t_wake", "wake_function")}
@@ -838,7 +841,7 @@ def render(data, sources, pictures):
 
     out.append("## Electrical characteristics\n")
     out.append(f"The figures come from the sign-off run in {run_name(sources)}. Each is the worst over the sign-off's "
-               "corners, its temperature and supply sweeps inside each corner, and its mismatch samples. "
+               "corners, the temperature and supply sweeps inside each corner where the row has them, and its mismatch samples. "
                f"The macro's configuration (signoff/runhush.toml) ended {verdict_line(data['macro_report'])}, "
                + ", ".join(f"the drawn {BLOCKS[cell]}'s (signoff/{cell}.toml) {verdict_line(leaf['report'])}"
                            for cell, leaf in data["leaves"].items())
@@ -933,10 +936,13 @@ def render(data, sources, pictures):
         ["CLK", "1 MHz, phase 1 while high"],
         ["Load on VOUT", "2 pF rated"],
         ["VIN source", "the region below"],
+        ["VREF source", "100 Ohm, as in the production trim"],
     ]) + "\n")
     out.append("The trimmed offset depends on the VIN source at the switching edges, because the channel charge of the "
                "top-plate switch divides according to the impedances on each side as it opens. "
-               "The production trim ties VIN to VREF through 100 Ohm with no capacitance.\n")
+               "The production trim ties VIN to VREF through 100 Ohm with no capacitance, and drives VREF through 100 Ohm "
+               "as well. VREF's source moves the trimmed offset as VIN's does, so the trimmed offset holds with VREF driven "
+               "through 100 Ohm in use, or with the trim run on the application's own VREF source.\n")
     out.append(source_table(data) + "\n")
     out.append(f"The record \"{data['source_title']}\" gives the region as follows.\n")
     out.append("\n".join(f"> {line}" if line else ">" for line in data["source_region"]) + "\n")

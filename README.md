@@ -125,7 +125,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) gives the electric
 
 CHOP high chops the OTA's first stage with twelve nfet_01v8_lvt switches of 4/0.15 (input, pair drains and mirror), driven by CH and CHB from the clock generator. The trim DAC stays on TRIML and TRIMR outside the choppers, and CHOP high keeps a quarter of its current, a step of about 141 uV a code (model bench at tt). The chopper state is A in reset and through the first phase 2 after the release, and toggles at the rising edge of P1E in every phase 1 after that, so the chopper runs at 500 kHz. VOUT is read in phase 1 after an even number of cycles from the release. CH and CHB cross at 0.95 V from state A to B and at 0.86 V back at tt (chop_state bench). The chopped mode has its own trim (`make trim SEED=7 CHOP=1`) and its own code.
 
-The chopped noise rows are estimates from .noise: the OTA's spectrum in state A folded by the chopper's odd harmonics, plus the toggle charge of the pair's gates (kT Cg, 19.7 uV rms a toggle at tt) as a white density. They give 30.0 to 36.5 nV/rtHz at 10 Hz, where the unchopped OTA gives 293 to 391 nV/rtHz (runhush/chop.py, datasheet). The trimmed chopped offset holds the 250 uV row at every corner with 210 uV at ss and 188 uV at ff, because the DAC's step follows the thermal voltage while the charge that it corrects does not (design notes, Chopped mode). The loop bench gives the margins in both states, 73.4 and 73.4 deg in phase 2 and 61.4 and 61.4 deg in reset at ff, 85 C, 1.62 V.
+The chopped noise rows are estimates from .noise: the OTA's spectrum in state A folded by the chopper's odd harmonics, plus the toggle charge of the pair's gates (kT Cg, 19.7 uV rms a toggle at tt) as a white density. They give 30.0 to 36.5 nV/rtHz at 10 Hz, where the unchopped OTA gives 293 to 391 nV/rtHz (runhush/chop.py, datasheet). The trimmed chopped offset is 210 uV at ss and 188 uV at ff, because the DAC's step follows the thermal voltage while the charge that it corrects does not (design notes, Chopped mode). It holds the 250 uV row at the tt, ss and ff corners' own supply and temperature, and fails it at 1.98 V and -40 C and at ss, 1.62 V and 85 C. The loop bench gives the margins in both states, 73.4 and 73.4 deg in phase 2 and 61.4 and 61.4 deg in reset at ff, 85 C, 1.62 V.
 
 ## Power-down
 
